@@ -1,0 +1,61 @@
+# domlet build: schematics, netlists, layouts and LEF of the drawn cells, tests and sign-off
+
+CELLS   := lif_mirror lif_membrane lif_leak
+VENV    ?= .venv
+PY      := $(VENV)/bin/python
+SIZES   := designs/lif_neuron/sizes.toml
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+LEFS     := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all cells schematics venv test signoff lock clean
+.DELETE_ON_ERROR:
+
+all: cells
+
+venv: $(PY)
+
+$(PY): pyproject.toml
+	python3.11 -m venv $(VENV) || python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+
+cells: $(NETLISTS) $(LAYOUTS) $(LEFS)
+
+# The .sch files are committed; this rewrites them after a change of sizes or templates.
+schematics: $(PY)
+	$(PY) -m domlet.cli schematic
+
+# xschem wants a HOME with a .xschem folder, and undo in memory when many runs start at once
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(abspath build/netlist) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+build/gds/%.gds: layout/%.py layout/sky130.py $(SIZES) | $(PY)
+	@mkdir -p build/gds
+	$(PY) layout/$*.py --sizes $(SIZES) --gds $@
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	@mkdir -p build/lef
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.magic.log 2>&1 \
+	    || { cat build/lef/$*.magic.log; exit 1; }
+	@test -s $@ || { cat build/lef/$*.magic.log; echo "magic wrote no $@"; exit 1; }
+
+test: $(PY)
+	$(PY) -m pytest -q
+
+signoff: cells
+	signoff run signoff/lif_neuron.toml
+
+# Copies the locked specification into the project; CI compares, never copies.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

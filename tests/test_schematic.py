@@ -1,0 +1,75 @@
+import re
+
+import pytest
+
+from domlet import schematic
+
+
+def test_committed_schematics_match_their_templates():
+    sizes = schematic.load_sizes()
+    for cell in schematic.CELLS:
+        committed = (schematic.ROOT / "cells" / f"{cell}.sch").read_text()
+        assert committed == schematic.render(cell, sizes), f"cells/{cell}.sch is stale: run make schematics"
+
+
+def device_lines(text):
+    return [line for line in text.splitlines() if line.startswith("C {sky130_fd_pr/")]
+
+
+def test_device_counts_and_sizes_follow_sizes_file():
+    sizes = schematic.load_sizes()
+    mirror = device_lines(schematic.render("lif_mirror", sizes))
+    assert len(mirror) == 2 * sizes["mirror"]["units"] + sizes["mirror"]["dummies"]
+    membrane = device_lines(schematic.render("lif_membrane", sizes))
+    assert len(membrane) == sizes["membrane"]["units"]
+    leak = device_lines(schematic.render("lif_leak", sizes))
+    assert len(leak) == 1 and "pfet_01v8_lvt.sym" in leak[0]
+    assert f"W={sizes['leak']['w']}" in leak[0] and f"L={sizes['leak']['l']}" in leak[0]
+
+
+def test_mirror_is_two_devices_of_equal_size():
+    text = schematic.render("lif_mirror", {"mirror": {"device": "nfet_01v8_lvt", "w": 2.0, "l": 3.0, "units": 3, "dummies": 2}})
+    gates = re.findall(r"name=l_(M[AB]\d+)_g sig_type=std_logic lab=(\w+)", text)
+    drains = dict(re.findall(r"name=l_(M[ABD]\d+)_d sig_type=std_logic lab=(\w+)", text))
+    assert sorted(name for name, _ in gates) == ["MA1", "MA2", "MA3", "MB1", "MB2", "MB3"]
+    assert all(net == "iin" for _, net in gates)
+    assert [drains[f"MA{i}"] for i in (1, 2, 3)] == ["iin"] * 3
+    assert [drains[f"MB{i}"] for i in (1, 2, 3)] == ["vmem"] * 3
+    assert drains["MD1"] == drains["MD2"] == "vss"
+
+
+def test_pfet_drain_and_source_land_on_the_symbol_pins():
+    text = schematic.render("lif_leak", {"leak": {"device": "pfet_01v8_lvt", "w": 1.0, "l": 8.0}})
+    # pfet symbol: source pin at (20, -30), drain pin at (20, 30)
+    assert "C {lab_pin.sym} 20 30 0 1 {name=l_ML_d sig_type=std_logic lab=vmem}" in text
+    assert "C {lab_pin.sym} 20 -30 0 1 {name=l_ML_s sig_type=std_logic lab=vdd}" in text
+
+
+@pytest.mark.parametrize("bad", [0, -1.0, "3", True, None])
+def test_bad_size_is_refused(tmp_path, bad):
+    path = tmp_path / "sizes.toml"
+    value = "" if bad is None else f"w = {str(bad).lower() if isinstance(bad, bool) else repr(bad) if isinstance(bad, str) else bad}\n"
+    path.write_text(f"[leak]\ndevice = \"pfet_01v8_lvt\"\n{value}l = 8.0\n")
+    with pytest.raises(schematic.SchematicError, match=r"\[leak\] w must be a positive number"):
+        schematic.load_sizes(path)
+
+
+def test_bad_unit_count_is_refused(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[mirror]\nw = 3.0\nl = 4.0\nunits = 0\n")
+    with pytest.raises(schematic.SchematicError, match=r"\[mirror\] units must be a positive integer"):
+        schematic.load_sizes(path)
+
+
+def test_garbled_and_missing_sizes_file_fail(tmp_path):
+    garbled = tmp_path / "sizes.toml"
+    garbled.write_text("[mirror\nw = 3\n")
+    with pytest.raises(schematic.SchematicError, match="not valid TOML"):
+        schematic.load_sizes(garbled)
+    with pytest.raises(schematic.SchematicError, match="not found"):
+        schematic.load_sizes(tmp_path / "none.toml")
+
+
+def test_missing_size_key_names_the_gap():
+    with pytest.raises(schematic.SchematicError, match="lif_membrane: the sizes file lacks"):
+        schematic.render("lif_membrane", {"membrane": {"device": "nfet_01v8_lvt", "w": 5.0, "l": 4.6, "units": 12}})
