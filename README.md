@@ -1,0 +1,47 @@
+# domlet
+
+domlet sizes SKY130 neuromorphic cells from characterised device data and proves them on drawn cells. The first cell is a current-mode leaky integrate-and-fire neuron (`lif_neuron`). Its three core cells are drawn now: the input mirror (`lif_mirror`), the membrane capacitor (`lif_membrane`) and the leak (`lif_leak`). Each goes from an xschem schematic through a layout generator, DRC, LVS and extraction to benches on the extracted netlist.
+
+## Set-up on a fresh machine
+
+The main job builds every schematic netlist, layout and LEF from source and signs the neuron off:
+
+    make venv && make signoff
+
+The tests:
+
+    make venv && make test
+
+CI runs both through `.ci/run`, which also installs what it needs and prints the open items in `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction and the benches on the extracted netlists, at every corner of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
+| ngspice | every simulation |
+| xschem | schematics and their netlists (`cells/*.sch`) |
+| Magic | the LEF views (`layout/lef.tcl`), and extraction inside `signoff` |
+| netgen, KLayout | inside `signoff` |
+
+The sky130A kit is read from `$PDK_ROOT`. Nothing of the kit is copied into the repository.
+
+Python packages (from `pyproject.toml`): numpy, scipy, pandas, spicelib, jinja2 (the schematic templates), matplotlib, pytest, laygo2 with pyyaml and gdspy (laygo2 imports both without declaring them), and klayout.
+
+## Layout
+
+The layout generators in `layout/` are built on laygo2, on our own sky130 technology for it: MOSFET templates with contacts, substrate and well taps, and placement and routing grids on li1, met1 and met2. No kit layout cell is used.
+
+## Files
+
+| path | what it holds |
+|---|---|
+| `designs/lif_neuron/sizes.toml` | device sizes of the drawn cells, read by the schematic templates and the layout generators |
+| `cells/templates/` | jinja2 templates of the schematics; `make schematics` writes `cells/*.sch` from them |
+| `layout/` | layout generators and the LEF script |
+| `benches/` | ngspice benches that `signoff` runs on the extracted cells |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `domlet/` | the `domlet` command and the equation layer (`physics.py`) |
+| `doc/` | sizing notes, the design review table and the CI time |
+
+`make lock` copies the locked specification into `signoff/`. CI never calls it, and `signoff run` compares the copies with the lock.

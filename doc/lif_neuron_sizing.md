@@ -1,0 +1,46 @@
+# First-cut sizing of the neuron's core cells
+
+The input mirror, the membrane capacitor and the leak are sized here by hand, from the kit's constants and a few single-device ngspice runs. The sizes live in `designs/lif_neuron/sizes.toml`, which the schematics and the layout generators read. `domlet size` will take over this calculation once the characterisation tables exist.
+
+| cell | device | unit W x L (um) | units | why |
+|---|---|---|---|---|
+| lif_mirror | nfet_01v8_lvt | 3 x 4 | 2 a side, ABBA, one dummy at each end | 6% current mismatch at 1 nA |
+| lif_membrane | nfet_01v8_lvt | 5 x 4.6 | 12, in 4 columns | 1.2 pC between 0.6 V and 1.2 V |
+| lif_leak | pfet_01v8_lvt | 1 x 8 | 1 | 30 pA to 60 pA at every corner |
+
+## Input mirror
+
+At 1 nA the mirror runs deep in weak inversion, so its current mismatch is the threshold mismatch times gm/ID:
+
+    sigma(I)/I = A_VT / (sqrt(W L) n UT)
+
+The kit lists `sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456 mV um` per device, so a pair has A_VT = sqrt(2) x 5.456 = 7.72 mV um. With n = 1.3 and UT = 25.85 mV at 27 C, the mirror's 6% share of the rate mismatch needs
+
+    W L = (7.72 / (0.06 x 1.3 x 25.85))^2 = 14.7 um^2
+
+per device. We take two units of 3 x 4 um a side, so W L = 24 um^2 and the estimate is 4.7%. The margin is there because the sign-off judges sigma/mean over only 30 samples, and such an estimate has a spread of about 13% of itself. L = 4 um keeps the output conductance low. The mirror still gains 1.17 at 1 nA with its output at 0.9 V and the diode at 0.22 V, which is drain-induced barrier lowering and not mismatch.
+
+The mirror's noise is mostly shot noise. Two devices at 1 nA give 4qI over 10 kHz, or 2.5 pA rms, which is 0.25% of the bias. Flicker noise adds to that, and the schematic bench reads 0.36%, far inside the 5% row.
+
+## Membrane capacitor
+
+The gate capacitance of an nfet_01v8_lvt falls as the gate voltage drops, because the channel leaves strong inversion. An AC run on a 5 x 5 um gate (source, drain and bulk grounded, tt) gives 171 fF at 0.6 V and 191 fF at 1.2 V, so 6.8 fF/um^2 to 7.6 fF/um^2. Averaged over the swing from 1.2 V down to a 0.6 V switching point it is 7.4 fF/um^2 (trapezoid over 0.1 V steps). For 1.2 pC over 0.6 V the average capacitance must be 2.0 pF, which needs 271 um^2 of gate. Twelve units of 5 x 4.6 um give 276 um^2, or 1.22 pC, and fit an array of four columns and three rows.
+
+The real switching point is set by the starved first inverter and moves with the corner (about 0.28 V to 0.41 V for a starved pull-up). The membrane will be resized by `domlet size` over that range once the spike generator is drawn. For now the charge between 0.6 V and 1.2 V is held between 1.0 pC and 1.4 pC by a row of our own.
+
+## Leak
+
+The leak is a long pfet_01v8_lvt from vdd to vmem, biased by vlk. A bias generator makes vlk from a diode-connected pfet of the same size fed by a reference current, so the leak is a 1:1 mirror copy that tracks the corner. With 40 pA of reference the leak carries 40 pA to 51 pA over the five corners. L = 8 um keeps the drain-induced gain small, so the leak changes by only 1 pA between vmem at 0.9 V and at 0.6 V. W = 1 um keeps the gate area, and with it the area of the cell, small.
+
+## Schematic figures
+
+These come from `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner CORNER` for each bench and corner, run on the first-cut schematics. The mirror ratio spread is over 30 mismatch samples at tt (`signoff sim signoff/lif_neuron.toml mirror_ratio --schematic --corner tt`). The figures on the extracted cells are in the sign-off report.
+
+| figure | tt | ss | ff | tt_cold | tt_hot |
+|---|---|---|---|---|---|
+| mirror noise, 1 Hz to 10 kHz (% of 1 nA) | 0.357 | 0.358 | 0.357 | 0.347 | 0.361 |
+| membrane charge, 0.6 V to 1.2 V (pC) | 1.221 | 1.215 | 1.226 | 1.231 | 1.213 |
+| leak at vmem 0.9 V (pA) | 40.6 | 40.1 | 42.2 | 39.9 | 49.9 |
+| leak at vmem 0.6 V (pA) | 41.6 | 41.1 | 43.3 | 41.0 | 51.0 |
+
+The mirror ratio's sigma/mean over 30 samples at tt is 4.3% on the schematic, against the 4.7% estimate above.
