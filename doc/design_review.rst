@@ -1,0 +1,287 @@
+Design review
+=============
+
+The table follows the fifteen findings of "Design review of the plan" on the
+domlet architecture, numbered as in that document. For each we give its
+severity, the case in which the plan fails, the fix now in the plan (or why
+there is none), and what in this project covers it. Work that waits for a later
+part is named by its row in the pending list.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - The halved-leak-L fault cannot fail spec:quiescent_current. At rest
+       ``vmem`` sits at ``vdd``, and the leak carries only the 4 pA to 6 pA
+       drawn by the off nfet_01v8_lvt devices on ``vmem`` at 85 C. A branch
+       that did conduct at rest is held to 16.7 nA by the energy row, and
+       twice that is still far below 100 nA.
+     - None in the design. The entry is run as the specification names it and
+       its expected miss is listed with this arithmetic. A second entry
+       expects lvs to fail, because a layout-only change breaks the size
+       match. No standing current is added to catch the fault.
+     - Pending: the assembled neuron's layout
+       (``domlet:fault:leak_l_halved``).
+   * - 2
+     - serious
+     - The 1 nA rate bench. Starved at 5 nA, an inverter with a starved
+       pull-up switches at 0.34 V at tt (0.28 V to 0.41 V over the corners).
+       One with a starved pull-down switches at 1.0 V to 1.14 V, where its pfet
+       leaks 19 nA to 27 nA at ff and 85 C and it cannot pull low. An
+       unstarved inverter switches at 0.62 V to 0.66 V but draws 300 pC to
+       2000 pC of crowbar charge along the 1 nA ramp.
+     - The switching point is taken from a DC sweep of the chosen first
+       inverter at its starving current at every corner. The membrane is sized
+       from the kit's C(V) over the swing from ``vdd`` to that point, and the
+       claim that the gate stays in inversion is dropped.
+     - The membrane is sized from C(V) (finding 10). Pending: the
+       switching-point table and its DC sweep test (``domlet:size``,
+       ``domlet:cell:spike_generator``).
+   * - 3
+     - serious
+     - The first spike at every corner, and the 100 pA level at ff and
+       tt_hot. A feedback nfet left on during the spike sinks 4.6 uA to 43 uA
+       against the 1.1 uA to 2.0 uA of a reset pfet of L 4 um, and the
+       membrane latches low. A reset pfet of W 0.42 um and L 1 um leaks 82 pA
+       to 125 pA into ``vmem``, which keeps the 100 pA level from firing. At
+       L 4 um it still leaks 9 pA to 22 pA.
+     - The refractory node opens the feedback path through a series nfet, so
+       the reset does not fight it. The reset pfet is sized for at most 20 pA
+       of off-current at ff and tt_hot. That needs L of 4 um or more, and more
+       than 4 um at W 0.42 um, where 4 um still gives up to 22 pA.
+     - Pending: the reset and refractory cell
+       (``domlet:cell:reset_refractory``), an off-current test on its sized
+       pfet, and spec:rate_span and spec:rate_monotonic at every corner on the
+       assembled neuron.
+   * - 4
+     - serious
+     - The transfer bench at tt with 1 pC per spike, 20 us of dead time and no
+       leak. I/Q alone gives a span of 100 with no margin, and the dead time
+       lowers it to 83 to 86. The mirror's gain also falls from 1.20 at
+       100 pA to 1.14 at 10 nA, with the diode at 164 mV, 83 mV and 64 mV at
+       100 pA (tt, tt_hot, ff at 85 C) and the output at 0.9 V. That alone
+       gives spans of 95, 93 and 90. With no input the mirror output and a
+       1/0.5 um feedback device leak 29 pA (tt_hot) and 54 pA (ff at 85 C)
+       off ``vmem``. This fires a cell with a weaker leak while idd rises by
+       picoamps only.
+     - The budget allows at most 10 us of dead time at 10 nA, a tracking leak
+       of 30 pA to 60 pA at every corner, and at most 10 pA of off-current
+       pulling ``vmem`` down at ff and tt_hot. Each transfer level runs for at
+       least three intervals at the slowest corner, and the 100 pA level is
+       checked at the slow cold crossing. The quiescent bench counts spikes
+       over 50 ms, held at 0 by a project row (amended below, case 1).
+     - The leak bench with the leak_mid_swing and leak_low_swing rows (30 pA
+       to 60 pA with ``vmem`` at 0.9 V and 0.6 V, every corner). Pending:
+       spec:rate_span, the span calculation in ``domlet size``, and
+       ``domlet:row:quiescent_spike_count``.
+   * - 5
+     - serious
+     - ``domlet noise --device pfet_01v8_lvt --w 4 --l 2 --id 1n``. The corner
+       is near 24 Hz, so a fit over 1 Hz to 10 Hz reads -7.5 dB/dec. With the
+       white level removed it reads -8.8 dB/dec (ef 0.88), and the nfet reads
+       -12.0 dB/dec (ef 1.2). Over 1 Hz to 10 kHz the nfet's flicker integral
+       comes within 5% of the log10 fault's figure, so a comparison with
+       simulation lets that fault through.
+     - Every flicker form carries the exponent e, in the PSD, the corner and
+       the integral. The slope is fitted below fc/3 with the plateau
+       subtracted, and the sweep starts at 0.01 Hz when fc is under 100 Hz.
+       The -10 dB/dec line is printed beside the kit's figure, and the pfet's
+       miss is listed. The log10 fault is caught on hand values.
+     - ``tests/test_physics.py`` (corner and integral at exponents of 0.88,
+       0.9 and 1.2, and the pure 1/f integral of 9.21) with the
+       ``[[fault]]`` entry for the flicker_log10 patch. Pending: the noise
+       report (``domlet:noise``).
+   * - 6
+     - serious
+     - A first inverter with a pfet of W 0.42 um and L 2 um starved at
+       150 nA, switching at 0.60 V while ``vmem`` falls at 0.6 mV/us. It draws
+       about 27 pJ before it switches, more than the whole 20 pJ row. At L 4 um
+       and 72 nA it draws 11 pJ to 14 pJ, and at L 14 um and 20 nA it draws
+       3.1 pJ to 4.0 pJ, with the switching point between 0.48 V and 0.68 V
+       over the corners.
+     - The starving current is held to 15 nA or less with a long-L input
+       device sized from the characterisation tables. The feedback stops once
+       the spike latches.
+     - Pending: the spike generator (``domlet:cell:spike_generator``),
+       spec:energy_per_spike at every corner, and the short-circuit charge
+       printed by the spike_energy bench.
+   * - 7
+     - serious
+     - A pfet_01v8_lvt of W 0.42 um and L 0.35 um held off across 1.2 V in
+       the spike generator. It leaks 47 nA at ff, 32 nA at 85 C and 2.4 nA at
+       tt. At ff the same device leaks 1.6 nA at L 0.5 um and 0.11 nA at
+       L 1 um. One such device costs 56 pJ per spike at 1 kHz at ff, and three
+       of them exceed the quiescent limit.
+     - ``domlet size`` refuses a pfet_01v8_lvt shorter than 1 um where it is
+       held off across a supply or against a bias of nanoamps. ``domlet char``
+       writes off-current for L up to 8 um at every corner, including -40 C
+       and 85 C.
+     - Pending: the refusal test (``domlet:size``), the off-current tables
+       (``domlet:char``), and spec:quiescent_current and
+       spec:energy_per_spike at ff and tt_hot.
+   * - 8
+     - serious
+     - The sigma-against-W L patch (sigma fitted against 1/(W L) in place of
+       1/sqrt(W L)) over areas of 1, 4 and 16 um^2. An unweighted fit through
+       the origin is dominated by the 1 um^2 pair, so A_VT moves only from
+       7.72 mV um to 8.26 mV um (+7%). That is inside the ±17% interval that
+       40 runs give.
+     - The fit is weighted by 1/sigma^2, under which the wrong law reads
+       +33%, and the law is judged by the slope and residual of the same fit.
+       A test feeds a noise-free table made from a known A_VT and holds the
+       result to 1%.
+     - Pending: ``tests/test_match.py`` and its ``[[fault]]`` entry
+       (``domlet:match``, ``domlet:fault:sigma_against_wl``).
+   * - 9
+     - minor
+     - The nfet_01v8_lvt mirror device at 1 nA. The kit's effective gamma
+       there is 1.26 against a weak-inversion n/2 of 0.67, so the swapped
+       1/gamma (about 1.5) lies nearer the kit than the correct form does.
+     - The white level is printed against both the EKV gamma and the
+       effective gamma stored by ``domlet char``. The swap is caught on hand
+       values.
+     - ``tests/test_physics.py`` (strong-inversion gamma of 2/3, where the
+       swap gives 3/2) with the ``[[fault]]`` entry for the gamma_inverted
+       patch. Pending: the white-level print (``domlet:noise``).
+   * - 10
+     - minor
+     - The plan's first membrane of 2 pF over a 0.5 V swing. The swing from
+       ``vdd`` to a 0.6 V switching point is 0.6 V, so Q is 1.2 pC (830 Hz at
+       1 nA before dead time). The gate capacitance averaged over that swing
+       is 7.26 fF/um^2 at tt rather than 7.5.
+     - C, Q and area follow from the kit's C(V) over the switching-point range
+       of finding 2.
+     - In part. The membrane uses 7.3 fF/um^2, the tt average over 0.6 V to
+       1.2 V from an ngspice AC sweep of a 5 x 5 um gate (169 fF at 0.6 V,
+       189 fF at 1.2 V). It is drawn as 12 unit gates of W 5 um and L 4.6 um
+       (276 um^2, about 2.0 pF). The membrane bench prints the charge, and the
+       membrane_charge row asks for 1.0 pC to 1.4 pC. Pending: the
+       switching-point range, with the spike generator.
+   * - 11
+     - minor
+     - The match report compares the fitted A_beta with the kit's zero. An
+       interval on a standard deviation cannot contain 0, so the comparison
+       fails on a correct fit.
+     - A_beta is reported as a 95% upper bound and compared with zero within
+       an absolute tolerance stated in the test.
+     - Pending: ``tests/test_match.py`` (``domlet:match``).
+   * - 12
+     - minor
+     - A clean CI checkout that runs ``make lif_neuron`` before
+       ``signoff run``. The Verilog-A fit needs the extracted transfer rates,
+       which exist only after the sign-off run, and the transfer bench printed
+       only the span.
+     - The transfer bench prints the rate of every level. The fit, the
+       OpenVAF compile and the 10% check run in ``domlet build`` after
+       ``signoff run``, reading report.json.
+     - Pending: the Verilog-A test with the full neuron build
+       (``domlet:build``).
+   * - 13
+     - minor
+     - The 60-minute CI budget on two cores was claimed without a count. The
+       plan holds about 150 to 330 ngspice runs. At 5 s of model loading a
+       run this would cost about 28 minutes, but the sign-off decks include
+       the section files directly and load in about 0.26 s. Loading is then
+       nearer 1.5 CPU minutes, and the simulations themselves set the budget.
+     - The plan counts the runs, and this first issue times one whole
+       ``signoff run`` and records the figure with its command.
+     - The CI notes ("CI time"), which record one timed sign-off run and one
+       timed CI run with their commands and the ngspice run count.
+   * - 14
+     - serious
+     - ``domlet char --device nfet_03v3_nvt --l 0.5,1,2`` and a native pair at
+       W = L = 2 um. The model bins end at L 0.908 um, so ngspice stops with
+       "could not find a valid modelname" at L 1 um and the device gets no
+       matching data. At L 0.5 um the threshold is -0.19 V at tt, -0.23 V at
+       ff and -0.26 V at 85 C. A sweep from 0 V then starts at gm/ID of 9.2,
+       7.9 and 6.9 and does not reach weak inversion.
+     - Each device has its own L list and reference geometry. The native
+       device uses L of 0.5, 0.7 and 0.9 um, is matched at L 0.8 um with W of
+       1.25, 5 and 20 um, and is swept from VGS of -0.6 V.
+     - Pending: a test in which L 1 um is refused for nfet_03v3_nvt with the
+       0.5 um to 0.908 um bins in the message, and the committed native
+       tables (``domlet:char``).
+   * - 15
+     - serious
+     - The gamma, log10 and W L patches checked against the worked values or
+       against kit runs. The worked values (4kTR and Pelgrom) call neither
+       gamma nor the flicker integral. The kit's nfet has ef of 1.2, so its
+       true integral over 1 Hz to 10 kHz is 4.21 S(1 Hz), against 9.21 from
+       ln and 4.00 from log10. Its weak-inversion gamma of about 1.25 is also
+       nearer the swapped 1.55 than the long-channel 0.65.
+     - Each closed form is tested where its patch moves the result by 2x or
+       more, held to 1%. The points are gamma in strong inversion (2/3
+       against 3/2), a flicker-only integral at e of 1 (9.21 K against
+       4.00 K), and the fit on a noise-free sigma at one area of 4 um^2, where
+       the patch doubles A_VT. The kit's flicker is integrated with its fitted
+       exponent.
+     - ``tests/test_physics.py`` with the ``[[fault]]`` entries for the
+       gamma_inverted and flicker_log10 patches. Pending: the A_VT case in
+       ``tests/test_match.py`` (``domlet:fault:sigma_against_wl``).
+
+Second review
+-------------
+
+Three more cases came from a second reading of the plan, in "Cases from a
+second review of the plan". All three hold as reasoning on the plan. None was
+simulated, because the parts they concern are not built yet. Each rule below
+stays in the pending list until its part exists.
+
+Spike count at rest
+~~~~~~~~~~~~~~~~~~~
+
+The plan's quiescent bench starts with ``vmem`` at ``vdd`` and counts spikes
+over 50 ms. A spike needs about 1.2 pC, so a first spike inside 50 ms needs a
+net pull-down of 24 pA, while the off-current budget allows 10 pA. The count
+reads 0 even with the leak removed, and it cannot show a cell that fires at
+rest.
+
+The quiescent bench will start ``vmem`` about 100 mV above that corner's
+switching point and run 50 ms with no input. At every corner ``vmem`` must
+rise and the spike count must stay at 0. From that start about 0.2 pC fires
+the cell, so a net pull-down of about 4 pA already shows within the window.
+The row in the pending list is ``domlet:row:quiescent_spike_count``.
+
+Idle synapse output
+~~~~~~~~~~~~~~~~~~~
+
+No row of the plan limits what the synapse sends into ``iin`` with no pulses,
+and the neuron treats that current as input. An output pfet of L 1 um leaks
+82 pA to 125 pA at ff and tt_hot, more than the 30 pA to 60 pA of the leak,
+so the neuron can fire with no presynaptic activity.
+
+The synapse gets a row of the project's own. With no pulses at its input, its
+output current into a node held at the neuron's ``iin`` voltage must be at
+most 10 pA at every corner. After the mirror's gain this adds about 12 pA to
+the neuron's own 10 pA of pull-down, which leaves the leak's 30 pA floor in
+control. The linearity row is defined at each input rate from 10 Hz to 100 Hz
+as the deviation of the mean output from its proportional value (the 100 Hz
+output scaled by rate), in percent of that proportional value. Low rates then
+count as much as high ones. The row in the pending list is
+``domlet:row:synapse_idle_output``.
+
+Spike width and polarity
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan calls the neuron's ``spike`` a rail-to-rail pulse and gives the
+synapse's pulse input no width or polarity. A 10 us spike into a synapse
+weighted for 1 ms pulses gives about 10 pA, against the 0.5 nA to 2 nA that
+the synapse's response row asks for at 100 Hz.
+
+The ``spike`` output is active-high and driven by its own buffer, with a
+minimum and a maximum width into a stated load, held by a project row on the
+neuron. The maximum must fit inside the dead-time budget of 10 us at 10 nA.
+The width limits and the load are set when the spike generator is sized.
+Every synapse bench drives its pulse input with that pulse at both width
+limits, and the synapse's weight is set for it. The row in the pending list
+is ``domlet:row:spike_width``.
