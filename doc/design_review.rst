@@ -81,7 +81,10 @@ Findings
        checked at the slow cold crossing. The quiescent bench counts spikes
        over 50 ms, held at 0 by a project row (amended below, case 1).
      - The leak bench with the leak_mid_swing and leak_low_swing rows (30 pA
-       to 60 pA with ``vmem`` at 0.9 V and 0.6 V, every corner). Pending:
+       to 60 pA with ``vmem`` at 0.9 V and 0.6 V, every corner). The leak is
+       a stack of six 0.42 x 8 um pfets, weak enough that its bias diode
+       stays in saturation at ff and 85 C, where a single 1 x 8 um device
+       carried 159 pA from a 40 pA reference. Pending:
        spec:rate_span, the span calculation in ``domlet size``, and
        ``domlet:row:quiescent_spike_count``.
    * - 5
@@ -161,9 +164,9 @@ Findings
        is 7.26 fF/um^2 at tt rather than 7.5.
      - C, Q and area follow from the kit's C(V) over the switching-point range
        of finding 2.
-     - In part. The membrane uses 7.3 fF/um^2, the tt average over 0.6 V to
-       1.2 V from an ngspice AC sweep of a 5 x 5 um gate (169 fF at 0.6 V,
-       189 fF at 1.2 V). It is drawn as 12 unit gates of W 5 um and L 4.6 um
+     - In part. The membrane uses 7.4 fF/um^2, the tt average over 0.6 V to
+       1.2 V from an ngspice AC sweep of a 5 x 5 um gate (171 fF at 0.6 V,
+       191 fF at 1.2 V). It is drawn as 12 unit gates of W 5 um and L 4.6 um
        (276 um^2, about 2.0 pF). The membrane bench prints the charge, and the
        membrane_charge row asks for 1.0 pC to 1.4 pC. Pending: the
        switching-point range, with the spike generator.

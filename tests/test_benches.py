@@ -6,12 +6,14 @@ from domlet import schematic
 BENCHES = schematic.ROOT / "benches"
 
 
-def test_leak_bias_diode_matches_the_leak_device():
+def test_leak_bias_diode_is_a_copy_of_the_leak_stack():
     deck = (BENCHES / "leak_current.sp").read_text()
-    found = re.search(r"^Xbias vlk vlk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=(\S+) L=(\S+)$", deck, re.M)
-    assert found, "leak bench has no diode-connected bias pfet"
+    stack = re.findall(r"^Xbias\d+ (\S+) vlk (\S+) vdd sky130_fd_pr__pfet_01v8_lvt W=(\S+) L=(\S+)$", deck, re.M)
     leak = schematic.load_sizes()["leak"]
-    assert (float(found[1]), float(found[2])) == (leak["w"], leak["l"])
+    assert len(stack) == leak["units"]
+    assert all((float(w), float(l)) == (leak["w"], leak["l"]) for _, _, w, l in stack)
+    assert stack[0][1] == "vdd" and stack[-1][0] == "vlk"
+    assert all(stack[i][0] == stack[i + 1][1] for i in range(len(stack) - 1)), "bias stack is not in series"
 
 
 def test_every_bench_has_a_title_line_and_prints_its_figures():

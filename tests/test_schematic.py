@@ -23,8 +23,10 @@ def test_device_counts_and_sizes_follow_sizes_file():
     membrane = device_lines(schematic.render("lif_membrane", sizes))
     assert len(membrane) == sizes["membrane"]["units"]
     leak = device_lines(schematic.render("lif_leak", sizes))
-    assert len(leak) == 1 and "pfet_01v8_lvt.sym" in leak[0]
-    assert f"W={sizes['leak']['w']}" in leak[0] and f"L={sizes['leak']['l']}" in leak[0]
+    assert len(leak) == sizes["leak"]["units"]
+    for line in leak:
+        assert "pfet_01v8_lvt.sym" in line
+        assert f"W={sizes['leak']['w']}" in line and f"L={sizes['leak']['l']}" in line
 
 
 def test_mirror_is_two_devices_of_equal_size():
@@ -39,10 +41,12 @@ def test_mirror_is_two_devices_of_equal_size():
 
 
 def test_pfet_drain_and_source_land_on_the_symbol_pins():
-    text = schematic.render("lif_leak", {"leak": {"device": "pfet_01v8_lvt", "w": 1.0, "l": 8.0}})
+    text = schematic.render("lif_leak", {"leak": {"device": "pfet_01v8_lvt", "w": 1.0, "l": 8.0, "units": 2}})
     # pfet symbol: source pin at (20, -30), drain pin at (20, 30)
-    assert "C {lab_pin.sym} 20 30 0 1 {name=l_ML_d sig_type=std_logic lab=vmem}" in text
-    assert "C {lab_pin.sym} 20 -30 0 1 {name=l_ML_s sig_type=std_logic lab=vdd}" in text
+    assert "C {lab_pin.sym} 20 30 0 1 {name=l_ML1_d sig_type=std_logic lab=n1}" in text
+    assert "C {lab_pin.sym} 20 -30 0 1 {name=l_ML1_s sig_type=std_logic lab=vdd}" in text
+    assert "C {lab_pin.sym} 180 30 0 1 {name=l_ML2_d sig_type=std_logic lab=vmem}" in text
+    assert "C {lab_pin.sym} 180 -30 0 1 {name=l_ML2_s sig_type=std_logic lab=n1}" in text
 
 
 @pytest.mark.parametrize("bad", [0, -1.0, "3", True, None])

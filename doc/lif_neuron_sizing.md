@@ -6,7 +6,7 @@ The input mirror, the membrane capacitor and the leak are sized here by hand, fr
 |---|---|---|---|---|
 | lif_mirror | nfet_01v8_lvt | 3 x 4 | 2 a side, ABBA, one dummy at each end | 6% current mismatch at 1 nA |
 | lif_membrane | nfet_01v8_lvt | 5 x 4.6 | 12, in 4 columns | 1.2 pC between 0.6 V and 1.2 V |
-| lif_leak | pfet_01v8_lvt | 1 x 8 | 1 | 30 pA to 60 pA at every corner |
+| lif_leak | pfet_01v8_lvt | 0.42 x 8 | 6, in series | 30 pA to 60 pA at every corner |
 
 ## Input mirror
 
@@ -30,7 +30,9 @@ The real switching point is set by the starved first inverter and moves with the
 
 ## Leak
 
-The leak is a long pfet_01v8_lvt from vdd to vmem, biased by vlk. A bias generator makes vlk from a diode-connected pfet of the same size fed by a reference current, so the leak is a 1:1 mirror copy that tracks the corner. With 40 pA of reference the leak carries 40 pA to 51 pA over the five corners. L = 8 um keeps the drain-induced gain small, so the leak changes by only 1 pA between vmem at 0.9 V and at 0.6 V. W = 1 um keeps the gate area, and with it the area of the cell, small.
+The leak is a long pfet_01v8_lvt from vdd to vmem, biased by vlk. A bias generator makes vlk from a diode-connected copy of the leak fed by a reference current, so the leak is a 1:1 mirror copy that tracks the corner. The reference is 40 pA.
+
+The first cut was a single 1 x 8 um device. It gave 40 pA to 51 pA over the five corners, but at the fast and hot crossing (ff at 85 C) it carried 159 pA. There the device leaks 136 pA at VGS = 0, more than the 40 pA reference, so the bias diode sits at a VSG of 8 mV with the same 8 mV across it, far out of saturation, and the copy in saturation carries four times the reference. The diode must carry its reference well above its own off-current at every corner, so the stack is made weak. Six devices of 0.42 x 8 um in series act as one device of W/L = 1/114, about a fourteenth of the first cut. The leak then tracks within 39.6 pA to 41.1 pA over the five corners and reads 51 pA at ff and 85 C. A stack of three gave 64 pA there. L = 8 um a device also keeps the drain-induced gain small, so the leak changes by only 0.5 pA between vmem at 0.9 V and at 0.6 V.
 
 ## Schematic figures
 
@@ -40,7 +42,7 @@ These come from `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner 
 |---|---|---|---|---|---|
 | mirror noise, 1 Hz to 10 kHz (% of 1 nA) | 0.357 | 0.358 | 0.357 | 0.347 | 0.361 |
 | membrane charge, 0.6 V to 1.2 V (pC) | 1.221 | 1.215 | 1.226 | 1.231 | 1.213 |
-| leak at vmem 0.9 V (pA) | 40.6 | 40.1 | 42.2 | 39.9 | 49.9 |
-| leak at vmem 0.6 V (pA) | 41.6 | 41.1 | 43.3 | 41.0 | 51.0 |
+| leak at vmem 0.9 V (pA) | 40.1 | 39.9 | 40.3 | 39.8 | 40.7 |
+| leak at vmem 0.6 V (pA) | 40.5 | 40.3 | 40.7 | 40.3 | 41.1 |
 
-The mirror ratio's sigma/mean over 30 samples at tt is 4.3% on the schematic, against the 4.7% estimate above.
+The mirror ratio's sigma/mean over 30 samples at tt is 4.3% on the schematic, against the 4.7% estimate above. The leak at the two crossings, from `signoff sim signoff/lif_neuron.toml leak --schematic --corner ff --at temp=85` and the same at ss and -40 C, is 50.8 pA and 39.6 pA at vmem 0.9 V.
