@@ -1,4 +1,4 @@
-"""Our sky130 technology for laygo2: layers, rules, device templates, grids and GDS export."""
+"""The project's sky130 technology for laygo2, with layers, rules, device templates, grids and GDS export."""
 
 import argparse
 import os
@@ -30,6 +30,7 @@ LAYERS = {
     "nsdm": {"drawing": (93, 44)},
     "psdm": {"drawing": (94, 20)},
     "lvtn": {"drawing": (125, 44)},
+    "prboundary": {"drawing": (235, 4)},
 }
 
 # Rule values in nm, as the kit's Magic and KLayout decks give them
@@ -53,7 +54,6 @@ LI_LICON_END_ENCLOSURE = 80       # li.5
 MCON = 170                        # ct.1
 MET1_MCON_ENCLOSURE = 30          # met1.4
 MET1_MCON_END_ENCLOSURE = 60      # met1.5
-MET1_AREA = 83000                 # met1.6, in nm^2
 VIA = 150                         # via.1a
 MET_VIA_ENCLOSURE = 55            # via.4a, met2.4
 MET_VIA_END_ENCLOSURE = 85        # via.5a, met2.5
@@ -121,7 +121,8 @@ def draw_mos(params):
             center = SD_CENTER + column * pitch
             name = f"sd{column}_{row}"
             for index, y in enumerate(licon_ys):
-                elements[f"{name}_licon{index}"] = rect("licon1", center - LICON // 2, y, center + LICON // 2, y + LICON)
+                elements[f"{name}_licon{index}"] = rect("licon1", center - LICON // 2, y,
+                                                        center + LICON // 2, y + LICON)
             stripe = rect("li1", center - LI_WIDTH // 2, licon_ys[0] - LI_LICON_END_ENCLOSURE,
                           center + LI_WIDTH // 2, licon_ys[-1] + LICON + LI_LICON_END_ENCLOSURE)
             elements[name] = stripe
@@ -135,14 +136,16 @@ def draw_mos(params):
         elements[f"poly{finger}"] = rect("poly", left, -POLY_ENDCAP, left + length, head_top)
         xs = cut_row(left + GATE_PAD_INSET, left + length - GATE_PAD_INSET, margin=LI_LICON_END_ENCLOSURE)
         for index, x in enumerate(xs):
-            elements[f"g{finger}_licon{index}"] = rect("licon1", x, head_bottom, x + LICON, head_bottom + LICON)
+            elements[f"g{finger}_licon{index}"] = rect("licon1", x, head_bottom,
+                                                       x + LICON, head_bottom + LICON)
         head_licons += xs
     gate = rect("li1", head_licons[0] - LI_LICON_END_ENCLOSURE, head_bottom,
                 head_licons[-1] + LICON + LI_LICON_END_ENCLOSURE, head_bottom + LICON)
     elements["gate"] = gate
     pins["gate"] = Pin(xy=gate.xy, layer=["li1", "pin"], netname="gate")
     elements["npc"] = rect("npc", head_licons[0] - NPC_LICON_ENCLOSURE, head_bottom - NPC_LICON_ENCLOSURE,
-                           head_licons[-1] + LICON + NPC_LICON_ENCLOSURE, head_bottom + LICON + NPC_LICON_ENCLOSURE)
+                           head_licons[-1] + LICON + NPC_LICON_ENCLOSURE,
+                           head_bottom + LICON + NPC_LICON_ENCLOSURE)
 
     # implant, threshold and well
     implant = "nsdm" if kind == "n" else "psdm"
@@ -155,6 +158,9 @@ def draw_mos(params):
         elements["nwell"] = rect("nwell", -NWELL_ENCLOSURE, -NWELL_ENCLOSURE,
                                  right + NWELL_ENCLOSURE, top + NWELL_ENCLOSURE)
     return elements, pins, np.array([right, top])
+
+
+TAP_FOR = {"n": "p", "p": "n"}
 
 
 def draw_tap(params):
@@ -196,7 +202,7 @@ def draw_via(cut, size, lower, lower_pad, upper, upper_pad):
     return draw
 
 
-def template(name, draw):
+def template(template_name, draw):
     """Wrap a drawing function as a laygo2 template whose instances carry plain rectangles."""
 
     def bbox(params):
@@ -211,19 +217,16 @@ def template(name, draw):
                                native_elements=elements, shape=shape, pitch=pitch, unit_size=size,
                                pins=pin_shapes, transform=transform, params=params)
 
-    template_name = name
-    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=template_name)
 
 
 def load_templates():
     library = laygo2.object.database.TemplateLibrary(name=LIBRARY)
     library.append(template("mos", draw_mos))
     library.append(template("tap", draw_tap))
-    # mcon pads: li1 needs no enclosure, met1 takes the wide side along the wire
-    library.append(template("mcon_h", draw_via("mcon", MCON, "li1", (MCON, MCON),
+    # via pads are long along the horizontal met1 wire, where the enclosure rule wants its end margin
+    library.append(template("mcon", draw_via("mcon", MCON, "li1", (MCON, MCON),
                                               "met1", (2 * MET1_WIRE_END, MET1_WIRE))))
-    library.append(template("mcon_v", draw_via("mcon", MCON, "li1", (MCON, MCON),
-                                              "met1", (MET1_WIRE, 2 * MET1_WIRE_END))))
     library.append(template("via1", draw_via("via", VIA, "met1", (2 * VIA1_WIRE_END, VIA1_WIRE),
                                              "met2", (VIA1_WIRE, 2 * VIA1_WIRE_END))))
     return library
@@ -243,17 +246,20 @@ def placement_grid():
 
 ROUTING = {
     # (vertical layer, horizontal layer): via, vertical width and end, horizontal width and end
-    ("li1", "met1"): ("mcon_h", LI_WIDTH, MCON // 2, MET1_WIRE, MET1_WIRE_END),
+    ("li1", "met1"): ("mcon", LI_WIDTH, MCON // 2, MET1_WIRE, MET1_WIRE_END),
     ("met2", "met1"): ("via1", VIA1_WIRE, VIA1_WIRE_END, VIA1_WIRE, VIA1_WIRE_END),
 }
 
 
-def routing_grid(name, vertical, horizontal, xs, ys, widths=None):
-    """A routing grid on the given tracks; widths may widen single horizontal tracks ({y: width})."""
+def routing_grid(name, vertical, horizontal, xs, ys):
+    """A routing grid with vertical wires at xs and horizontal wires at ys.
+
+    The tracks follow the placed devices rather than a fixed pitch. The scope spans the whole
+    cell, so laygo2's circular grid never repeats inside it.
+    """
     via, vwidth, vend, hwidth, hend = ROUTING[(vertical, horizontal)]
     xs, ys = sorted(set(xs)), sorted(set(ys))
     span = max(xs[-1], ys[-1]) - min(xs[0], ys[0]) + 1
-    hwidths = [max(hwidth, (widths or {}).get(y, 0)) for y in ys]
 
     def mapping(values, dtype=int):
         return CircularMapping(elements=values, dtype=dtype)
@@ -262,7 +268,7 @@ def routing_grid(name, vertical, horizontal, xs, ys, widths=None):
         name=name,
         vgrid=OneDimGrid(name=f"{name}_x", scope=[xs[0], xs[0] + span], elements=xs),
         hgrid=OneDimGrid(name=f"{name}_y", scope=[ys[0], ys[0] + span], elements=ys),
-        vwidth=mapping([vwidth] * len(xs)), hwidth=mapping(hwidths),
+        vwidth=mapping([vwidth] * len(xs)), hwidth=mapping([hwidth] * len(ys)),
         vextension=mapping([vend] * len(xs)), hextension=mapping([hend] * len(ys)),
         vextension0=mapping([vend] * len(xs)), hextension0=mapping([hend] * len(ys)),
         vlayer=mapping([[vertical, "drawing"]] * len(xs), object),
@@ -282,7 +288,7 @@ def center_y(shape):
 
 
 def cover(design, layer, instances, margin):
-    """One rectangle over the instances' footprints plus a margin, to merge implants of neighbouring devices."""
+    """One rectangle over the instances' footprints and a margin, to merge implants of neighbours."""
     boxes = np.array([np.sort(instance.bbox, axis=0) for instance in instances])
     lower, upper = boxes[:, 0].min(axis=0) - margin, boxes[:, 1].max(axis=0) + margin
     design.append(rect(layer, *lower, *upper))
@@ -298,11 +304,15 @@ def arguments(cell):
 
 
 def read_sizes(path, section):
-    """One section of the sizes file, lengths converted from um to nm."""
+    """One section of the sizes file, lengths in nm and the device as template parameters."""
     with open(path, "rb") as file:
         sizes = tomllib.load(file)[section]
     for key in ("w", "l"):
         sizes[key] = snap(sizes[key] * 1000)
+    device = sizes.get("device", "")
+    if device not in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"):
+        raise SystemExit(f"[{section}] device {device!r} has no template here")
+    sizes["device"] = {"kind": device[0], "lvt": device.endswith("_lvt"), "w": sizes["w"], "l": sizes["l"]}
     return sizes
 
 
@@ -318,7 +328,8 @@ def export(library, cell, path):
 
     laygo2's gdspy export writes its integer coordinates as um and puts pin text on layer 0,
     so we scale by 1/1000 (our coordinates are nm) and move each pin's text to the label
-    purpose of its layer, where Magic and the sign-off read it.
+    purpose of its layer, where Magic and the sign-off read it. We also draw the boundary over
+    everything drawn, since Magic leaves NPC out of the LEF size unless a boundary sets it.
     """
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     with tempfile.TemporaryDirectory() as folder:
@@ -336,6 +347,7 @@ def export(library, cell, path):
     layout.transform(kdb.ICplxTrans(1 / 1000))
     for index in layout.layer_indexes():
         top.shapes(index).clear(kdb.Shapes.STexts)
+    top.shapes(layout.layer(*LAYERS["prboundary"]["drawing"])).insert(top.bbox())
     for pin in library[cell].pins.values():
         layer, _ = pin.layer
         box = kdb.DBox(*(np.sort(pin.xy, axis=0).flatten() / 1000))
