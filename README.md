@@ -30,7 +30,17 @@ Python packages (from `pyproject.toml`): numpy, scipy, pandas, spicelib, jinja2 
 
 ## Layout
 
-The layout generators in `layout/` are built on laygo2, on our own sky130 technology for it: MOSFET templates with contacts, substrate and well taps, and placement and routing grids on li1, met1 and met2. No kit layout cell is used.
+The layout generators in `layout/` are built on laygo2, on our own sky130 technology for it (`layout/sky130.py`): MOSFET, tap and via templates, a 5 nm placement grid, and routing grids on li1, met1 and met2. laygo2 places the devices, routes them and writes the GDS. No kit layout cell or kit device generator is used.
+
+klayout.db stands in where laygo2 0.6.9 can't serve:
+
+| need | what laygo2 does | what we do |
+|---|---|---|
+| GDS units | its GDS export ignores the scale arguments and writes the integer grid coordinates as um | klayout.db rescales the file by 1/1000 |
+| port labels | pin text lands on layer 0/0, and Text objects are not exported | klayout.db moves the text to met1 label (68/5) over the met1 pin shape (68/16) |
+| cell boundary | none | klayout.db draws a 235/4 boundary over the whole cell, because Magic otherwise leaves the NPC out of the LEF size |
+
+Vias are drawn as our own templates too, because laygo2 exports a plain instance as a reference to a cell that is not in the file. Magic writes the LEF views (`layout/lef.tcl`).
 
 ## Files
 
