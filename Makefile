@@ -2,7 +2,8 @@
 
 CELLS   := lif_mirror lif_membrane lif_leak
 VENV    ?= .venv
-PY      := $(VENV)/bin/python
+# the project's venv where there is one, else the python on PATH (planted-fault copies have no venv)
+PY      ?= $(firstword $(wildcard $(VENV)/bin/python) python3)
 SIZES   := designs/lif_neuron/sizes.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -16,18 +17,18 @@ LEFS     := $(CELLS:%=build/lef/%.lef)
 
 all: cells
 
-venv: $(PY)
+venv: $(VENV)/bin/python
 
-$(PY): pyproject.toml
+$(VENV)/bin/python: pyproject.toml
 	python3.11 -m venv $(VENV) || python3 -m venv $(VENV)
-	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q -e .
+	$@ -m pip install -q --upgrade pip
+	$@ -m pip install -q -e .
 	touch $@
 
 cells: $(NETLISTS) $(LAYOUTS) $(LEFS)
 
 # The .sch files are committed; this rewrites them after a change of sizes or templates.
-schematics: $(PY)
+schematics:
 	$(PY) -m domlet.cli schematic
 
 # xschem wants a HOME with a .xschem folder, and undo in memory when many runs start at once
@@ -37,7 +38,7 @@ build/netlist/%.spice: cells/%.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
-build/gds/%.gds: layout/%.py layout/sky130.py $(SIZES) | $(PY)
+build/gds/%.gds: layout/%.py layout/sky130.py $(SIZES)
 	@mkdir -p build/gds
 	$(PY) layout/$*.py --sizes $(SIZES) --gds $@
 
@@ -47,7 +48,7 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	    || { cat build/lef/$*.magic.log; exit 1; }
 	@test -s $@ || { cat build/lef/$*.magic.log; echo "magic wrote no $@"; exit 1; }
 
-test: $(PY)
+test:
 	$(PY) -m pytest -q
 
 signoff: cells

@@ -5,7 +5,7 @@ CI runs `.ci/run` on a clean clone: it installs the venv, builds the three core 
 | what | command | wall time |
 |---|---|---|
 | one whole sign-off | `time signoff run signoff/lif_neuron.toml`, after `make cells` | 7.6 s |
-| one whole CI run | `git clone . /tmp/ci1 && cd /tmp/ci1 && HOME=$(mktemp -d) bash .ci/run` | 49 s, of which 11 s after the venv install |
+| one whole CI run | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) bash .ci/run` | 49 s, of which 11 s after the venv install |
 
 The sign-off made 47 ngspice runs, counted as the run folders under `build/signoff/lif_neuron/spec/`:
 
