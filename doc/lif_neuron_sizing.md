@@ -45,4 +45,4 @@ These come from `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner 
 | leak at vmem 0.9 V (pA) | 40.1 | 39.9 | 40.3 | 39.8 | 40.7 |
 | leak at vmem 0.6 V (pA) | 40.5 | 40.3 | 40.7 | 40.3 | 41.1 |
 
-The mirror ratio's sigma/mean over 30 samples at tt is 4.3% on the schematic, against the 4.7% estimate above. The leak at the two crossings, from `signoff sim signoff/lif_neuron.toml leak --schematic --corner ff --at temp=85` and the same at ss and -40 C, is 50.8 pA and 39.6 pA at vmem 0.9 V.
+The mirror ratio's sigma/mean over 30 samples at tt is 4.3% on the schematic, against the 4.7% estimate above. The row holds it at every corner. The thermal voltage makes the cold corner the worst: at -40 C, UT is 20.1 mV and the same formula gives 6.0%. The extracted mirror reads 5.5% there (`signoff sim signoff/lif_neuron.toml mirror_ratio --corner tt_cold --samples 30`), lower than the estimate partly because the row divides by a mean ratio near 1.2, not 1. The other corners read 3.6% (tt_hot) to 4.3% (ss, ff). The margin at tt_cold is thin for a 30-sample estimate; units of 3 x 5 um would give about 4.9% there by the same scaling; they are not drawn, and whether they fit the mirror's 150 um^2 budget is left to `domlet size`. The leak at the two crossings, from `signoff sim signoff/lif_neuron.toml leak --schematic --corner ff --at temp=85` and the same at ss and -40 C, is 50.8 pA and 39.6 pA at vmem 0.9 V.
