@@ -27,9 +27,13 @@ $(VENV)/bin/python: pyproject.toml
 
 cells: $(NETLISTS) $(LAYOUTS) $(LEFS)
 
-# The .sch files are committed; this rewrites them after a change of sizes or templates.
-schematics:
-	$(PY) -m domlet.cli schematic
+# The .sch files are committed as generated; a change of sizes, templates or their generator
+# rewrites them before their netlists are written, also under make -j.
+SCHEMATICS := $(CELLS:%=cells/%.sch)
+schematics: $(SCHEMATICS)
+
+cells/%.sch: cells/templates/%.sch.j2 cells/templates/devices.j2 domlet/schematic.py $(SIZES)
+	$(PY) -m domlet.cli schematic $*
 
 # xschem wants a HOME with a .xschem folder, and undo in memory when many runs start at once
 build/netlist/%.spice: cells/%.sch
