@@ -4,7 +4,7 @@ The input mirror, the membrane capacitor and the leak are sized here by hand, fr
 
 | cell | device | unit W x L (um) | units | why |
 |---|---|---|---|---|
-| lif_mirror | nfet_01v8_lvt | 3 x 4 | 2 a side, ABBA, one dummy at each end | 6% current mismatch at 1 nA |
+| lif_mirror | nfet_01v8_lvt | 4.2 x 4 | 2 a side, ABBA, one dummy at each end | 6% current mismatch at 1 nA at every corner |
 | lif_membrane | nfet_01v8_lvt | 5 x 4.6 | 12, in 4 columns | 1.2 pC between 0.6 V and 1.2 V |
 | lif_leak | pfet_01v8_lvt | 0.42 x 8 | 6, in series | 30 pA to 60 pA at every corner |
 
@@ -18,7 +18,13 @@ The kit lists `sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456 mV um` per device,
 
     W L = (7.72 / (0.06 x 1.3 x 25.85))^2 = 14.7 um^2
 
-per device. We take two units of 3 x 4 um a side, so W L = 24 um^2 and the estimate is 4.7%. The margin is there because the sign-off judges sigma/mean over only 30 samples, and such an estimate has a spread of about 13% of itself. L = 4 um keeps the output conductance low. The mirror still gains 1.17 at 1 nA with its output at 0.9 V and the diode at 0.22 V, which is drain-induced barrier lowering and not mismatch.
+per device at 27 C. The project's row holds the mirror to 6% at every corner, and the thermal voltage makes the cold one the worst: at -40 C, UT is 20.1 mV and 6% needs
+
+    W L = (7.72 / (0.06 x 1.3 x 20.1))^2 = 24.3 um^2
+
+We take two units of 4.2 x 4 um a side, so W L = 33.6 um^2, and the estimate is 5.1% at -40 C and 4.0% at 27 C. L = 4 um keeps the output conductance low. The mirror still gains 1.17 at 1 nA with its output at 0.9 V and the diode at 0.21 V (schematic, tt), which is drain-induced barrier lowering and not mismatch. The drawn mirror with its dummies takes 146 um^2 of its 150 um^2 allotment.
+
+The first cut was two units of 3 x 4 um a side (24 um^2, estimates 4.7% at 27 C and 6.0% at -40 C). Its 30 fixed-seed samples read 5.5% at tt_cold and met the row, but 300 samples at tt_cold read 6.24% and missed it (`signoff sim signoff/lif_neuron.toml mirror_ratio --corner tt_cold --samples 300`). A 30-sample sigma/mean has a spread of about 13% of itself, so the gate alone could not tell. Within the allotment, the drawn area goes as (W + 1.17 um)(6 L + 3.24 um) for this row of six devices (a fit that matches every size drawn here to 0.1 um^2), and at these sizes a wider unit costs a little less area than a longer one for the same W L. The four sizes tried, all clean in DRC and LVS and run with the same 300 samples at tt_cold: 4 x 4.5 um (156 um^2, 5.0%), 3.5 x 5 um (155 um^2, 5.4%), 4 x 5 um (172 um^2, 5.1%) and 5 x 4 um (168 um^2, 5.0%), all over the allotment. 4.2 x 4 um reads 5.43% at tt_cold and 4.32% at tt over 300 samples.
 
 The mirror's noise is mostly shot noise. Two devices at 1 nA give 4qI over 10 kHz, or 2.5 pA rms, which is 0.25% of the bias. Flicker noise adds to that, and the schematic bench reads 0.36%, far inside the 5% row.
 
@@ -40,9 +46,9 @@ These come from `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner 
 
 | figure | tt | ss | ff | tt_cold | tt_hot |
 |---|---|---|---|---|---|
-| mirror noise, 1 Hz to 10 kHz (% of 1 nA) | 0.357 | 0.358 | 0.357 | 0.347 | 0.361 |
+| mirror noise, 1 Hz to 10 kHz (% of 1 nA) | 0.364 | 0.365 | 0.363 | 0.352 | 0.368 |
 | membrane charge, 0.6 V to 1.2 V (pC) | 1.221 | 1.215 | 1.226 | 1.231 | 1.213 |
 | leak at vmem 0.9 V (pA) | 40.1 | 39.9 | 40.3 | 39.8 | 40.7 |
 | leak at vmem 0.6 V (pA) | 40.5 | 40.3 | 40.7 | 40.3 | 41.1 |
 
-The mirror ratio's sigma/mean over 30 samples at tt is 4.3% on the schematic, against the 4.7% estimate above. The row holds it at every corner. The thermal voltage makes the cold corner the worst: at -40 C, UT is 20.1 mV and the same formula gives 6.0%. The extracted mirror reads 5.5% there (`signoff sim signoff/lif_neuron.toml mirror_ratio --corner tt_cold --samples 30`), lower than the estimate partly because the row divides by a mean ratio near 1.2, not 1. The other corners read 3.6% (tt_hot) to 4.3% (ss, ff). The margin at tt_cold is thin for a 30-sample estimate; units of 3 x 5 um would give about 4.9% there by the same scaling; they are not drawn, and whether they fit the mirror's 150 um^2 budget is left to `domlet size`. The leak at the two crossings, from `signoff sim signoff/lif_neuron.toml leak --schematic --corner ff --at temp=85` and the same at ss and -40 C, is 50.8 pA and 39.6 pA at vmem 0.9 V.
+The mirror ratio's sigma/mean over 30 samples at tt is 3.8% on the schematic, against the 4.0% estimate above. On the extracted mirror the 30 samples of the sign-off read 3.8% at tt, ss and ff, 3.2% at tt_hot and 4.8% at tt_cold (`signoff sim signoff/lif_neuron.toml mirror_ratio --corner CORNER --samples 30`). The leak at the two crossings, from `signoff sim signoff/lif_neuron.toml leak --schematic --corner ff --at temp=85` and the same at ss and -40 C, is 50.8 pA and 39.6 pA at vmem 0.9 V.
