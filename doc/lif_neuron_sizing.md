@@ -52,3 +52,15 @@ These come from `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner 
 | leak at vmem 0.6 V (pA) | 40.5 | 40.3 | 40.7 | 40.3 | 41.1 |
 
 The mirror ratio's sigma/mean over 30 samples at tt is 3.8% on the schematic, against the 4.0% estimate above. On the extracted mirror the 30 samples of the sign-off read 3.8% at tt, ss and ff, 3.2% at tt_hot and 4.8% at tt_cold (`signoff sim signoff/lif_neuron.toml mirror_ratio --corner CORNER --samples 30`). The leak at the two crossings, from `signoff sim signoff/lif_neuron.toml leak --schematic --corner ff --at temp=85` and the same at ss and -40 C, is 50.8 pA and 39.6 pA at vmem 0.9 V.
+
+## Crossings
+
+Each bench was run once on the extracted cells at the two crossings that the corner ranges allow, slow and cold (ss at -40 C) and fast and hot (ff at 85 C), with `signoff sim signoff/lif_neuron.toml BENCH --corner ss --at temp=-40` and the same at ff and `temp=85`, after the mirror was widened. All rows are met there. The leak's two crossings are rows of the sign-off (leak_slow_cold and leak_fast_hot), since the first-cut leak missed at ff and 85 C; the others stay as this record.
+
+| figure | ss, -40 C | ff, 85 C |
+|---|---|---|
+| mirror noise, 1 Hz to 10 kHz (% of 1 nA) | 0.353 | 0.367 |
+| mirror ratio sigma/mean, 30 samples (%) | 4.76 | 3.16 |
+| mirror ratio sigma/mean, 300 samples (%) | 5.43 | 3.64 |
+| membrane charge, 0.6 V to 1.2 V (pC) | 1.236 | 1.227 |
+| leak at vmem 0.9 V (pA), from the sign-off rows | 39.6 | 51.0 |
