@@ -42,7 +42,7 @@ The first cut was a single 1 x 8 um device. It gave 40 pA to 51 pA over the five
 
 ## Schematic figures
 
-These come from `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner CORNER` for each bench and corner, run on the first-cut schematics. The mirror ratio spread is over 30 mismatch samples at tt (`signoff sim signoff/lif_neuron.toml mirror_ratio --schematic --corner tt`). The figures on the extracted cells are in the sign-off report.
+These come from `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner CORNER` for each bench and corner, run on the schematics at the sizes in the table above (the mirror at 4.2 um units), at commit 0017b10. The mirror ratio spread is over 30 mismatch samples at tt (`signoff sim signoff/lif_neuron.toml mirror_ratio --schematic --corner tt`). The figures on the extracted cells are in the sign-off report.
 
 | figure | tt | ss | ff | tt_cold | tt_hot |
 |---|---|---|---|---|---|
