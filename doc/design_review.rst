@@ -301,11 +301,13 @@ inversion the current mismatch goes as 1/UT, so at -40 C the same mirror is
 about 1.3 times worse, and the project's own row holds the mirror to 6% at
 every corner. The first-cut mirror of two 3 x 4 um units a side met that row
 with its 30 seeded samples (5.5% at tt_cold) and missed it over 300 samples
-(6.24%). A 30-sample sigma/mean scatters by about 13% of itself, so the gate
+(6.24%), both from ``signoff sim signoff/lif_neuron.toml mirror_ratio
+--corner tt_cold`` with ``--samples 30`` and ``--samples 300`` on the extracted
+mirror. A 30-sample sigma/mean scatters by about 13% of itself, so the gate
 could not see a miss this close to the limit.
 
 The units are widened to 4.2 x 4 um, which reads 5.43% over 300 samples at
-tt_cold and keeps the mirror inside its 150 um^2 allotment. A second row,
+tt_cold (the sign-off run at commit 0017b10) and keeps the mirror inside its 150 um^2 allotment. A second row,
 ``mirror_ratio_mismatch_cold``, runs the 300 samples at tt_cold in every
 sign-off, and the ``mirror_first_cut_width`` fault puts the 3 um units back
 and must fail it. The calculation and the sizes tried are in "First-cut sizing
