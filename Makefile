@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells schematics venv test signoff lock clean
+.PHONY: all cells schematics venv test signoff lock clean char bench-char
 .DELETE_ON_ERROR:
 
 all: cells
@@ -54,6 +54,14 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 
 test:
 	$(PY) -m pytest -q
+
+# Regenerates the committed device tables, plots and summaries under data/char
+char:
+	$(PY) -m domlet.cli char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt
+
+# Times char with the section headers against a .lib load per run; writes doc/performance.md
+bench-char:
+	$(PY) -m domlet.bench_char
 
 signoff: cells
 	signoff run signoff/lif_neuron.toml

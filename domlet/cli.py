@@ -1,12 +1,12 @@
 """The domlet command."""
 
 import argparse
+import shlex
 import sys
 
-from domlet import schematic
+from domlet import char, kit, schematic, spice
 
 NOT_BUILT = {
-    "char": "device characterisation",
     "noise": "the single-device noise bench",
     "match": "the pair Monte Carlo",
     "size": "sizing from the characterisation tables",
@@ -22,7 +22,37 @@ def run_schematic(arguments):
     return 0
 
 
+def number_list(text):
+    values = []
+    for word in text.split(","):
+        try:
+            values.append(float(word))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{word!r} is not a number") from None
+    return values
+
+
+def name_list(text):
+    return [word for word in text.split(",") if word]
+
+
+def run_char(arguments):
+    if arguments.l and len(arguments.device) > 1:
+        raise char.CharError("--l goes with one device; each device has its own default L list")
+    command = "domlet " + " ".join(shlex.quote(word) for word in arguments.words)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise char.CharError(f"--jobs must be at least 1, got {arguments.jobs}")
+    written = char.characterise(
+        arguments.device, arguments.l, arguments.corners, arguments.off_corners,
+        out=arguments.out, build=arguments.build, jobs=arguments.jobs,
+        lib_load=arguments.lib_load, command=command)
+    for folder in written:
+        print(f"wrote {folder}")
+    return 0
+
+
 def main(argv=None):
+    words = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="domlet", description="Sizes SKY130 neuromorphic cells.")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -32,11 +62,27 @@ def main(argv=None):
     drawn.add_argument("--out", default=str(schematic.ROOT / "cells"), help="folder for the .sch files")
     drawn.set_defaults(handler=run_schematic)
 
+    measured = commands.add_parser("char", help="gm/ID, ID/W, gm/gds, fT and off-current tables")
+    measured.add_argument("--device", type=name_list, required=True,
+                          help=f"one or more of {', '.join(kit.DEVICES)}, comma-separated")
+    measured.add_argument("--l", type=number_list, help="lengths in um (default: the device's own list)")
+    measured.add_argument("--corners", type=name_list, default=["tt", "ss", "ff"],
+                          help="corners of the sweeps (default tt,ss,ff)")
+    measured.add_argument("--off-corners", type=name_list, default=list(kit.CORNERS),
+                          help=f"corners of the off-current table (default {','.join(kit.CORNERS)})")
+    measured.add_argument("--out", default=str(char.DATA), help="folder of the tables")
+    measured.add_argument("--build", default=str(char.BUILD), help="folder of the run folders and model headers")
+    measured.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the cores)")
+    measured.add_argument("--lib-load", action="store_true",
+                          help="load each run through .lib of the combined library (for timing only)")
+    measured.set_defaults(handler=run_char)
+
     for name, what in NOT_BUILT.items():
         stub = commands.add_parser(name, help=f"{what} (not built yet)")
         stub.set_defaults(handler=None, what=what)
 
-    arguments, unknown = parser.parse_known_args(argv)
+    arguments, unknown = parser.parse_known_args(words)
+    arguments.words = words
     if arguments.handler is None:
         print(f"domlet {arguments.command}: {arguments.what} is not built yet", file=sys.stderr)
         return 2
@@ -44,7 +90,7 @@ def main(argv=None):
         parser.error(f"unrecognized arguments: {' '.join(unknown)}")
     try:
         return arguments.handler(arguments)
-    except schematic.SchematicError as error:
+    except (schematic.SchematicError, char.CharError, kit.KitError, spice.SpiceError) as error:
         print(f"domlet {arguments.command}: {error}", file=sys.stderr)
         return 1
 

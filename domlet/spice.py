@@ -1,0 +1,94 @@
+"""Running ngspice in a run folder of its own, one thread, and reading back what it wrote."""
+
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class SpiceError(Exception):
+    pass
+
+
+def ngspice():
+    found = shutil.which("ngspice")
+    if found is None:
+        raise SpiceError("ngspice is not on PATH")
+    return found
+
+
+def run(deck_text, folder, name="run"):
+    """Writes the deck into folder, runs ngspice there, and returns its printed output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # no time limit: ngspice's own iteration counts end a run that does not converge
+    done = subprocess.run([ngspice(), "-b", deck.name], cwd=folder, env=environment,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    errors = [line.strip() for line in output.splitlines() if line.lower().lstrip().startswith("error")]
+    if done.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit code {done.returncode}"
+        raise SpiceError(f"ngspice failed on {deck}: {first} (log in {log})")
+    return output
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def read_columns(path, names, rows):
+    """Reads a wrdata file written with wr_vecnames and wr_singlescale.
+
+    Returns a dict from each name to its list of values. The header must name exactly
+    the scale and then the given vectors, and the file must hold exactly rows rows.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise SpiceError(f"{path} is empty")
+    header = lines[0].split()
+    if header[1:] != list(names):
+        raise SpiceError(f"{path}: columns {header[1:]} are not the expected {list(names)}")
+    body = lines[1:]
+    if len(body) != rows:
+        raise SpiceError(f"{path}: {len(body)} rows where {rows} were planned (truncated or garbled)")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(body, 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise SpiceError(f"{path}:{number}: {len(fields)} fields where {len(header)} were expected")
+        _number(fields[0], f"{path}:{number}")
+        for name, field in zip(names, fields[1:]):
+            columns[name].append(_number(field, f"{path}:{number}"))
+    return columns
+
+
+def read_prints(output, names):
+    """Reads 'name = value' lines of ngspice's print for each name, once each."""
+    found = {}
+    for line in output.splitlines():
+        left, equals, right = line.partition(" = ")
+        key = left.strip()
+        if equals and key in names:
+            if key in found:
+                raise SpiceError(f"ngspice printed {key} twice")
+            found[key] = _number(right.split()[0] if right.split() else right, f"print of {key}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
+        raise SpiceError(f"ngspice printed no value for {', '.join(missing[:3])}{more}")
+    return found
