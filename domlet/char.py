@@ -25,6 +25,9 @@ VDS_STEP = 0.05
 REFERENCE_W = 5.0
 TABLE_VDS = 0.6
 OFF_WIDTHS = (0.42, 5.0)
+# ngspice's default gmin of 1 pS across each junction would add 1.2 pA at 1.2 V, above
+# the real leakage of a long device at tt_cold, so the off-current runs lower it.
+OFF_GMIN = 1e-15
 GM_ID_TARGETS = (25.0, 15.0, 8.0)
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "vth")
 COLUMNS = ("vgs", "vds", "id_w", "gm_id", "gm_gds", "ft", "gmb_gm", "cgg_w", "vth")
@@ -96,7 +99,7 @@ def off_sizes(device):
 def off_deck(device, corner, load):
     sign = 1 if device.polarity == "n" else -1
     lines = [f"* char: {device.name} off-current at VGS 0, VDS {VDD:g} V, at {corner.name}",
-             load, f".temp {corner.temp:g}"]
+             load, f".temp {corner.temp:g}", f".option gmin={OFF_GMIN:g}"]
     for index, (width, length) in enumerate(off_sizes(device)):
         lines.append(f"Xoff{index} d{index} 0 0 0 {device.model} W={width:g} L={length:g}")
         lines.append(f"Vd{index} d{index} 0 {sign * VDD:g}")

@@ -38,6 +38,8 @@ def plot_off(device, rows, target):
                         if name == corner and width == char.OFF_WIDTHS[0])
         if points:
             axis.loglog(*zip(*points), marker="o", label=corner)
+    axis.set_xticks(device.off_lengths, [f"{length:g}" for length in device.off_lengths])
+    axis.minorticks_off()
     axis.set_xlabel("L (um)")
     axis.set_ylabel("ID (A)")
     axis.set_title(f"{device.name} off-current, W {char.OFF_WIDTHS[0]:g} um, VGS 0, VDS {char.VDD:g} V")

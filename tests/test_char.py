@@ -34,10 +34,10 @@ def tt_run(tmp_path_factory):
             "summary": json.loads((folder / "summary.json").read_text())}
 
 
-def op_deck(device, section_load, width, length, vgs, vds, prints, temp=27):
+def op_deck(device, section_load, width, length, vgs, vds, prints, temp=27, options=""):
     sign = 1 if device.polarity == "n" else -1
     return "\n".join([
-        "* char cross-check", section_load, f".temp {temp:g}",
+        "* char cross-check", section_load, f".temp {temp:g}", options,
         f"Xdut d g 0 0 {device.model} W={width:g} L={length:g}",
         f"Vd d 0 {sign * vds:g}", f"Vg g 0 {sign * vgs:g}",
         ".control", "op", "print " + " ".join(prints), ".endc", ".end", ""])
@@ -113,11 +113,20 @@ def test_cut_off_current_print_is_refused(capsys, tmp_path, monkeypatch):
 
 def test_off_current_against_a_single_device_run(tt_run, tmp_path):
     load = f".include {kit.write_header('ff', tt_run['build'] / 'models')}"
-    output = spice.run(op_deck(NFET, load, 0.42, 1.0, 0.0, 1.2, ["i(vd)"]), tmp_path)
+    output = spice.run(op_deck(NFET, load, 0.42, 1.0, 0.0, 1.2, ["i(vd)"], options=".option gmin=1e-15"),
+                       tmp_path)
     alone = abs(spice.read_prints(output, ["i(vd)"])["i(vd)"])
     rows = char.read_off_rows(tt_run["folder"] / "offcurrent.csv")
     table = {(corner, width, length): current for corner, width, length, current in rows}
     assert table[("ff", 0.42, 1.0)] == pytest.approx(alone, rel=1e-3)
+
+
+def test_cold_off_current_lies_under_the_default_gmin_floor():
+    # with ngspice's default gmin a device held off across 1.2 V reads at least 1.2 pA
+    rows = char.read_off_rows(char.DATA / "nfet_01v8_lvt" / "offcurrent.csv")
+    table = {(corner, width, length): current for corner, width, length, current in rows}
+    assert table[("tt_cold", 0.42, 8.0)] < 0.1e-12
+    assert table[("tt_hot", 0.42, 8.0)] > 1e-12
 
 
 def test_slope_factor_from_the_peak_by_hand(tt_run):
