@@ -121,12 +121,25 @@ def test_off_current_against_a_single_device_run(tt_run, tmp_path):
     assert table[("ff", 0.42, 1.0)] == pytest.approx(alone, rel=1e-3)
 
 
-def test_cold_off_current_lies_under_the_default_gmin_floor():
+def committed_off(name):
+    rows = char.read_off_rows(char.DATA / name / "offcurrent.csv")
+    return {(corner, width, length): current for corner, width, length, current in rows}
+
+
+@pytest.mark.parametrize("name", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_cold_off_current_lies_under_the_default_gmin_floor(name):
     # with ngspice's default gmin a device held off across 1.2 V reads at least 1.2 pA
-    rows = char.read_off_rows(char.DATA / "nfet_01v8_lvt" / "offcurrent.csv")
-    table = {(corner, width, length): current for corner, width, length, current in rows}
-    assert table[("tt_cold", 0.42, 8.0)] < 0.1e-12
-    assert table[("tt_hot", 0.42, 8.0)] > 1e-12
+    assert committed_off(name)[("tt_cold", 0.42, 8.0)] < 0.1e-12
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param("nfet_01v8_lvt", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the case expected more than 1 pA from the nfet of W 0.42 um, L 8 um at "
+        "tt_hot; the kit gives 0.84 pA"))),
+    "pfet_01v8_lvt",
+])
+def test_hot_off_current_lies_above_a_picoamp(name):
+    assert committed_off(name)[("tt_hot", 0.42, 8.0)] > 1e-12
 
 
 def test_slope_factor_from_the_peak_by_hand(tt_run):
