@@ -59,10 +59,12 @@ Findings
        the reset does not fight it. The reset pfet is sized for at most 20 pA
        of off-current at ff and tt_hot. That needs L of 4 um or more, and more
        than 4 um at W 0.42 um, where 4 um still gives up to 22 pA.
-     - Pending: the reset and refractory cell
-       (``domlet:cell:reset_refractory``), an off-current test on its sized
-       pfet, and spec:rate_span and spec:rate_monotonic at every corner on the
-       assembled neuron.
+     - The off-current table of "Device characterisation" (``make char``):
+       at W 0.42 um the pfet leaks 23.4 pA at L 4 um and 14.5 pA at L 6 um at
+       tt_hot, so L 4 um misses the 20 pA budget. Pending: the reset and
+       refractory cell (``domlet:cell:reset_refractory``), an off-current test
+       on its sized pfet, and spec:rate_span and spec:rate_monotonic at every
+       corner on the assembled neuron.
    * - 4
      - serious
      - The transfer bench at tt with 1 pC per spike, 20 us of dead time and no
@@ -129,8 +131,10 @@ Findings
        held off across a supply or against a bias of nanoamps. ``domlet char``
        writes off-current for L up to 8 um at every corner, including -40 C
        and 85 C.
-     - Pending: the refusal test (``domlet:size``), the off-current tables
-       (``domlet:char``), and spec:quiescent_current and
+     - The off-current tables in ``data/char/`` for L from the shortest bin
+       to 8 um at tt, ss, ff, tt_cold and tt_hot (``make char``), which read
+       46.9 nA at L 0.35 um and 107 pA at L 1 um at ff. Pending: the refusal
+       test (``domlet:size``), and spec:quiescent_current and
        spec:energy_per_spike at ff and tt_hot.
    * - 8
      - serious
@@ -211,9 +215,12 @@ Findings
      - Each device has its own L list and reference geometry. The native
        device uses L of 0.5, 0.7 and 0.9 um, is matched at L 0.8 um with W of
        1.25, 5 and 20 um, and is swept from VGS of -0.6 V.
-     - Pending: a test in which L 1 um is refused for nfet_03v3_nvt with the
-       0.5 um to 0.908 um bins in the message, and the committed native
-       tables (``domlet:char``).
+     - ``tests/test_char.py`` refuses nfet_03v3_nvt at L 1 um, 0.909 um and
+       0.499 um with the 0.5 um to 0.908 um bins in the message. The native
+       tables in ``data/char/nfet_03v3_nvt/`` start at -0.6 V and reach a
+       gm/ID of 34 at L 0.7 um and 0.9 um. At L 0.5 um and ff the peak is 24.7,
+       so gm/ID 25 is not reached there. Pending: the native matching pair
+       (``domlet:match``).
    * - 15
      - serious
      - The gamma, log10 and W L patches checked against the worked values or

@@ -1,0 +1,98 @@
+# Device characterisation
+
+`domlet char` measures the three transistors that the neuron is built from, so that sizing works from the kit's own curves and not from textbook constants. Every table, plot and summary under `data/char/` was made by `make char`, which runs
+
+    domlet char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt
+
+at commit 16cb11f on the sky130A kit of open_pdks 1.0.493. Each `summary.json` names that run (command, kit sections, kit file with its date and hash, commit) beside every figure it holds. The kit's files are all stamped 1970-01-01 by its installer, so the hash and the release identify the kit, not the date.
+
+## What is run
+
+For each device, corner and L, one ngspice process sweeps a device of W = 5 um over VGS in 10 mV steps and VDS from 50 mV to 1.2 V in 50 mV steps, with source and bulk tied, and saves the operating-point vectors `id`, `gm`, `gds`, `gmbs`, `cgg` and `vth`. The pfet is swept with negative voltages, and its table holds magnitudes (VSG, VSD and the current out of the drain).
+
+| device | L (um) | VGS sweep | note |
+|---|---|---|---|
+| nfet_01v8_lvt | 0.5, 1, 2 | 0 V to 1.2 V | |
+| pfet_01v8_lvt | 0.5, 1, 2 | 0 V to 1.2 V | |
+| nfet_03v3_nvt | 0.5, 0.7, 0.9 | -0.6 V to 1.2 V | its bins end at L 0.908 um, and its threshold lies below 0 V at L 0.5 um |
+
+A second run per device and corner holds devices of W 0.42 um and 5 um off (VGS = 0, VDS = 1.2 V) over a list of L from the device's shortest bin to 8 um, and reads the drain current. Sweeps run at tt, ss and ff at 27 C, and the off-current runs also at tt at -40 C (tt_cold) and 85 C (tt_hot).
+
+Every run loads its kit section from a header under `build/models/` that holds the section's `.param` lines and its `.include` lines with whole paths. A test compares the drain current of each device from such a header with a `.lib` load of `sky130.lib.spice` at one bias, to 0.1%. The runs go to a pool of one worker per core, one ngspice thread each, in run folders under `build/char/`.
+
+A size that falls in none of the device's model bins is refused before ngspice starts. The bins are read from the kit's `models_fet.spice`, so an nfet_03v3_nvt of L 1 um is refused with its L 0.5 um to 0.908 um range in the message.
+
+## The files
+
+| file | what it holds |
+|---|---|
+| `<corner>_L<l>.csv` | one row per VGS and VDS: `id_w` (A/um), `gm_id` (1/V), `gm_gds`, `ft` (Hz, gm / 2 pi cgg), `gmb_gm`, `cgg_w` (F/um) and `vth` (V) |
+| `<corner>.png` | ID/W, gm/gds and fT against gm/ID at VDS = 0.6 V, one curve per L |
+| `offcurrent.csv`, `offcurrent.png` | drain current of the off device per corner, W and L |
+| `summary.json` | per corner and L at VDS = 0.6 V: `vth`, the greatest gm/ID and the slope factor n = 1 / (UT gm/ID max), and `vgs`, `id_w`, `gm_gds`, `ft` and `cgg_w` where gm/ID falls through 25, 15 and 8 on the strong side of its peak (`null` where it never does); per W and L, the greatest off-current over the corners and the corner that gives it |
+
+`domlet noise` and `domlet match` will add their own sections to the same `summary.json`. A later `domlet char` run over some corners or lengths replaces only those entries, and a corner's plot keeps the curves of lengths that earlier runs left in the folder.
+
+## Reading the tables
+
+The gm/ID plot is the one to size from. Pick the inversion level from the current and the gain you need, then read the current density, and W follows from ID / (ID/W). For the pfet at tt:
+
+![pfet_01v8_lvt at tt](../data/char/pfet_01v8_lvt/tt.png)
+
+At gm/ID = 25 an L 2 um pfet carries 0.13 nA per um of width, so a 1 nA device wants W near 8 um. Its gm/gds falls from 129 at gm/ID = 15 to 105 at 25. The figures at 27 C, VDS = 0.6 V:
+
+| device | corner | L (um) | vth (V) | n | ID/W at gm/ID 15 (A/um) | gm/gds at 15 | fT at 15 (Hz) |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | tt | 1 | 0.483 | 1.27 | 1.61e-6 | 85 | 7.7e8 |
+| nfet_01v8_lvt | ss | 1 | 0.505 | 1.27 | 1.57e-6 | 85 | 7.5e8 |
+| nfet_01v8_lvt | ff | 1 | 0.461 | 1.27 | 1.64e-6 | 85 | 7.9e8 |
+| pfet_01v8_lvt | tt | 1 | 0.444 | 1.42 | 1.43e-7 | 53 | 1.2e8 |
+| pfet_01v8_lvt | ss | 1 | 0.538 | 1.42 | 1.60e-7 | 54 | 1.4e8 |
+| pfet_01v8_lvt | ff | 1 | 0.350 | 1.45 | 1.26e-7 | 52 | 1.1e8 |
+| nfet_03v3_nvt | tt | 0.5 | -0.188 | 1.53 | 3.17e-6 | 9 | 1.2e10 |
+| nfet_03v3_nvt | tt | 0.9 | 0.036 | 1.14 | 1.53e-6 | 19 | 2.8e9 |
+
+The greatest gm/ID sits at the first point of the sweep for every device and corner, so n is read from the flat weak-inversion end of the curve. The nfet's n of 1.27 at L 1 um is close to the 1.3 that "First-cut sizing of the neuron's core cells" assumed.
+
+![nfet_01v8_lvt at tt](../data/char/nfet_01v8_lvt/tt.png)
+
+The native device needs care. Its two L bins behave like two different devices: at L 0.5 um the threshold is -0.19 V at tt and -0.23 V at ff, while the 0.6 um to 0.908 um bin puts it near +0.04 V with n = 1.14. At L 0.5 um and ff its gm/ID never reaches 25 within the sweep, which is why the sweep starts at -0.6 V. From 0 V it would have started at a gm/ID near 8.
+
+![nfet_03v3_nvt at tt](../data/char/nfet_03v3_nvt/tt.png)
+
+## Off-current
+
+The off-current table decides the lengths of every device that is held off against a node carrying picoamps. ngspice's default gmin of 1 pS across each junction adds 1.2 pA at 1.2 V, more than a long device really leaks at tt_cold, so the off-current runs set gmin to 1e-15 S. The figures below are the drain current of a pfet_01v8_lvt of W 0.42 um:
+
+| L (um) | tt | ff | tt_hot |
+|---|---|---|---|
+| 0.35 | 2.44 nA | 46.9 nA | 32.1 nA |
+| 0.5 | 60 pA | 1.73 nA | 1.47 nA |
+| 1 | 4.5 pA | 107 pA | 157 pA |
+| 4 | 0.57 pA | 9.4 pA | 23.4 pA |
+| 6 | | 5.9 pA | 14.5 pA |
+| 8 | 0.26 pA | 3.6 pA | 10.4 pA |
+
+The L 0.35 um and L 1 um figures at tt and ff agree with the single-device runs in "Tool notes" (2.44 nA, 46.9 nA, 4.5 pA and 107 pA). The 24 pA at L 4 um and 11.5 pA at L 8 um at tt_hot in "domlet architecture" (Synapse) are these figures plus the 1.2 pA of the default gmin. At L 1 um and tt_hot the table reads 157 pA, above the 82 pA to 125 pA that "domlet architecture" (Budgets) gives for ff and tt_hot. A reset pfet of L 4 um leaks 23.4 pA at tt_hot, over the 20 pA budget of the reset, and L 6 um is the shortest in the list that meets it.
+
+![pfet_01v8_lvt off-current](../data/char/pfet_01v8_lvt/offcurrent.png)
+
+The nfet_01v8_lvt leaks far less. At W 0.42 um its worst corner is tt_hot, with 4.3 pA at L 1 um and 0.84 pA at L 8 um. The native device is on at VGS = 0 (0.46 uA at L 0.9 um and ff), so its "off-current" is its zero-bias current.
+
+## Checks
+
+`tests/test_char.py` holds the characterisation to a second calculation at one point each:
+
+| figure | compared with | held to |
+|---|---|---|
+| gm | finite difference of ID over +-10 mV of VGS, nfet L 1 um at VGS 0.5 V | 2% |
+| gds | finite difference of ID over +-50 mV of VDS, at VGS 0.6 V | 2% |
+| ID/W | a single run at W 6 um (same model bin), at VGS 0.8 V | 1% |
+| fT | gm / (2 pi cgg) by hand from a single operating point | 0.1% |
+| off-current | a single device at ff with the same gmin | 0.1% |
+| n | 1 / (UT gm/ID max) by hand | 1e-6 |
+| section header | a `.lib` load, one bias per device | 0.1% |
+
+The same ID/W check at VGS 0.5 V is a listed miss. There, near threshold, the bin's width terms still move VT, and W 6 um carries 1.02% less per um than W 5 um.
+
+How long the characterisation takes, against the same runs loaded through `.lib`, is in "Characterisation time".
