@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from domlet import kit, spice
+from domlet import kit, noise, spice
 
 VDD = 1.2
 VGS_STEP = 0.01
@@ -224,9 +224,14 @@ class Run:
     corner: kit.Corner
     length: float
     folder: Path
-    deck: str
+    deck: str = ""
+    current: float = 0.0
+    load: str = ""
 
     def execute(self):
+        if self.kind == "noise":
+            return noise.device_point(self.device, self.length, self.current, self.corner,
+                                      self.folder, self.load, REFERENCE_W)
         output = spice.run(self.deck, self.folder, self.kind)
         if self.kind == "sweep":
             return read_sweep(self.folder / "sweep.txt", self.device)
@@ -403,7 +408,27 @@ def draw_plot(name, *arguments):
     getattr(plots, name)(*arguments)
 
 
-def stage_device(device, sweeps, offs, out, command, record):
+NOISE_CORNER = "tt"
+
+
+def noise_plan(runs, results, build, lib_load):
+    """One noise run for each gm/ID target that a tt sweep reaches."""
+    planned = []
+    models = Path(build) / "models"
+    for run in runs:
+        if run.kind != "sweep" or run.corner.name != NOISE_CORNER:
+            continue
+        entry = figures(table(results[id(run)], run.device), run.corner)
+        load = model_line(run.corner.section, lib_load, models)
+        for target, point in entry["at_gm_id"].items():
+            if point is not None:
+                planned.append(Run("noise", run.device, run.corner, run.length,
+                                   run.folder.parent / f"noise_{run.corner.name}_{length_tag(run.length)}_{target}",
+                                   current=point["id_w"] * REFERENCE_W, load=load))
+    return planned
+
+
+def stage_device(device, sweeps, offs, out, command, record, points=None):
     """Writes one device's tables and summary into a staging folder.
 
     Returns the folder and the plots still to draw into it.
@@ -454,7 +479,17 @@ def stage_device(device, sweeps, offs, out, command, record):
         plots.append(("plot_off", (device, rows, staging / "offcurrent.png")))
         char["off_current"] = {"vgs": 0.0, "vds": VDD, "run": key, "worst": worst_off(rows)}
 
+    if points:
+        section = summary.setdefault("noise", {})
+        section.update({"corner": NOISE_CORNER, "w": REFERENCE_W, "vds": noise.VDS,
+                        "units": "gamma, K_vg in V^2 um^2 (input density at 1 Hz times W L), e"})
+        lengths = section.setdefault("lengths", {})
+        for (length, target), result in sorted(points.items()):
+            lengths.setdefault(f"{length:g}", {})[target] = dict(result, run=key)
+
     used = {entry["run"] for by_length in corners.values() for entry in by_length.values()}
+    used |= {entry["run"] for by_length in summary.get("noise", {}).get("lengths", {}).values()
+             for entry in by_length.values() if entry}
     if "off_current" in char:
         used.add(char["off_current"]["run"])
     char["runs"] = {name: value for name, value in char["runs"].items() if name in used}
@@ -519,6 +554,9 @@ def characterise(device_names, lengths=None, corner_names=("tt", "ss", "ff"),
     record = run_record(command, [corner.section for corner in corners + off_corners])
     progress = Progress(len(runs), progress_stream)
     results = execute(runs, jobs, progress)
+    noise_runs = noise_plan(runs, results, build, lib_load)
+    progress.total += len(noise_runs)
+    results |= execute(noise_runs, jobs, progress)
     progress.close()
 
     staged, plots = [], []
@@ -528,7 +566,9 @@ def characterise(device_names, lengths=None, corner_names=("tt", "ss", "ff"),
                       if run.device is device and run.kind == "sweep"}
             offs = {run.corner: results[id(run)] for run in runs
                     if run.device is device and run.kind == "off"}
-            staging, drawings = stage_device(device, sweeps, offs, out, command, record)
+            points = {(run.length, run.folder.name.rsplit("_", 1)[1]): results[id(run)]
+                      for run in noise_runs if run.device is device}
+            staging, drawings = stage_device(device, sweeps, offs, out, command, record, points)
             staged.append((device, staging))
             plots += drawings
         draw(plots, jobs)

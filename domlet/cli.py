@@ -4,10 +4,9 @@ import argparse
 import shlex
 import sys
 
-from domlet import char, kit, schematic, spice
+from domlet import char, kit, noise, schematic, spice
 
 NOT_BUILT = {
-    "noise": "the single-device noise bench",
     "match": "the pair Monte Carlo",
     "size": "sizing from the characterisation tables",
     "build": "the full cell build with Verilog-A and datasheet",
@@ -51,6 +50,21 @@ def run_char(arguments):
     return 0
 
 
+def run_noise(arguments):
+    current = noise.parse_amount(arguments.id, "A")
+    band = noise.parse_amount(arguments.band, "Hz")
+    if arguments.sweep:
+        result, target = noise.sweep_command(arguments.sweep, arguments.device, arguments.w, arguments.l,
+                                             current, band, arguments.corner, arguments.build)
+        print(noise.format_sweep(result))
+    else:
+        _, result, target = noise.noise_command(arguments.device, arguments.w, arguments.l, current, band,
+                                                arguments.corner, arguments.build)
+        print(noise.format_report(result))
+    print(f"\nwrote {target}.json and {target}.png")
+    return 0
+
+
 def main(argv=None):
     words = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="domlet", description="Sizes SKY130 neuromorphic cells.")
@@ -77,6 +91,17 @@ def main(argv=None):
                           help="load each run through .lib of the combined library (for timing only)")
     measured.set_defaults(handler=run_char)
 
+    bench = commands.add_parser("noise", help="common-source noise bench of one device, and its report")
+    bench.add_argument("--device", required=True, help=f"one of {', '.join(kit.DEVICES)}")
+    bench.add_argument("--w", type=float, required=True, help="width in um")
+    bench.add_argument("--l", type=float, required=True, help="length in um")
+    bench.add_argument("--id", required=True, help="drain current, such as 1n")
+    bench.add_argument("--band", default="10k", help="upper edge of the integrated band, such as 10k (Hz)")
+    bench.add_argument("--corner", default="tt", help="corner (default tt)")
+    bench.add_argument("--sweep", choices=["bias", "size"], help="repeat over ID/10 to 10 ID, or over W and L")
+    bench.add_argument("--build", default=str(noise.BUILD), help="folder of the run folders and the report")
+    bench.set_defaults(handler=run_noise)
+
     for name, what in NOT_BUILT.items():
         stub = commands.add_parser(name, help=f"{what} (not built yet)")
         stub.set_defaults(handler=None, what=what)
@@ -90,7 +115,8 @@ def main(argv=None):
         parser.error(f"unrecognized arguments: {' '.join(unknown)}")
     try:
         return arguments.handler(arguments)
-    except (schematic.SchematicError, char.CharError, kit.KitError, spice.SpiceError) as error:
+    except (schematic.SchematicError, char.CharError, kit.KitError, spice.SpiceError,
+            noise.NoiseError) as error:
         print(f"domlet {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -192,16 +192,21 @@ def identity():
 _BIN_KEYS = ("lmin", "lmax", "wmin", "wmax")
 
 
-def model_bins(name):
-    """The (lmin, lmax, wmin, wmax) boxes of a device's model bins, in um."""
+def _model_cards(name):
     dev = device(name)
     path = kit_file(FET_MODELS)
     text = path.read_text()
     block = re.search(rf"^\.subckt\s+{dev.model}\s.*?^\.ends", text, re.M | re.S | re.I)
     if block is None:
         raise KitError(f"{path} has no subcircuit {dev.model}")
+    return path, re.split(r"^\.model\s+", block.group(0), flags=re.M | re.I)[1:]
+
+
+def model_bins(name):
+    """The (lmin, lmax, wmin, wmax) boxes of a device's model bins, in um."""
+    path, cards = _model_cards(name)
     bins = []
-    for model in re.split(r"^\.model\s+", block.group(0), flags=re.M | re.I)[1:]:
+    for model in cards:
         values = {}
         for key in _BIN_KEYS:
             found = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", model)
@@ -212,6 +217,27 @@ def model_bins(name):
     if not bins:
         raise KitError(f"{path}: {dev.model} has no model bins")
     return bins
+
+
+def model_parameter(name, width, length, key):
+    """A numeric parameter of the model bins that hold W and L in um, such as ef.
+
+    A size on a bin edge lies in more than one bin, so every bin that holds it must agree.
+    """
+    check_size(name, width, length)
+    path, cards = _model_cards(name)
+    values = set()
+    for model, (lmin, lmax, wmin, wmax) in zip(cards, model_bins(name)):
+        if (lmin - BIN_SLACK_UM <= length <= lmax + BIN_SLACK_UM
+                and wmin - BIN_SLACK_UM <= width <= wmax + BIN_SLACK_UM):
+            found = re.search(rf"(?:^|\s){key}\s*=\s*([-+0-9.eE]+)(?=\s|$)", model, re.M)
+            if found is None:
+                raise KitError(f"{path}: model {model.split()[0]} has no numeric {key}")
+            values.add(float(found.group(1)))
+    if len(values) != 1:
+        raise KitError(f"{name} at W {width:g} um, L {length:g} um lies in bins with {key} of "
+                       f"{', '.join(f'{value:g}' for value in sorted(values))}")
+    return values.pop()
 
 
 def _span(low, high):

@@ -47,3 +47,52 @@ def plot_off(device, rows, target):
     axis.legend()
     figure.savefig(target, dpi=80)
     pyplot.close(figure)
+
+
+def plot_noise(run, result, target):
+    white, fc, slope = result["white"], result["corner"], result["slope"]
+    figure, axes = pyplot.subplots(1, 2, figsize=(12, 4.5))
+    figure.subplots_adjust(left=0.07, right=0.98, bottom=0.12, top=0.86, wspace=0.22)
+
+    flicker = run.generators["1overf"]
+    axes[0].loglog(run.frequency, run.output, label="total output")
+    axes[0].loglog(run.frequency, flicker, "--", label="flicker generator")
+    axes[0].loglog(run.frequency, run.output - flicker, ":", label="all other generators")
+    axes[0].axhline(white["measured_v2_hz"], color="grey", lw=0.8, label="white plateau")
+    axes[0].axvline(fc["measured_hz"], color="red", lw=0.8, label=f"fc {fc['measured_hz']:.3g} Hz")
+    low = run.frequency[run.frequency <= slope["fit_below_hz"]]
+    axes[0].loglog(low, slope["flicker_1hz_v2_hz"] * low ** (slope["measured_db_dec"] / 10) + white["measured_v2_hz"],
+                   color="black", lw=0.8, label=f"fit {slope['measured_db_dec']:.2f} dB/dec")
+    axes[0].set_ylabel("output density (V^2/Hz)")
+    axes[1].loglog(run.frequency, run.input, label="input-referred")
+    axes[1].set_ylabel("input density (V^2/Hz)")
+    for axis in axes:
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    bench = result["bench"]
+    figure.suptitle(f"{bench['device']} W {bench['w_um']:g} um L {bench['l_um']:g} um at "
+                    f"{bench['id_a']:.3g} A, {bench['corner']}")
+    figure.savefig(target, dpi=80)
+    pyplot.close(figure)
+
+
+def plot_noise_sweep(result, target):
+    bench = result["bench"]
+    points = result["points"]
+    figure, axis = pyplot.subplots(figsize=(6, 4.5))
+    figure.subplots_adjust(left=0.16, right=0.96, bottom=0.12, top=0.9)
+    levels = [point["input_flicker_1hz_v2_hz"] for point in points]
+    if bench["sweep"] == "bias":
+        axis.loglog([point["id_a"] for point in points], levels, marker="o")
+        axis.set_xlabel("ID (A)")
+        axis.set_title(f"{bench['device']}: spread {result['spread_db']:.2f} dB")
+    else:
+        areas = [point["w_um"] * point["l_um"] for point in points]
+        axis.loglog(areas, levels, "o")
+        axis.set_xlabel("W L (um^2)")
+        axis.set_title(f"{bench['device']}: slope {result['slope']:.3f}")
+    axis.set_ylabel("input 1/f density at 1 Hz (V^2/Hz)")
+    axis.grid(True, alpha=0.3)
+    figure.savefig(target, dpi=80)
+    pyplot.close(figure)
