@@ -215,7 +215,7 @@ def model_bins(name):
             values[key] = float(found.group(1)) * 1e6
         bins.append(tuple(values[key] for key in _BIN_KEYS))
     if not bins:
-        raise KitError(f"{path}: {dev.model} has no model bins")
+        raise KitError(f"{path}: {device(name).model} has no model bins")
     return bins
 
 

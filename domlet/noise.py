@@ -342,7 +342,6 @@ def report(run, summary_path):
     gamma_ekv = physics.gamma_ekv(inversion_coefficient(gm_id, n, thermal), n)
     stored = summary_noise(bench.device.name, bench.length, gm_id, summary_path)
     ef = kit.model_parameter(bench.device.name, bench.width, bench.length, "ef")
-    area_m2 = bench.width * bench.length * 1e-12
 
     level, low, high = plateau(run.frequency, run.output)
     input_level = level * (run.gds / run.gm) ** 2
