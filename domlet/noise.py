@@ -170,14 +170,14 @@ def solve_gate(bench, folder, load):
 def find_gate(bench, vgs, current):
     """Interpolates log ID against VGS to the bench's current."""
     what = f"{bench.device.name} of W {bench.width:g} um, L {bench.length:g} um"
+    if np.any(np.diff(current) <= 0):
+        raise NoiseError(f"{what}: ID does not rise with VGS at every step of the gate sweep")
     if bench.current > current[-1]:
         raise NoiseError(f"{what} cannot carry {bench.current:g} A at VDS {VDS:g} V; it reaches "
                          f"{current[-1]:.3g} A at VGS {VDD:g} V")
     if bench.current < current[0]:
         raise NoiseError(f"{what} carries {current[0]:.3g} A already at VGS {vgs[0]:g} V, more than "
                          f"{bench.current:g} A")
-    if np.any(np.diff(current) <= 0):
-        raise NoiseError(f"{what}: ID does not rise with VGS at every step of the gate sweep")
     return float(np.interp(math.log(bench.current), np.log(current), vgs))
 
 
@@ -303,7 +303,7 @@ def integrate(frequency, density, low, high):
 def inversion_coefficient(gm_id, n, thermal):
     """EKV inversion coefficient from gm/ID: gm n UT / ID = 2 / (1 + sqrt(1 + 4 IC))."""
     ratio = min(gm_id * n * thermal, 1.0)
-    return max(((2.0 / ratio) ** 2 - 1.0) / 4.0, 1e-6)
+    return max(((2.0 / ratio - 1.0) ** 2 - 1.0) / 4.0, 1e-6)
 
 
 def white_prediction(gamma, gm, gds, temperature):
@@ -484,16 +484,20 @@ def area_slope(areas, levels):
     return float(slope), residual
 
 
+# a figure on a limit meets it, also where the subtraction leaves a rounding error
+ROUNDING = 1e-9
+
+
 def bias_met(spread):
-    return spread <= BIAS_SPREAD_DB
+    return spread <= BIAS_SPREAD_DB + ROUNDING
 
 
 def size_met(slope):
-    return abs(slope + 1) <= SIZE_TOLERANCE
+    return abs(slope + 1) <= SIZE_TOLERANCE + ROUNDING
 
 
 def slope_met(slope, ideal):
-    return abs(slope - ideal) <= SLOPE_TOLERANCE_DB
+    return abs(slope - ideal) <= SLOPE_TOLERANCE_DB + ROUNDING
 
 
 BIAS_FACTORS = (0.1, 0.316, 1.0, 3.16, 10.0)
