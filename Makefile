@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells schematics venv test signoff lock clean char bench-char
+.PHONY: all cells schematics venv test signoff lock clean char bench-char noise
 .DELETE_ON_ERROR:
 
 all: cells
@@ -58,6 +58,18 @@ test:
 # Regenerates the committed device tables, plots and summaries under data/char
 char:
 	$(PY) -m domlet.cli char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt
+
+# Regenerates the committed noise reports under data/noise: the nominal bench and both sweeps
+NOISE_DEVICES := pfet_01v8_lvt nfet_01v8_lvt
+noise:
+	@mkdir -p data/noise
+	for device in $(NOISE_DEVICES); do \
+	    $(PY) -m domlet.cli noise --device $$device --w 4 --l 2 --id 1n --band 10k --out data/noise || exit 1; \
+	    for sweep in bias size; do \
+	        $(PY) -m domlet.cli noise --device $$device --w 4 --l 2 --id 1n --band 10k --sweep $$sweep \
+	            --out data/noise || exit 1; \
+	    done; \
+	done
 
 # Times char with the section headers against a .lib load per run; writes doc/performance.md
 bench-char:

@@ -55,13 +55,13 @@ def run_noise(arguments):
     band = noise.parse_amount(arguments.band, "Hz")
     if arguments.sweep:
         result, target = noise.sweep_command(arguments.sweep, arguments.device, arguments.w, arguments.l,
-                                             current, band, arguments.corner, arguments.build)
+                                             current, band, arguments.corner, arguments.build, arguments.out)
         print(noise.format_sweep(result))
     else:
         _, result, target = noise.noise_command(arguments.device, arguments.w, arguments.l, current, band,
-                                                arguments.corner, arguments.build)
+                                                arguments.corner, arguments.build, out=arguments.out)
         print(noise.format_report(result))
-    print(f"\nwrote {target}.json and {target}.png")
+    print(f"\nwrote {target}.json, .txt and .png")
     return 0
 
 
@@ -99,7 +99,8 @@ def main(argv=None):
     bench.add_argument("--band", default="10k", help="upper edge of the integrated band, such as 10k (Hz)")
     bench.add_argument("--corner", default="tt", help="corner (default tt)")
     bench.add_argument("--sweep", choices=["bias", "size"], help="repeat over ID/10 to 10 ID, or over W and L")
-    bench.add_argument("--build", default=str(noise.BUILD), help="folder of the run folders and the report")
+    bench.add_argument("--build", default=str(noise.BUILD), help="folder of the run folders")
+    bench.add_argument("--out", help="folder of the report (default: noise/ under the build folder)")
     bench.set_defaults(handler=run_noise)
 
     for name, what in NOT_BUILT.items():

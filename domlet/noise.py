@@ -440,7 +440,7 @@ def plot(run, result, target):
 
 
 def noise_command(device_name, width, length, current, band, corner_name="tt", build=BUILD,
-                  summary=None):
+                  summary=None, out=None):
     bench = make_bench(device_name, width, length, current, corner_name)
     if not START < band <= TOP:
         raise NoiseError(f"the band edge must lie above {START:g} Hz and at most {TOP:g} Hz, got {band:g} Hz")
@@ -448,10 +448,16 @@ def noise_command(device_name, width, length, current, band, corner_name="tt", b
     run = measure(bench, band, folder, model_load(bench, build))
     summary = summary or kit.ROOT / "data" / "char" / bench.device.name / "summary.json"
     result = report(run, summary)
-    target = Path(build) / "noise" / bench.tag
-    (target.parent / f"{bench.tag}.json").write_text(json.dumps(result, indent=1) + "\n")
-    plot(run, result, target.parent / f"{bench.tag}.png")
-    return run, result, target.parent / f"{bench.tag}"
+    target = Path(out or Path(build) / "noise") / bench.tag
+    write_report(target, result, format_report(result))
+    plot(run, result, target.with_suffix(".png"))
+    return run, result, target
+
+
+def write_report(target, result, text):
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.with_suffix(".json").write_text(json.dumps(result, indent=1) + "\n")
+    target.with_suffix(".txt").write_text(text + "\n")
 
 
 # sweeps
@@ -504,7 +510,7 @@ BIAS_FACTORS = (0.1, 0.316, 1.0, 3.16, 10.0)
 SIZE_FACTORS = ((0.25, 1.0), (1.0, 1.0), (4.0, 1.0), (1.0, 0.25), (1.0, 4.0))
 
 
-def sweep_command(kind, device_name, width, length, current, band, corner_name="tt", build=BUILD):
+def sweep_command(kind, device_name, width, length, current, band, corner_name="tt", build=BUILD, out=None):
     base = make_bench(device_name, width, length, current, corner_name)
     if kind == "bias":
         benches = [make_bench(device_name, width, length, current * factor, corner_name)
@@ -531,8 +537,8 @@ def sweep_command(kind, device_name, width, length, current, band, corner_name="
                   "tolerance": SIZE_TOLERANCE, "met": size_met(slope)}
     result["bench"] = {"device": base.device.name, "w_um": base.width, "l_um": base.length,
                        "id_a": base.current, "corner": base.corner.name, "sweep": kind}
-    target = Path(build) / "noise" / f"{base.tag}_{kind}"
-    target.with_suffix(".json").write_text(json.dumps(result, indent=1) + "\n")
+    target = Path(out or Path(build) / "noise") / f"{base.tag}_{kind}"
+    write_report(target, result, format_sweep(result))
     from domlet import plots
     plots.plot_noise_sweep(result, target.with_suffix(".png"))
     return result, target
