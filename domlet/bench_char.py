@@ -52,7 +52,7 @@ def main():
             results[(label, mode)] = statistics.median(timed(words) for _ in range(REPEATS))
             print(f"{label} {mode}: {results[(label, mode)]:.2f} s", file=sys.stderr)
 
-    commit = char.commit()
+    commit = kit.commit()
     cores = len(os.sched_getaffinity(0))
     command = f"domlet char --device {DEVICES}"
     ratio = {label: results[(label, "lib")] / results[(label, "headers")] for label in ("whole", "single")}

@@ -8,7 +8,6 @@ import math
 import multiprocessing
 import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
 from dataclasses import dataclass
@@ -309,18 +308,9 @@ def execute(runs, jobs, progress):
 
 # outputs
 
-def commit():
-    try:
-        done = subprocess.run(["git", "-C", str(kit.ROOT), "describe", "--always", "--dirty", "--abbrev=12"],
-                              capture_output=True, text=True)
-    except FileNotFoundError:
-        return "unknown (no git)"
-    return done.stdout.strip() if done.returncode == 0 else "unknown (not a git checkout)"
-
-
 def run_record(command, sections):
     record = {"command": command, "kit_sections": sorted(set(sections)), "kit": kit.identity(),
-              "commit": commit()}
+              "commit": kit.commit()}
     key = hashlib.sha1(json.dumps(record, sort_keys=True).encode()).hexdigest()[:10]
     return key, record
 

@@ -51,15 +51,16 @@ def run_char(arguments):
 
 
 def run_noise(arguments):
+    command = "domlet " + " ".join(shlex.quote(word) for word in arguments.words)
     current = noise.parse_amount(arguments.id, "A")
     band = noise.parse_amount(arguments.band, "Hz")
     if arguments.sweep:
         result, target = noise.sweep_command(arguments.sweep, arguments.device, arguments.w, arguments.l,
-                                             current, band, arguments.corner, arguments.build, arguments.out)
+                                             current, band, arguments.corner, arguments.build, arguments.out, command)
         print(noise.format_sweep(result))
     else:
         _, result, target = noise.noise_command(arguments.device, arguments.w, arguments.l, current, band,
-                                                arguments.corner, arguments.build, out=arguments.out)
+                                                arguments.corner, arguments.build, out=arguments.out, command=command)
         print(noise.format_report(result))
     print(f"\nwrote {target}.json, .txt and .png")
     return 0

@@ -4,6 +4,7 @@ import hashlib
 import json
 import os
 import re
+import subprocess
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
@@ -265,3 +266,12 @@ def mismatch_constant(name):
     if found is None:
         raise KitError(f"{path} does not define {dev.mismatch}")
     return float(found.group(1))
+
+
+def commit():
+    try:
+        done = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty", "--abbrev=12"],
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        return "unknown (no git)"
+    return done.stdout.strip() if done.returncode == 0 else "unknown (not a git checkout)"

@@ -401,6 +401,7 @@ def format_report(result):
     total, parts = result["integrated"], result["contributors"]
     verdict = {True: "met", False: "MISS"}
     lines = [
+        f"{result['run']['command']} (commit {result['run']['commit']})",
         f"{bench['device']} W {bench['w_um']:g} um L {bench['l_um']:g} um at {bench['id_a']:.3g} A, "
         f"{bench['corner']}, sweep {bench['sweep_hz'][0]:g} Hz to {bench['sweep_hz'][1]:.3g} Hz",
         f"VGS {op['vgs_v']:.4f} V, |VDS| {op['vds_v']:.3f} V, gm {op['gm_s']:.4g} S, gm/ID {op['gm_id']:.2f}, "
@@ -440,7 +441,7 @@ def plot(run, result, target):
 
 
 def noise_command(device_name, width, length, current, band, corner_name="tt", build=BUILD,
-                  summary=None, out=None):
+                  summary=None, out=None, command="domlet noise"):
     bench = make_bench(device_name, width, length, current, corner_name)
     if not START < band <= TOP:
         raise NoiseError(f"the band edge must lie above {START:g} Hz and at most {TOP:g} Hz, got {band:g} Hz")
@@ -448,6 +449,7 @@ def noise_command(device_name, width, length, current, band, corner_name="tt", b
     run = measure(bench, band, folder, model_load(bench, build))
     summary = summary or kit.ROOT / "data" / "char" / bench.device.name / "summary.json"
     result = report(run, summary)
+    result["run"] = {"command": command, "commit": kit.commit()}
     target = Path(out or Path(build) / "noise") / bench.tag
     write_report(target, result, format_report(result))
     plot(run, result, target.with_suffix(".png"))
@@ -510,7 +512,8 @@ BIAS_FACTORS = (0.1, 0.316, 1.0, 3.16, 10.0)
 SIZE_FACTORS = ((0.25, 1.0), (1.0, 1.0), (4.0, 1.0), (1.0, 0.25), (1.0, 4.0))
 
 
-def sweep_command(kind, device_name, width, length, current, band, corner_name="tt", build=BUILD, out=None):
+def sweep_command(kind, device_name, width, length, current, band, corner_name="tt", build=BUILD, out=None,
+                  command="domlet noise"):
     base = make_bench(device_name, width, length, current, corner_name)
     if kind == "bias":
         benches = [make_bench(device_name, width, length, current * factor, corner_name)
@@ -537,6 +540,7 @@ def sweep_command(kind, device_name, width, length, current, band, corner_name="
                   "tolerance": SIZE_TOLERANCE, "met": size_met(slope)}
     result["bench"] = {"device": base.device.name, "w_um": base.width, "l_um": base.length,
                        "id_a": base.current, "corner": base.corner.name, "sweep": kind}
+    result["run"] = {"command": command, "commit": kit.commit()}
     target = Path(out or Path(build) / "noise") / f"{base.tag}_{kind}"
     write_report(target, result, format_sweep(result))
     from domlet import plots
@@ -546,7 +550,8 @@ def sweep_command(kind, device_name, width, length, current, band, corner_name="
 
 def format_sweep(result):
     bench = result["bench"]
-    lines = [f"{bench['device']} {bench['sweep']} sweep from W {bench['w_um']:g} um L {bench['l_um']:g} um "
+    lines = [f"{result['run']['command']} (commit {result['run']['commit']})",
+             f"{bench['device']} {bench['sweep']} sweep from W {bench['w_um']:g} um L {bench['l_um']:g} um "
              f"at {bench['id_a']:.3g} A, {bench['corner']}", "",
              "| W (um) | L (um) | ID (A) | input 1/f density at 1 Hz (V^2/Hz) |", "|---|---|---|---|"]
     lines += [f"| {p['w_um']:g} | {p['l_um']:g} | {p['id_a']:.3g} | {p['input_flicker_1hz_v2_hz']:.4g} |"
