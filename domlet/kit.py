@@ -269,9 +269,18 @@ def mismatch_constant(name):
 
 
 def commit():
+    """The commit of the sources, marked dirty where a tracked source differs from it.
+
+    Generated data and documents are left out of that test, so that a run which rewrites
+    them does not mark the runs after it.
+    """
     try:
-        done = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty", "--abbrev=12"],
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=12", "HEAD"],
                               capture_output=True, text=True)
+        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no",
+                                  "--", ".", ":!data", ":!doc"], capture_output=True, text=True)
     except FileNotFoundError:
         return "unknown (no git)"
-    return done.stdout.strip() if done.returncode == 0 else "unknown (not a git checkout)"
+    if head.returncode != 0 or changed.returncode != 0:
+        return "unknown (not a git checkout)"
+    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
