@@ -104,8 +104,10 @@ Findings
        miss is listed. The log10 fault is caught on hand values.
      - ``tests/test_physics.py`` (corner and integral at exponents of 0.88,
        0.9 and 1.2, and the pure 1/f integral of 9.21) with the
-       ``[[fault]]`` entry for the flicker_log10 patch. Pending: the noise
-       report (``domlet:noise``).
+       ``[[fault]]`` entry for the flicker_log10 patch. The noise report of
+       "Single-device noise" (``make noise``), which fits -8.81 dB/dec on the
+       pfet and -12.00 dB/dec on the nfet with the plateau subtracted, and
+       lists both against -10 dB/dec in the pending list.
    * - 6
      - serious
      - A first inverter with a pfet of W 0.42 um and L 2 um starved at
@@ -159,7 +161,9 @@ Findings
        values.
      - ``tests/test_physics.py`` (strong-inversion gamma of 2/3, where the
        swap gives 3/2) with the ``[[fault]]`` entry for the gamma_inverted
-       patch. Pending: the white-level print (``domlet:noise``).
+       patch. The noise report prints the white level against both gammas:
+       on the nfet at 1 nA it reads 2.08 times the EKV figure and 1.08 times
+       the effective-gamma figure ("Single-device noise").
    * - 10
      - minor
      - The plan's first membrane of 2 pF over a 0.5 V swing. The swing from
