@@ -18,6 +18,8 @@ For each device, corner and L, one ngspice process sweeps a device of W = 5 um o
 
 A second run per device and corner holds devices of W 0.42 um and 5 um off (VGS = 0, VDS = 1.2 V) over a list of L from the device's shortest bin to 8 um, and reads the drain current. Sweeps run at tt, ss and ff at 27 C, and the off-current runs also at tt at -40 C (tt_cold) and 85 C (tt_hot).
 
+At tt, each table is then used to set up three noise runs per L, at the currents where gm/ID is 25, 15 and 8, with the common-source bench of "Single-device noise". They give the effective gamma, K_vg and the flicker exponent e that sizing and the noise report use. In all, the three devices take 69 runs.
+
 Every run loads its kit section from a header under `build/models/` that holds the section's `.param` lines and its `.include` lines with whole paths. A test compares the drain current of each device from such a header with a `.lib` load of `sky130.lib.spice` at one bias, to 0.1%. The runs go to a pool of one worker per core, one ngspice thread each, in run folders under `build/char/`.
 
 A size that falls in none of the device's model bins is refused before ngspice starts. The bins are read from the kit's `models_fet.spice`, so an nfet_03v3_nvt of L 1 um is refused with its L 0.5 um to 0.908 um range in the message.
@@ -29,9 +31,10 @@ A size that falls in none of the device's model bins is refused before ngspice s
 | `<corner>_L<l>.csv` | one row per VGS and VDS: `id_w` (A/um), `gm_id` (1/V), `gm_gds`, `ft` (Hz, gm / 2 pi cgg), `gmb_gm`, `cgg_w` (F/um) and `vth` (V) |
 | `<corner>.png` | ID/W, gm/gds and fT against gm/ID at VDS = 0.6 V, one curve per L |
 | `offcurrent.csv`, `offcurrent.png` | drain current of the off device per corner, W and L |
-| `summary.json` | per corner and L at VDS = 0.6 V: `vth`, the greatest gm/ID and the slope factor n = 1 / (UT gm/ID max), and `vgs`, `id_w`, `gm_gds`, `ft` and `cgg_w` where gm/ID falls through 25, 15 and 8 on the strong side of its peak (`null` where it never does); per W and L, the greatest off-current over the corners and the corner that gives it |
+| `summary.json`, section `noise` | per L at tt and gm/ID 25, 15 and 8 (`null` where not reached): the current, VGS, effective gamma, K_vg (V^2 um^2) and e |
+| `summary.json`, section `char` | per corner and L at VDS = 0.6 V: `vth`, the greatest gm/ID and the slope factor n = 1 / (UT gm/ID max), and `vgs`, `id_w`, `gm_gds`, `ft` and `cgg_w` where gm/ID falls through 25, 15 and 8 on the strong side of its peak (`null` where it never does); per W and L, the greatest off-current over the corners and the corner that gives it |
 
-`domlet noise` and `domlet match` will add their own sections to the same `summary.json`. A later `domlet char` run over some corners or lengths replaces only those entries, and a corner's plot keeps the curves of lengths that earlier runs left in the folder.
+`domlet match` will add a matching section to the same `summary.json`. A later `domlet char` run over some corners or lengths replaces only those entries, and a corner's plot keeps the curves of lengths that earlier runs left in the folder.
 
 ## Reading the tables
 
