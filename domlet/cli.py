@@ -4,10 +4,9 @@ import argparse
 import shlex
 import sys
 
-from domlet import char, kit, noise, schematic, spice
+from domlet import char, kit, match, noise, schematic, spice
 
 NOT_BUILT = {
-    "match": "the pair Monte Carlo",
     "size": "sizing from the characterisation tables",
     "build": "the full cell build with Verilog-A and datasheet",
 }
@@ -66,6 +65,15 @@ def run_noise(arguments):
     return 0
 
 
+def run_match(arguments):
+    command = "domlet " + " ".join(shlex.quote(word) for word in arguments.words)
+    result, target = match.match_command(arguments.device, arguments.areas, arguments.build,
+                                         arguments.out, command, arguments.jobs)
+    print(match.format_result(result))
+    print(f"\nwrote {target}.json, .txt and .png")
+    return 0
+
+
 def main(argv=None):
     words = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="domlet", description="Sizes SKY130 neuromorphic cells.")
@@ -104,6 +112,15 @@ def main(argv=None):
     bench.add_argument("--out", help="folder of the report (default: noise/ under the build folder)")
     bench.set_defaults(handler=run_noise)
 
+    pairs = commands.add_parser("match", help="pair Monte Carlo over areas, and the Pelgrom fit")
+    pairs.add_argument("--device", required=True, help=f"one of {', '.join(kit.DEVICES)}")
+    pairs.add_argument("--areas", type=number_list, default=[1.0, 4.0, 16.0],
+                       help="pair device areas in um^2, comma-separated (default 1,4,16)")
+    pairs.add_argument("--build", default=str(match.BUILD), help="folder of the run folders")
+    pairs.add_argument("--out", help="folder of the report (default: match/ under the build folder)")
+    pairs.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the cores)")
+    pairs.set_defaults(handler=run_match)
+
     for name, what in NOT_BUILT.items():
         stub = commands.add_parser(name, help=f"{what} (not built yet)")
         stub.set_defaults(handler=None, what=what)
@@ -118,7 +135,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (schematic.SchematicError, char.CharError, kit.KitError, spice.SpiceError,
-            noise.NoiseError) as error:
+            noise.NoiseError, match.MatchError) as error:
         print(f"domlet {arguments.command}: {error}", file=sys.stderr)
         return 1
 

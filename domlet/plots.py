@@ -96,3 +96,26 @@ def plot_noise_sweep(result, target):
     axis.grid(True, alpha=0.3)
     figure.savefig(target, dpi=80)
     pyplot.close(figure)
+
+
+def plot_match(result, target):
+    figure, axis = pyplot.subplots(figsize=(6.5, 4.5))
+    figure.subplots_adjust(left=0.13, right=0.96, bottom=0.12, top=0.9)
+    x = np.array([1 / np.sqrt(row["area_um2"]) for row in result["pairs"]])
+    sigma = np.array([1e3 * row["sigma_dvt_v"] for row in result["pairs"]])
+    samples = result["samples"]
+    error = sigma / np.sqrt(2 * (samples - 1))
+    axis.errorbar(x, sigma, yerr=1.96 * error, fmt="o", capsize=3, label=f"{samples} runs, 95% bars")
+    line = np.linspace(0, 1.1 * x.max(), 50)
+    axis.plot(line, 1e3 * result["avt_v_um"] * line, label=f"fit, A_VT {1e3 * result['avt_v_um']:.2f} mV um")
+    axis.plot(line, 1e3 * result["kit_avt_v_um"] * line, "--",
+              label=f"kit, {1e3 * result['kit_avt_v_um']:.2f} mV um")
+    axis.set_xlabel("1 / sqrt(W L) (1/um)")
+    axis.set_ylabel("sigma(dVT) (mV)")
+    axis.set_title(f"{result['device']} pair mismatch, {result['section']}")
+    axis.set_xlim(left=0)
+    axis.set_ylim(bottom=0)
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.savefig(target, dpi=80)
+    pyplot.close(figure)
