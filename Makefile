@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells schematics venv test signoff lock clean char bench-char noise
+.PHONY: all cells schematics venv test signoff lock clean char bench-char noise match
 .DELETE_ON_ERROR:
 
 all: cells
@@ -69,6 +69,14 @@ noise:
 	        $(PY) -m domlet.cli noise --device $$device --w 4 --l 2 --id 1n --band 10k --sweep $$sweep \
 	            --out data/noise || exit 1; \
 	    done; \
+	done
+
+# Regenerates the committed matching reports under data/match
+MATCH_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
+match:
+	@mkdir -p data/match
+	for device in $(MATCH_DEVICES); do \
+	    $(PY) -m domlet.cli match --device $$device --areas 1,4,16 --out data/match || exit 1; \
 	done
 
 # Times char with the section headers against a .lib load per run; writes doc/performance.md

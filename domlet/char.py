@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from domlet import kit, noise, spice
+from domlet import kit, match, noise, spice
 
 VDD = 1.2
 VGS_STEP = 0.01
@@ -28,6 +28,8 @@ OFF_WIDTHS = (0.42, 5.0)
 # the real leakage of a long device at tt_cold, so the off-current runs lower it.
 OFF_GMIN = 1e-15
 GM_ID_TARGETS = (25.0, 15.0, 8.0)
+# the noise points and the matching constants are taken at this corner only
+NOISE_CORNER = "tt"
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "vth")
 COLUMNS = ("vgs", "vds", "id_w", "gm_id", "gm_gds", "ft", "gmb_gm", "cgg_w", "vth")
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
@@ -228,6 +230,14 @@ class Run:
     load: str = ""
 
     def execute(self):
+        if self.kind == "match":
+            spice.run(self.deck, self.folder, "pairs")
+            areas = [match.REFERENCE_AREA]
+            vgs, currents = match.read_pairs(self.folder / "pairs.txt", self.device, areas)
+            try:
+                return match.pair_figures(self.device, areas, vgs, currents)
+            except match.MatchError as error:
+                raise match.MatchError(f"{self.folder}: {error}") from None
         if self.kind == "noise":
             return noise.device_point(self.device, self.length, self.current, self.corner,
                                       self.folder, self.load, REFERENCE_W)
@@ -284,6 +294,12 @@ def plan(devices, lengths, corners, off_corners, build, lib_load):
             load = model_line(corner.section, lib_load, models)
             runs.append(Run("off", device, corner, 0.0, folder / f"off_{corner.name}",
                             off_deck(device, corner, load)))
+        if any(corner.name == NOISE_CORNER for corner in corners):
+            kit.check_size(device.name, *match.geometry(device, match.REFERENCE_AREA), bins)
+            load = model_line(match.SECTION, lib_load, models)
+            for seed in match.SEEDS:
+                runs.append(Run("match", device, kit.CORNERS[NOISE_CORNER], 0.0, folder / f"match_seed{seed}",
+                                match.pair_deck(device, [match.REFERENCE_AREA], load, seed)))
     return runs
 
 
@@ -398,9 +414,6 @@ def draw_plot(name, *arguments):
     getattr(plots, name)(*arguments)
 
 
-NOISE_CORNER = "tt"
-
-
 def noise_plan(runs, results, build, lib_load):
     """One noise run for each gm/ID target that a tt sweep reaches."""
     planned = []
@@ -418,7 +431,7 @@ def noise_plan(runs, results, build, lib_load):
     return planned
 
 
-def stage_device(device, sweeps, offs, out, command, record, points=None):
+def stage_device(device, sweeps, offs, out, command, record, points=None, pairs=None):
     """Writes one device's tables and summary into a staging folder.
 
     Returns the folder and the plots still to draw into it.
@@ -477,7 +490,19 @@ def stage_device(device, sweeps, offs, out, command, record, points=None):
         for (length, target), result in sorted(points.items()):
             lengths.setdefault(f"{length:g}", {})[target] = dict(result, run=key)
 
+    if pairs:
+        found = match.analyse(device, [match.REFERENCE_AREA], pairs)
+        summary["match"] = {
+            "run": key, "section": match.SECTION, "seeds": [match.SEEDS[0], match.SEEDS[-1]],
+            "area_um2": match.REFERENCE_AREA, "w_um": found["pairs"][0]["w_um"], "l_um": found["pairs"][0]["l_um"],
+            "units": "V um for A_VT of a pair, fraction um for A_beta",
+            "avt": found["avt_v_um"], "avt_interval": found["avt_interval_v_um"],
+            "abeta": found["abeta_um"], "abeta_upper": found["abeta_upper_um"],
+            "kit_avt": found["kit_avt_v_um"], "kit_parameter": device.mismatch}
+
     used = {entry["run"] for by_length in corners.values() for entry in by_length.values()}
+    if "match" in summary:
+        used.add(summary["match"]["run"])
     used |= {entry["run"] for by_length in summary.get("noise", {}).get("lengths", {}).values()
              for entry in by_length.values() if entry}
     if "off_current" in char:
@@ -558,7 +583,8 @@ def characterise(device_names, lengths=None, corner_names=("tt", "ss", "ff"),
                     if run.device is device and run.kind == "off"}
             points = {(run.length, run.folder.name.rsplit("_", 1)[1]): results[id(run)]
                       for run in noise_runs if run.device is device}
-            staging, drawings = stage_device(device, sweeps, offs, out, command, record, points)
+            pairs = [results[id(run)] for run in runs if run.device is device and run.kind == "match"]
+            staging, drawings = stage_device(device, sweeps, offs, out, command, record, points, pairs)
             staged.append((device, staging))
             plots += drawings
         draw(plots, jobs)

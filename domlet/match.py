@@ -269,14 +269,3 @@ def match_command(device_name, areas, build=BUILD, out=None, command="domlet mat
     from domlet import plots
     plots.plot_match(result, target.with_suffix(".png"))
     return result, target
-
-
-def reference(device, build, jobs=None):
-    """A_VT and the A_beta bound at the device's reference area, for char's summary."""
-    areas = [REFERENCE_AREA]
-    kit.check_size(device.name, *geometry(device, REFERENCE_AREA))
-    result = analyse(device, areas, run_seeds(device, areas, build, jobs=jobs))
-    return {"area_um2": REFERENCE_AREA, "w_um": result["pairs"][0]["w_um"], "l_um": result["pairs"][0]["l_um"],
-            "samples": result["samples"], "section": SECTION,
-            "avt_v_um": result["avt_v_um"], "avt_interval_v_um": result["avt_interval_v_um"],
-            "abeta_upper_um": result["abeta_upper_um"], "kit_avt_v_um": result["kit_avt_v_um"]}

@@ -166,6 +166,20 @@ def test_summary_names_its_run(tt_run):
     assert run["commit"]
 
 
+def test_summary_holds_matching_at_the_reference_area(tt_run):
+    found = tt_run["summary"]["match"]
+    assert (found["w_um"], found["l_um"], found["area_um2"]) == (2.0, 2.0, 4.0)
+    assert found["avt_interval"][0] <= found["kit_avt"] <= found["avt_interval"][1]
+    assert 0 <= found["abeta_upper"] < 0.005
+    assert found["run"] in tt_run["summary"]["char"]["runs"]
+
+
+def test_summary_holds_noise_points(tt_run):
+    points = tt_run["summary"]["noise"]["lengths"]["1"]
+    assert set(points) == {"25", "15", "8"}
+    assert [points[key]["gm_id"] for key in ("25", "15", "8")] == pytest.approx([25, 15, 8], rel=0.02)
+
+
 # the trimmed model load against the kit's .lib load
 
 @pytest.mark.parametrize("name", sorted(kit.DEVICES))
