@@ -149,8 +149,11 @@ Findings
        +33%, and the law is judged by the slope and residual of the same fit.
        A test feeds a noise-free table made from a known A_VT and holds the
        result to 1%.
-     - Pending: ``tests/test_match.py`` and its ``[[fault]]`` entry
-       (``domlet:match``, ``domlet:fault:sigma_against_wl``).
+     - ``tests/test_match.py`` (a noise-free table over 1, 4 and 16 um^2 and
+       at one 4 um^2 area, both held to 1%) and the ``[[fault]]`` entry
+       sigma_against_wl, which signoff's fault check catches. The kit runs of
+       "Pair matching" give the law's slope with a standard deviation of
+       0.058, so -1 lies far outside every device's interval.
    * - 9
      - minor
      - The nfet_01v8_lvt mirror device at 1 nA. The kit's effective gamma
@@ -185,7 +188,10 @@ Findings
        fails on a correct fit.
      - A_beta is reported as a 95% upper bound and compared with zero within
        an absolute tolerance stated in the test.
-     - Pending: ``tests/test_match.py`` (``domlet:match``).
+     - ``tests/test_match.py``, which holds the 95% upper bound of A_beta
+       under 0.5 %um (0.5e-2 um as a fraction). The kit runs read bounds of
+       0.16 %um to 0.31 %um, which come from VT through mobility degradation
+       ("Pair matching").
    * - 12
      - minor
      - A clean CI checkout that runs ``make lif_neuron`` before
@@ -223,8 +229,8 @@ Findings
        0.499 um with the 0.5 um to 0.908 um bins in the message. The native
        tables in ``data/char/nfet_03v3_nvt/`` start at -0.6 V and reach a
        gm/ID of 34 at L 0.7 um and 0.9 um. At L 0.5 um and ff the peak is 24.7,
-       so gm/ID 25 is not reached there. Pending: the native matching pair
-       (``domlet:match``).
+       so gm/ID 25 is not reached there. The native pairs are matched at
+       L 0.8 um with W of 1.25, 5 and 20 um ("Pair matching").
    * - 15
      - serious
      - The gamma, log10 and W L patches checked against the worked values or
@@ -240,8 +246,8 @@ Findings
        the patch doubles A_VT. The kit's flicker is integrated with its fitted
        exponent.
      - ``tests/test_physics.py`` with the ``[[fault]]`` entries for the
-       gamma_inverted and flicker_log10 patches. Pending: the A_VT case in
-       ``tests/test_match.py`` (``domlet:fault:sigma_against_wl``).
+       gamma_inverted and flicker_log10 patches, and ``tests/test_match.py``
+       with the entry for the sigma_against_wl patch.
 
 Second review
 -------------
