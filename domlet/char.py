@@ -231,13 +231,7 @@ class Run:
 
     def execute(self):
         if self.kind == "match":
-            spice.run(self.deck, self.folder, "pairs")
-            areas = [match.REFERENCE_AREA]
-            vgs, currents = match.read_pairs(self.folder / "pairs.txt", self.device, areas)
-            try:
-                return match.pair_figures(self.device, areas, vgs, currents)
-            except match.MatchError as error:
-                raise match.MatchError(f"{self.folder}: {error}") from None
+            return match.run_pairs(self.device, [match.REFERENCE_AREA], self.deck, self.folder)
         if self.kind == "noise":
             return noise.device_point(self.device, self.length, self.current, self.corner,
                                       self.folder, self.load, REFERENCE_W)
@@ -566,7 +560,10 @@ def characterise(device_names, lengths=None, corner_names=("tt", "ss", "ff"),
         read_off_rows(Path(out) / device.name / "offcurrent.csv")
 
     runs = plan(devices, chosen, corners, off_corners, build, lib_load)
-    record = run_record(command, [corner.section for corner in corners + off_corners])
+    sections = [corner.section for corner in corners + off_corners]
+    if any(run.kind == "match" for run in runs):
+        sections.append(match.SECTION)
+    record = run_record(command, sections)
     progress = Progress(len(runs), progress_stream)
     results = execute(runs, jobs, progress)
     noise_runs = noise_plan(runs, results, build, lib_load)

@@ -179,21 +179,22 @@ def kit_pair_constant(device):
 
 # runs
 
+def run_pairs(device, areas, deck, folder):
+    """Runs one pair deck in its folder and returns each pair's dVT and dbeta/beta."""
+    spice.run(deck, folder, "pairs")
+    vgs, currents = read_pairs(Path(folder) / "pairs.txt", device, areas)
+    try:
+        return pair_figures(device, areas, vgs, currents)
+    except MatchError as error:
+        raise MatchError(f"{folder}: {error}") from None
+
+
 def run_seeds(device, areas, build, seeds=SEEDS, jobs=None):
     load = f".include {kit.write_header(SECTION, Path(build) / 'models')}"
     folder = Path(build) / "match" / device.name
-
-    def one(seed):
-        where = folder / f"seed{seed}"
-        spice.run(pair_deck(device, areas, load, seed), where, "pairs")
-        vgs, currents = read_pairs(where / "pairs.txt", device, areas)
-        try:
-            return pair_figures(device, areas, vgs, currents)
-        except MatchError as error:
-            raise MatchError(f"{where}: {error}") from None
-
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
-        return list(pool.map(one, seeds))
+        return list(pool.map(lambda seed: run_pairs(device, areas, pair_deck(device, areas, load, seed),
+                                                    folder / f"seed{seed}"), seeds))
 
 
 def analyse(device, areas, per_seed):

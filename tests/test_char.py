@@ -161,7 +161,7 @@ def test_summary_names_its_run(tt_run):
     entry = summary["corners"]["tt"]["1"]
     run = summary["runs"][entry["run"]]
     assert run["command"].startswith("domlet char --device nfet_01v8_lvt")
-    assert run["kit_sections"] == ["ff", "tt"]
+    assert run["kit_sections"] == ["ff", "tt", "tt_mm"]
     assert run["kit"]["file"].endswith("sky130.lib.spice") and run["kit"]["file_date"]
     assert run["commit"]
 
