@@ -4,7 +4,7 @@
 
     domlet char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt
 
-at commit a3a7f92 on the sky130A kit of open_pdks 1.0.493. Each `summary.json` names that run (command, kit sections, kit file with its date and hash, commit) beside every figure it holds. The kit's files are all stamped 1970-01-01 by its installer, so the hash and the release identify the kit, not the date.
+at commit 0edd202 on the sky130A kit of open_pdks 1.0.493. Each `summary.json` names that run (command, kit sections, kit file with its date and hash, commit) beside every figure it holds. The kit's files are all stamped 1970-01-01 by its installer, so the hash and the release identify the kit, not the date.
 
 ## What is run
 

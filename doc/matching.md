@@ -36,7 +36,7 @@ The native device misses both lines, and the kit's model card says why. Its `del
 
 ## Matching in the characterisation summary
 
-`domlet char` runs the same 40 seeds on a single pair at each device's reference area of 4 um^2 (2 x 2 um, and 5 x 0.8 um for the native device) and stores A_VT with its interval and the A_beta bound in the `match` section of `summary.json` (`make char` at b17ab29):
+`domlet char` runs the same 40 seeds on a single pair at each device's reference area of 4 um^2 (2 x 2 um, and 5 x 0.8 um for the native device) and stores A_VT with its interval and the A_beta bound in the `match` section of `summary.json` (`make char` at 0edd202):
 
 | device | A_VT (mV um) | 95% interval | A_beta bound (%um) |
 |---|---|---|---|

@@ -79,7 +79,7 @@ Both devices bear out the textbook's two rules in this range. Adding current doe
 
 ## Stored noise data
 
-Effective gamma and K_vg (V^2 um^2) at W 5 um, VDS 0.6 V, tt, where gm/ID is 25, 15 and 8, from `make char` at a3a7f92:
+Effective gamma and K_vg (V^2 um^2) at W 5 um, VDS 0.6 V, tt, where gm/ID is 25, 15 and 8, from `make char` at 0edd202:
 
 | device | L (um) | gm/ID 25 | gm/ID 15 | gm/ID 8 | e |
 |---|---|---|---|---|---|
