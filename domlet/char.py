@@ -361,6 +361,12 @@ def load_summary(path):
         raise CharError(f"{path} is not valid JSON ({error}); move it aside to regenerate it") from None
     if not isinstance(summary, dict):
         raise CharError(f"{path} does not hold a JSON object")
+    for section in ("char", "noise", "match"):
+        if not isinstance(summary.get(section, {}), dict):
+            raise CharError(f"{path}: its {section} section is not a JSON object")
+    for section, key in (("char", "corners"), ("char", "runs"), ("noise", "lengths")):
+        if not isinstance(summary.get(section, {}).get(key, {}), dict):
+            raise CharError(f"{path}: {section}.{key} is not a JSON object")
     return summary
 
 

@@ -321,13 +321,17 @@ def summary_noise(device, length, gm_id, summary_path):
         data = json.loads(path.read_text())["noise"]["lengths"]
     except (ValueError, KeyError, TypeError):
         raise NoiseError(f"{path} holds no noise data; run domlet char first") from None
-    nearest = min(data, key=lambda key: abs(math.log(float(key) / length)))
-    points = sorted((entry["gm_id"], entry) for entry in data[nearest].values() if entry)
-    if not points:
-        raise NoiseError(f"{path} holds no noise points at L {nearest} um")
-    x = [point[0] for point in points]
-    result = {key: float(np.interp(gm_id, x, [point[1][key] for point in points]))
-              for key in ("gamma", "k_vg", "e")}
+    try:
+        nearest = min(data, key=lambda key: abs(math.log(float(key) / length)))
+        points = sorted(((entry["gm_id"], entry) for entry in data[nearest].values() if entry),
+                        key=lambda point: point[0])
+        if not points:
+            raise NoiseError(f"{path} holds no noise points at L {nearest} um")
+        x = [float(point[0]) for point in points]
+        result = {key: float(np.interp(gm_id, x, [float(point[1][key]) for point in points]))
+                  for key in ("gamma", "k_vg", "e")}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise NoiseError(f"{path}: cannot read its noise data ({error!r})") from None
     result["l"] = float(nearest)
     return result
 

@@ -377,6 +377,17 @@ def test_garbled_summary_stops_and_is_kept(earlier_tables, capsys):
     assert (folder / "tt_L1.csv").read_text() == files["tt_L1.csv"]
 
 
+@pytest.mark.parametrize("text", ['[1, 2]', '{"char": []}', '{"char": {"corners": 3}}', '{"noise": {"lengths": []}}'])
+def test_summary_of_the_wrong_shape_stops(text, earlier_tables, capsys):
+    top, folder, files = earlier_tables
+    (folder / "summary.json").write_text(text)
+    code = cli.main(["char", "--device", "nfet_01v8_lvt", "--l", "1", "--corners", "tt",
+                     "--off-corners", "tt", "--out", str(top / "data"), "--build", str(top / "build")])
+    assert code == 1
+    assert "summary.json" in one_line_error(capsys)
+    assert (folder / "summary.json").read_text() == text
+
+
 def test_a_second_corner_keeps_the_first(tt_run, tmp_path):
     out = tmp_path / "data"
     shutil.copytree(tt_run["folder"], out / "nfet_01v8_lvt")

@@ -273,6 +273,12 @@ def test_summary_without_noise_fails(tmp_path):
     (tmp_path / "s.json").write_text('{"noise": ')
     with pytest.raises(noise.NoiseError, match="holds no noise data"):
         noise.summary_noise("pfet_01v8_lvt", 2, 25, tmp_path / "s.json")
+    write_summary(tmp_path / "s.json", {"2": {"25": {"gm_id": 25, "gamma": 0.5}}})
+    with pytest.raises(noise.NoiseError, match="cannot read its noise data"):
+        noise.summary_noise("pfet_01v8_lvt", 2, 25, tmp_path / "s.json")
+    write_summary(tmp_path / "s.json", {"two": {}})
+    with pytest.raises(noise.NoiseError, match="cannot read its noise data"):
+        noise.summary_noise("pfet_01v8_lvt", 2, 25, tmp_path / "s.json")
 
 
 # bad input on the command line
