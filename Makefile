@@ -1,6 +1,9 @@
 # domlet build: schematics, netlists, layouts and LEF of the drawn cells, tests and sign-off
 
 CELLS   := lif_mirror lif_membrane lif_leak
+# drawn at schematic level only, until their layouts exist
+SCHEMATIC_CELLS := spike_generator reset_refractory lif_neuron
+PARTS   := lif_mirror lif_membrane lif_leak spike_generator reset_refractory
 VENV    ?= .venv
 # the project's venv where there is one, else the python on PATH (planted-fault copies have no venv)
 PY      ?= $(firstword $(wildcard $(VENV)/bin/python) python3)
@@ -8,7 +11,7 @@ SIZES   := designs/lif_neuron/sizes.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
@@ -29,17 +32,26 @@ cells: $(NETLISTS) $(LAYOUTS) $(LEFS)
 
 # The .sch files are committed as generated; a change of sizes, templates or their generator
 # rewrites them before their netlists are written, also under make -j.
-SCHEMATICS := $(CELLS:%=cells/%.sch)
+SCHEMATICS := $(CELLS:%=cells/%.sch) $(SCHEMATIC_CELLS:%=cells/%.sch)
+SYMBOLS := $(PARTS:%=cells/%.sym)
 schematics: $(SCHEMATICS)
 
-cells/%.sch: cells/templates/%.sch.j2 cells/templates/devices.j2 domlet/schematic.py $(SIZES)
+cells/%.sch: cells/templates/%.sch.j2 cells/templates/devices.j2 cells/templates/symbol.sym.j2 domlet/schematic.py $(SIZES)
 	$(PY) -m domlet.cli schematic $*
 
-# xschem wants a HOME with a .xschem folder, and undo in memory when many runs start at once
+# a part's symbol is written with its schematic
+cells/%.sym: cells/%.sch
+	$(PY) -m domlet.cli schematic $*
+
+# the top cell's netlist takes in every part it places
+build/netlist/lif_neuron.spice: $(SCHEMATICS) $(SYMBOLS)
+
+# xschem wants a HOME with a .xschem folder, and undo in memory when many runs start at once.
+# It runs in cells/, where it finds the symbols of the parts that the top cell places.
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist build/xschem-home/.xschem
-	HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(abspath build/netlist) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' $<
+	cd cells && HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(abspath build/netlist) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' $(notdir $<)
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
 build/gds/%.gds: layout/%.py layout/sky130.py $(SIZES)

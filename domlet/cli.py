@@ -15,8 +15,8 @@ NOT_BUILT = {
 def run_schematic(arguments):
     cells = arguments.cells or list(schematic.CELLS)
     for cell in cells:
-        target = schematic.write(cell, arguments.sizes, arguments.out)
-        print(f"wrote {target}")
+        for target in schematic.write(cell, arguments.sizes, arguments.out):
+            print(f"wrote {target}")
     return 0
 
 

@@ -5,6 +5,7 @@ import json
 import os
 import re
 import subprocess
+import tempfile
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
@@ -157,8 +158,10 @@ def write_header(section, folder):
     if target.is_file() and target.read_text() == text:
         return target
     target.parent.mkdir(parents=True, exist_ok=True)
-    scratch = target.with_name(f".{target.name}.{os.getpid()}")
-    scratch.write_text(text)
+    # a scratch file of its own for every writer, since threads of one process write too
+    handle, scratch = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
     os.replace(scratch, target)
     return target
 

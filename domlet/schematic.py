@@ -8,7 +8,17 @@ import jinja2
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "cells" / "templates"
 SIZES = ROOT / "designs" / "lif_neuron" / "sizes.toml"
-CELLS = ("lif_mirror", "lif_membrane", "lif_leak")
+PORTS = {
+    "lif_mirror": ("iin", "vmem", "vss"),
+    "lif_membrane": ("vmem", "vss"),
+    "lif_leak": ("vdd", "vlk", "vmem"),
+    "spike_generator": ("vdd", "vss", "vmem", "vsp", "rn", "spike"),
+    "reset_refractory": ("vdd", "vss", "vmem", "vrf", "spike", "rn"),
+    "lif_neuron": ("vdd", "vss", "iin", "spike", "vlk", "vrf", "vsp"),
+}
+CELLS = tuple(PORTS)
+# the top cell's symbol comes with the full build; the parts it places get theirs here
+SYMBOLS = CELLS[:-1]
 
 
 class SchematicError(Exception):
@@ -36,23 +46,37 @@ def load_sizes(path=SIZES):
     return sizes
 
 
-def render(cell, sizes):
-    if cell not in CELLS:
-        raise SchematicError(f"unknown cell {cell!r}; the drawn cells are {', '.join(CELLS)}")
-    environment = jinja2.Environment(
+def environment():
+    return jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
+
+
+def render(cell, sizes):
+    if cell not in CELLS:
+        raise SchematicError(f"unknown cell {cell!r}; the drawn cells are {', '.join(CELLS)}")
     try:
-        text = environment.get_template(f"{cell}.sch.j2").render(sizes=sizes)
+        text = environment().get_template(f"{cell}.sch.j2").render(sizes=sizes)
     except jinja2.UndefinedError as error:
         raise SchematicError(f"{cell}: the sizes file lacks a value the template needs ({error})") from None
     return text.strip() + "\n"
+
+
+def render_symbol(cell):
+    if cell not in SYMBOLS:
+        raise SchematicError(f"no symbol is made for {cell!r}; the placed cells are {', '.join(SYMBOLS)}")
+    return environment().get_template("symbol.sym.j2").render(ports=PORTS[cell]).strip() + "\n"
 
 
 def write(cell, sizes_path=SIZES, out_dir=ROOT / "cells"):
     text = render(cell, load_sizes(sizes_path))
     target = Path(out_dir) / f"{cell}.sch"
     target.write_text(text)
-    return target
+    written = [target]
+    if cell in SYMBOLS:
+        symbol = Path(out_dir) / f"{cell}.sym"
+        symbol.write_text(render_symbol(cell))
+        written.append(symbol)
+    return written

@@ -77,7 +77,7 @@ def test_gds_against_finite_difference_of_id(tt_run):
 # still move VT, and ID/W of the two widths differs by 1.02% at VGS 0.5 V; above
 # threshold it differs by 0.4%, so only the normalisation is tested there.
 @pytest.mark.parametrize("vgs", [
-    pytest.param(0.5, marks=pytest.mark.xfail(strict=True, reason="listed miss: ID/W of W 6 um is "
+    pytest.param(0.5, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: ID/W of W 6 um is "
                                               "1.02% under W 5 um at VGS 0.5 V (kit's width terms)")),
     0.8,
 ])
@@ -133,7 +133,7 @@ def test_cold_off_current_lies_under_the_default_gmin_floor(name):
 
 
 @pytest.mark.parametrize("name", [
-    pytest.param("nfet_01v8_lvt", marks=pytest.mark.xfail(strict=True, reason=(
+    pytest.param("nfet_01v8_lvt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
         "listed miss: the case expected more than 1 pA from the nfet of W 0.42 um, L 8 um at "
         "tt_hot; the kit gives 0.84 pA"))),
     "pfet_01v8_lvt",
@@ -197,6 +197,13 @@ def test_section_header_matches_lib_load(name, tmp_path):
     header, lib = (spice.read_prints(outputs[key], [current])[current] for key in ("header", "lib"))
     assert header == pytest.approx(lib, rel=1e-3)
     assert abs(header) > 1e-9
+
+
+def test_section_header_written_by_many_threads(tmp_path):
+    with ThreadPoolExecutor(8) as pool:
+        paths = list(pool.map(lambda _: kit.write_header("tt", tmp_path), range(16)))
+    assert len(set(paths)) == 1 and paths[0].read_text() == kit.header_text("tt")
+    assert [path.name for path in tmp_path.iterdir()] == ["tt.spice"]
 
 
 # figures from a table

@@ -12,6 +12,59 @@ def test_committed_schematics_match_their_templates():
         assert committed == schematic.render(cell, sizes), f"cells/{cell}.sch is stale: run make schematics"
 
 
+def test_committed_symbols_match_their_ports():
+    for cell in schematic.SYMBOLS:
+        committed = (schematic.ROOT / "cells" / f"{cell}.sym").read_text()
+        assert committed == schematic.render_symbol(cell), f"cells/{cell}.sym is stale: run make schematics"
+        pins = re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=inout\}$", committed, re.M)
+        assert tuple(pins) == schematic.PORTS[cell]
+
+
+def test_top_cell_places_every_part_on_its_ports():
+    text = schematic.render("lif_neuron", schematic.load_sizes())
+    placed = re.findall(r"^C \{(\w+)\.sym\} (-?\d+) (-?\d+) 0 0 \{name=(\w+)\}$", text, re.M)
+    assert sorted(cell for cell, _, _, _ in placed) == sorted(schematic.SYMBOLS)
+    for cell, _, _, name in placed:
+        nets = re.findall(rf"name=l_{name}_\d+ sig_type=std_logic lab=(\w+)", text)
+        assert len(nets) == len(schematic.PORTS[cell]), cell
+    ports = re.findall(r"^C \{iopin\.sym\} .* lab=(\w+)\}$", text, re.M)
+    assert tuple(ports) == schematic.PORTS["lif_neuron"]
+
+
+def nets_of(text):
+    """Drain, gate, source and bulk of every device of a rendered schematic, by name."""
+    found = {}
+    for name, role, net in re.findall(r"name=l_(M\w+?)_([dgsb]) sig_type=std_logic lab=(\w+)", text):
+        found.setdefault(name, {})[role] = net
+    return found
+
+
+def test_spike_generator_connections():
+    nets = nets_of(schematic.render("spike_generator", schematic.load_sizes()))
+    assert nets["MS"] == {"d": "ns", "g": "vsp", "s": "vdd", "b": "vdd"}
+    assert nets["MP1"] == {"d": "a", "g": "vmem", "s": "ns", "b": "vdd"}
+    assert nets["MN1"] == {"d": "a", "g": "vmem", "s": "vss", "b": "vss"}
+    # the feedback pulls vmem down through the gate that the refractory node opens
+    assert nets["MF"] == {"d": "vmem", "g": "a", "s": "nf", "b": "vss"}
+    assert nets["MG"] == {"d": "nf", "g": "rn", "s": "vss", "b": "vss"}
+    assert (nets["MP2"]["g"], nets["MP2"]["d"], nets["MP3"]["g"], nets["MP3"]["d"]) == ("a", "b", "b", "spike")
+
+
+def test_reset_refractory_connections():
+    nets = nets_of(schematic.render("reset_refractory", schematic.load_sizes()))
+    assert nets["MR"] == {"d": "vmem", "g": "rn", "s": "vdd", "b": "vdd"}
+    assert nets["MRF"] == {"d": "rn", "g": "vrf", "s": "vdd", "b": "vdd"}
+    assert nets["MSET"] == {"d": "rn", "g": "spike", "s": "vss", "b": "vss"}
+    assert nets["MCR"]["g"] == "rn" and {nets["MCR"][key] for key in "dsb"} == {"vss"}
+
+
+def test_pfets_held_off_across_the_supply_are_1um_or_longer():
+    # off-current of a shorter pfet_01v8_lvt runs to tens of nA at ff and 85 C
+    sizes = schematic.load_sizes()
+    for block in ("starve", "spike_input_p", "buffer_p", "driver_p", "reset", "refractory_source"):
+        assert sizes[block]["device"] == "pfet_01v8_lvt" and sizes[block]["l"] >= 1.0, block
+
+
 def device_lines(text):
     return [line for line in text.splitlines() if line.startswith("C {sky130_fd_pr/")]
 
