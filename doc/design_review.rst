@@ -44,9 +44,11 @@ Findings
        inverter at its starving current at every corner. The membrane is sized
        from the kit's C(V) over the swing from ``vdd`` to that point, and the
        claim that the gate stays in inversion is dropped.
-     - The membrane is sized from C(V) (finding 10). Pending: the
-       switching-point table and its DC sweep test (``domlet:size``,
-       ``domlet:cell:spike_generator``).
+     - The quiescent bench sweeps the held ``vmem`` at every corner and prints
+       the switching point: 341 mV at tt, 286 mV to 406 mV over the five
+       corners, 255 mV and 433 mV at the two crossings. The membrane was
+       resized from it (finding 10). Pending: the switching-point test of
+       ``domlet size`` (``domlet:size``).
    * - 3
      - serious
      - The first spike at every corner, and the 100 pA level at ff and
@@ -86,9 +88,11 @@ Findings
        to 60 pA with ``vmem`` at 0.9 V and 0.6 V, every corner). The leak is
        a stack of six 0.42 x 8 um pfets, weak enough that its bias diode
        stays in saturation at ff and 85 C, where a single 1 x 8 um device
-       carried 159 pA from a 40 pA reference. Pending:
-       spec:rate_span, the span calculation in ``domlet size``, and
-       ``domlet:row:quiescent_spike_count``.
+       carried 159 pA from a 40 pA reference. On the schematic neuron,
+       spec:rate_span reads 131 to 137 at the five corners, and the
+       quiescent rows hold the spike count at 0 and the net current at
+       26.9 pA or more. Pending: the extracted items, and the span
+       calculation in ``domlet size``.
    * - 5
      - serious
      - ``domlet noise --device pfet_01v8_lvt --w 4 --l 2 --id 1n``. The corner
@@ -119,9 +123,13 @@ Findings
      - The starving current is held to 15 nA or less with a long-L input
        device sized from the characterisation tables. The feedback stops once
        the spike latches.
-     - Pending: the spike generator (``domlet:cell:spike_generator``),
-       spec:energy_per_spike at every corner, and the short-circuit charge
-       printed by the spike_energy bench.
+     - The starving current is 5 nA, and spec:energy_per_spike reads 3.9 pJ
+       to 7.5 pJ on the schematic at the five corners. The first inverter's
+       conduction on the way down takes about 4 pJ of the 5.4 pJ at tt, which
+       ``tests/test_neuron.py`` estimates from the held supply current and
+       the membrane's C(V) to within 30%; Q VDD with the rest current alone
+       gives 1.4 pJ and is a listed miss of the same file. Pending: the
+       extracted items.
    * - 7
      - serious
      - A pfet_01v8_lvt of W 0.42 um and L 0.35 um held off across 1.2 V in
@@ -179,8 +187,13 @@ Findings
        1.2 V from an ngspice AC sweep of a 5 x 5 um gate (171 fF at 0.6 V,
        191 fF at 1.2 V). It is drawn as 12 unit gates of W 5 um and L 4.6 um
        (276 um^2, about 2.0 pF). The membrane bench prints the charge, and the
-       membrane_charge row asks for 1.0 pC to 1.4 pC. Pending: the
-       switching-point range, with the spike generator.
+       membrane_charge row asked for 1.0 pC to 1.4 pC. The spike generator's
+       switching point then came out at 341 mV at tt, not 0.6 V, and twelve
+       units held 1.64 pC over the real swing, which gave 670 Hz at 1 nA. The
+       membrane is now eight units (231 um^2), and the row holds the charge
+       from 0.34 V to 1.2 V to 0.9 pC to 1.3 pC, sized for 1.1 pC. The
+       extracted membrane reads 1.10 pC to 1.12 pC, and the rate at 1 nA is
+       985 Hz at tt on the schematic (rate bench).
    * - 11
      - minor
      - The match report compares the fitted A_beta with the kit's zero. An
@@ -253,9 +266,9 @@ Second review
 -------------
 
 Three more cases came from a second reading of the plan, in "Cases from a
-second review of the plan". All three hold as reasoning on the plan. None was
-simulated, because the parts they concern are not built yet. Each rule below
-stays in the pending list until its part exists.
+second review of the plan". All three hold as reasoning on the plan. The first
+and the third are built with the schematic neuron; the second waits for the
+synapse and stays in the pending list.
 
 Spike count at rest
 ~~~~~~~~~~~~~~~~~~~
@@ -270,7 +283,8 @@ The quiescent bench will start ``vmem`` about 100 mV above that corner's
 switching point and run 50 ms with no input. At every corner ``vmem`` must
 rise and the spike count must stay at 0. From that start about 0.2 pC fires
 the cell, so a net pull-down of about 4 pA already shows within the window.
-The row in the pending list is ``domlet:row:quiescent_spike_count``.
+The rows quiescent_spike_count, quiescent_spike_count_mc (30 samples at tt)
+and quiescent_vmem_rise now hold it, met on the schematic.
 
 Idle synapse output
 ~~~~~~~~~~~~~~~~~~~
@@ -301,10 +315,11 @@ the synapse's response row asks for at 100 Hz.
 The ``spike`` output is active-high and driven by its own buffer, with a
 minimum and a maximum width into a stated load, held by a project row on the
 neuron. The maximum must fit inside the dead-time budget of 10 us at 10 nA.
-The width limits and the load are set when the spike generator is sized.
-Every synapse bench drives its pulse input with that pulse at both width
-limits, and the synapse's weight is set for it. The row in the pending list
-is ``domlet:row:spike_width``.
+The spike comes out of two buffer inverters into 50 fF and lasts 139 ns to
+254 ns over the five corners at 100 pA and 10 nA on the schematic. The rows
+spike_width_min and spike_width_max hold it to 130 ns to 260 ns, well inside
+the dead-time budget. Every synapse bench will drive its pulse input with
+that pulse at both width limits, and the synapse's weight is set for it.
 
 Found while building
 --------------------
@@ -329,3 +344,63 @@ tt_cold (the sign-off run at commit 0017b10) and keeps the mirror inside its 150
 sign-off, and the ``mirror_first_cut_width`` fault puts the 3 um units back
 and must fail it. The calculation and the sizes tried are in "First-cut sizing
 of the neuron's core cells", section Input mirror.
+
+Second round
+------------
+
+The findings of the second round of "Design review of the plan", numbered as
+there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 16
+     - serious
+     - An idle synapse output of 10 pA adds to the 10 Hz mean only, and breaks
+       the linearity row by 12% at a 10 ms time constant.
+     - The idle output is held at 2 pA at every corner by a row of the
+       project's own, a 3% share of the linearity row.
+     - Pending: the synapse (``dpi_synapse:*``,
+       ``domlet:row:synapse_idle_output``).
+   * - 17
+     - minor
+     - Two pulse widths printed under one figure read as a sigma/mean of 0.33
+       with no mismatch.
+     - ``syn_response`` runs at the minimum width, ``syn_response_wide`` at the
+       maximum, each with its own figures.
+     - Pending: the synapse (``dpi_synapse:*``). The widths it will be driven
+       with are the neuron's 130 ns and 260 ns.
+   * - 18
+     - minor
+     - Started 100 mV above the switching point, the quiescent bench reads the
+       first inverter's starving current, not the rest current.
+     - The supply current is read with ``vmem`` settled at ``vdd``, and the
+       raised start serves the spike count and the rise only.
+     - The quiescent bench prints ``idd_na`` from rest and ``idd_raised_na``
+       from the raised start. At tt_hot they read 1.03 nA and 4.2 nA, and
+       ``tests/test_neuron.py`` holds the rest figure within a factor of 2 of
+       the off-current sum of the devices held off at rest, taken from the
+       characterisation tables (0.57 nA).
+   * - 19
+     - minor
+     - A count of 0 and a rise above 0 pass a cell with a 1 pA margin, and
+       about one cell in five of an array fires at rest.
+     - A DC run holds ``vmem`` at the raised start and prints the net current,
+       held at 20 pA or more at every corner.
+     - The quiescent_net_current row (26.9 pA at tt_hot to 42.8 pA at ff on
+       the schematic), and a case in ``tests/test_neuron.py`` whose leak
+       reference is lowered to 3 pA, where the net current falls to 2.1
+       pA and fails the row while the count and the rise still pass.
+   * - 20
+     - minor
+     - A failed build leaves a new LEF beside the old Verilog-A and
+       datasheet, and signoff empties the report that the datasheet cites.
+     - Views are staged and replaced together after the sign-off and the
+       Verilog-A check, each stamped with the hash of ``sizes.toml``.
+     - Pending: ``domlet build`` (``domlet:build``).

@@ -55,7 +55,7 @@ At gm/ID = 25 an L 2 um pfet carries 0.13 nA per um of width, so a 1 nA device w
 | nfet_03v3_nvt | tt | 0.5 | -0.188 | 1.53 | 3.17e-6 | 9 | 1.2e10 |
 | nfet_03v3_nvt | tt | 0.9 | 0.036 | 1.14 | 1.53e-6 | 19 | 2.8e9 |
 
-The greatest gm/ID sits at the first point of the sweep for every device and corner, so n is read from the flat weak-inversion end of the curve. The nfet's n of 1.27 at L 1 um is close to the 1.3 that "First-cut sizing of the neuron's core cells" assumed.
+The greatest gm/ID sits at the first point of the sweep for every device and corner, so n is read from the flat weak-inversion end of the curve. The nfet's n of 1.27 at L 1 um is close to the 1.3 that "First-cut sizing of the neuron" assumed.
 
 ![nfet_01v8_lvt at tt](../data/char/nfet_01v8_lvt/tt.png)
 

@@ -1,12 +1,14 @@
-# First-cut sizing of the neuron's core cells
+# First-cut sizing of the neuron
 
-The input mirror, the membrane capacitor and the leak are sized here by hand, from the kit's constants and a few single-device ngspice runs. The sizes live in `designs/lif_neuron/sizes.toml`, which the schematics and the layout generators read. `domlet size` will take over this calculation once the characterisation tables exist.
+Every device of the neuron is sized here by hand, from the kit's constants, the characterisation tables and a few ngspice runs. The sizes live in `designs/lif_neuron/sizes.toml`, which the schematics and the layout generators read. `domlet size` will take over this calculation. The input mirror, the membrane and the leak are drawn and signed off as cells; the spike generator, the reset with its refractory node, and the top cell that places all five are drawn at schematic level.
 
 | cell | device | unit W x L (um) | units | why |
 |---|---|---|---|---|
 | lif_mirror | nfet_01v8_lvt | 4.2 x 4 | 2 a side, ABBA, one dummy at each end | 6% current mismatch at 1 nA at every corner |
-| lif_membrane | nfet_01v8_lvt | 5 x 4.6 | 12, in 4 columns | 1.2 pC between 0.6 V and 1.2 V |
+| lif_membrane | nfet_01v8_lvt | 5 x 4.6 | 8, in 4 columns | 1.1 pC from the switching point to 1.2 V, for 1 kHz at 1 nA |
 | lif_leak | pfet_01v8_lvt | 0.42 x 8 | 6, in series | 30 pA to 60 pA at every corner |
+| spike_generator | pfet_01v8_lvt and nfet_01v8_lvt | see below | 9 devices | starved first inverter at 5 nA, gated feedback, two buffers |
+| reset_refractory | pfet_01v8_lvt and nfet_01v8_lvt | see below | 4 devices | reset of at most 20 pA off at tt_hot, about 10 us of refractory hold |
 
 ## Input mirror
 
@@ -32,7 +34,27 @@ The mirror's noise is mostly shot noise. Two devices at 1 nA give 4qI over 10 kH
 
 The gate capacitance of an nfet_01v8_lvt falls as the gate voltage drops, because the channel leaves strong inversion. An AC run on a 5 x 5 um gate (source, drain and bulk grounded, tt) gives 171 fF at 0.6 V and 191 fF at 1.2 V, so 6.8 fF/um^2 to 7.6 fF/um^2. Averaged over the swing from 1.2 V down to a 0.6 V switching point it is 7.4 fF/um^2 (trapezoid over 0.1 V steps). For 1.2 pC over 0.6 V the average capacitance must be 2.0 pF, which needs 271 um^2 of gate. Twelve units of 5 x 4.6 um give 276 um^2, or 1.22 pC, and fit an array of four columns and three rows.
 
-The real switching point is set by the starved first inverter and moves with the corner (about 0.28 V to 0.41 V for a starved pull-up). The membrane will be resized by `domlet size` over that range once the spike generator is drawn. For now the charge between 0.6 V and 1.2 V is held between 1.0 pC and 1.4 pC by a row of our own.
+The real switching point is set by the starved first inverter, and the spike generator below puts it at 341 mV at tt. Over that swing the twelve units held 1.64 pC (a ramp of the schematic membrane from 0.35 V to 1.2 V at tt), and the first neuron fired at 670 Hz at 1 nA. The rate is the mirror's 1.13 nA of net current over the charge, so 1 kHz wants about 1.1 pC. Eight units give 1.10 pC from 0.34 V, and four columns of two rows keep the array square enough. The membrane_charge row now holds the charge from 0.34 V to 1.2 V to 0.9 pC to 1.3 pC; the extracted membrane reads 1.10 pC to 1.12 pC over the five corners (the sign-off run at commit 9ac1f1d).
+
+## Spike generator
+
+The first inverter is starved from the supply side by a pfet whose gate sits at `vsp`, so the current it can push into its output `a` is the starving current. As `vmem` falls, the inverter's nfet gives way where it carries no more than that current, and that is the switching point. The bench makes `vsp` from a diode-connected copy of the starving pfet (0.42 x 4 um) fed by 5 nA, half of the 15 nA that the energy budget allows, which lowers the conduction along the slow ramp. The switching point, read by the quiescent bench from a DC sweep of the held `vmem`:
+
+| corner | tt | ss | ff | tt_cold | tt_hot | ss at -40 C | ff at 85 C |
+|---|---|---|---|---|---|---|---|
+| switching point (mV) | 341 | 370 | 311 | 406 | 286 | 433 | 255 |
+
+The feedback nfet (0.42 x 1 um) has its gate on `a` and pulls `vmem` to ground once `a` rises, through a gating nfet whose gate is the refractory node `rn`. Two inverters buffer `a` into the active-high `spike`: a slow one of 0.42 x 2 um devices, so that the starved node drives a small gate only, and a driver (pfet 1 x 1 um, nfet 0.42 x 0.5 um) for the 50 fF load. Every pfet that is held off across the supply has L of 1 um or more.
+
+Most of the energy per spike is the first inverter's current on the way down. Once `vmem` falls below about 0.7 V its pfet conducts, and until the switching point the path carries up to the starving current from `vdd` to ground. At tt the spike_energy bench reads 5.4 pJ at 1 kHz, of which Q VDD is 1.3 pJ; a sum of the held supply current over the time the ramp spends at each voltage accounts for the rest to within 30% (`tests/test_neuron.py`).
+
+## Reset and refractory
+
+When the spike rises, an nfet (0.42 x 0.5 um) pulls `rn` to ground. A low `rn` turns on the reset pfet, which restores `vmem` to `vdd`, and turns off the gating nfet, so the reset never fights the feedback. `rn` then climbs back through a pfet whose gate is `vrf` (0.42 x 4 um, copied by a bias diode fed by 2 nA) into its own capacitance and a 1 x 1 um MOS capacitor, and the reset stays on until `rn` passes the reset pfet's threshold. Since `rn` is not the input of any inverter, its slow climb draws no crossing current.
+
+The reset pfet is 0.42 x 6 um. The characterisation's off-current table gives 23.4 pA at L 4 um and 14.5 pA at L 6 um at tt_hot for W 0.42 um, so 6 um is the shortest listed length that keeps the 20 pA budget. Its on-current restores the eight-unit membrane within the hold, and the dead time at 10 nA is about 8 us, inside the 10 us budget: the transfer bench's period there is 107.2 us at tt, against 98.8 us for the membrane's 1.10 pC over the 11.13 nA of net current that the cell draws with `vmem` held at mid-swing (a DC run of the rate bench with `vmem` held, as `tests/test_neuron.py` does).
+
+The spike ends when the reset lifts `vmem` back over the switching point, so it is short. It lasts 139 ns to 254 ns into 50 fF over the five corners at 100 pA and 10 nA, and the rows spike_width_min and spike_width_max hold it to 130 ns to 260 ns, the maximum twice the minimum.
 
 ## Leak
 
@@ -42,7 +64,7 @@ The first cut was a single 1 x 8 um device. It gave 40 pA to 51 pA over the five
 
 ## Schematic figures
 
-These come from `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner CORNER` for each bench and corner, run on the schematics at the sizes in the table above (the mirror at 4.2 um units), at commit 0017b10. The mirror ratio spread is over 30 mismatch samples at tt (`signoff sim signoff/lif_neuron.toml mirror_ratio --schematic --corner tt`). The figures on the extracted cells are in the sign-off report.
+These come from `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner CORNER` for each bench and corner, run on the schematics of the three core cells at the sizes of commit 0017b10, with the mirror at 4.2 um units and the membrane still at twelve units. The mirror ratio spread is over 30 mismatch samples at tt (`signoff sim signoff/lif_neuron.toml mirror_ratio --schematic --corner tt`). The figures on the extracted cells are in the sign-off report.
 
 | figure | tt | ss | ff | tt_cold | tt_hot |
 |---|---|---|---|---|---|
@@ -55,7 +77,7 @@ The mirror ratio's sigma/mean over 30 samples at tt is 3.8% on the schematic, ag
 
 ## Crossings
 
-Each bench was run once on the extracted cells at the two crossings that the corner ranges allow, slow and cold (ss at -40 C) and fast and hot (ff at 85 C), with `signoff sim signoff/lif_neuron.toml BENCH --corner ss --at temp=-40` and the same at ff and `temp=85`, after the mirror was widened. All rows are met there. The leak's two crossings are rows of the sign-off (leak_slow_cold and leak_fast_hot), since the first-cut leak missed at ff and 85 C; the others stay as this record.
+Each bench was run once on the extracted cells at the two crossings that the corner ranges allow, slow and cold (ss at -40 C) and fast and hot (ff at 85 C), with `signoff sim signoff/lif_neuron.toml BENCH --corner ss --at temp=-40` and the same at ff and `temp=85`, after the mirror was widened and while the membrane had twelve units. All rows are met there. The leak's two crossings are rows of the sign-off (leak_slow_cold and leak_fast_hot), since the first-cut leak missed at ff and 85 C; the others stay as this record.
 
 | figure | ss, -40 C | ff, 85 C |
 |---|---|---|
@@ -64,3 +86,30 @@ Each bench was run once on the extracted cells at the two crossings that the cor
 | mirror ratio sigma/mean, 300 samples (%) | 5.43 | 3.64 |
 | membrane charge, 0.6 V to 1.2 V (pC) | 1.236 | 1.227 |
 | leak at vmem 0.9 V (pA), from the sign-off rows | 39.6 | 51.0 |
+
+## The whole neuron on the schematic
+
+The sign-off run at commit 9ac1f1d (`signoff run signoff/lif_neuron.toml`) holds every binding row's schematic item at the five corners. The extracted items wait for the neuron's layout.
+
+| figure | tt | ss | ff | tt_cold | tt_hot | limit |
+|---|---|---|---|---|---|---|
+| quiescent supply current (nA) | 0.036 | 0.011 | 0.383 | 0.008 | 1.03 | at most 100 |
+| energy per spike at 1 kHz (pJ) | 5.43 | 4.17 | 6.99 | 3.92 | 7.52 | at most 20 |
+| rate span, 100 pA to 10 nA | 131.0 | 132.0 | 137.2 | 132.1 | 132.1 | at least 100 |
+| rate at 1 nA (Hz) | 984 | 1010 | 956 | 1047 | 935 | 707 to 1414 (stretch) |
+| net current at the raised start (pA) | 39.2 | 39.2 | 42.8 | 39.5 | 26.9 | at least 20 |
+| spike width, narrower and wider (ns) | 187, 212 | 189, 219 | 200, 213 | 139, 153 | 204, 254 | 130 to 260 |
+
+Every transfer curve rises at each step, no spike comes in 50 ms at rest at any corner or in any of the 30 mismatch samples at tt, and the rate mismatch at 1 nA is 4.2% over 30 samples at tt against the 15% row. The mirror's 3.8% is most of it.
+
+The shortest benches were run once at the two crossings (`signoff sim signoff/lif_neuron.toml BENCH --schematic --corner ss --at temp=-40`, and the same at ff and `temp=85`):
+
+| figure | ss, -40 C | ff, 85 C |
+|---|---|---|
+| rate at 1 nA (Hz) | 1087 | 823 |
+| energy per spike at 1 kHz (pJ) | 2.73 | 13.6 |
+| quiescent supply current (nA) | 0.008 | 6.28 |
+| net current at the raised start (pA) | 39.3 | 127 |
+| spike width at 100 pA and 10 nA (ns) | 166, 190 | the 100 pA level does not fire |
+
+At ff and 85 C the lvt reset pfet leaks about 125 pA into `vmem` and the leak 51 pA, more than the 120 pA that a 100 pA input becomes in the mirror, so the 100 pA level never fires there. A standard-threshold pfet_01v8 of 0.42 x 1 um would leak 18 fA there with about the same on-current, but it would also take the lvt reset's 14 pA out of the rest margin at tt_hot, which would then fall under the 20 pA row. The miss is listed in `signoff/pending` (domlet:crossing:ff_hot_100p); the five corners of the specification are met.
