@@ -16,6 +16,7 @@ Iref vlk 0 dc 40p
 Vmem vmem 0 dc 0.9
 
 .control
+set num_threads=1
 op
 let ileak_pa = 1e12 * i(vmem)
 print ileak_pa

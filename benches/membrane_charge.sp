@@ -6,6 +6,7 @@ Xdut vmem 0 lif_membrane
 Vramp vmem 0 pwl(0 0.34 1m 1.2)
 
 .control
+set num_threads=1
 tran 1u 1m
 meas tran q integ i(vramp) from=0 to=1m
 let charge_pc = -q * 1e12

@@ -9,6 +9,7 @@ Vsense vmem hold dc 0
 H1 nout 0 Vsense 1
 
 .control
+set num_threads=1
 op
 noise v(nout) Iin dec 20 1 10k
 setplot noise2

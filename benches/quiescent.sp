@@ -37,6 +37,7 @@ Vctl ctl 0 pwl(0 1 10u 1 11u 0)
 .option method=gear
 
 .control
+set num_threads=1
 * rest: vmem starts at vdd and settles there, with the leak feeding the off-currents
 tran 1u 5m
 meas tran idd_rest avg i(vdd) from=3m to=5m

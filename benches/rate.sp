@@ -30,6 +30,7 @@ Ilk vlk 0 dc 40p
 .option method=gear
 
 .control
+set num_threads=1
 tran 1u 6m uic
 meas tran t1 when v(spike)=v(half) rise=1
 meas tran t4 when v(spike)=v(half) rise=4

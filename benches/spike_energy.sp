@@ -34,6 +34,7 @@ Ilk vlk 0 dc 40p
 .option method=gear
 
 .control
+set num_threads=1
 * The rate is close to proportional to the input, so four steps of input times
 * 1 kHz over the rate bring it within 2% of 1 kHz.
 let drive = 1n

@@ -35,6 +35,7 @@ Ilk vlk 0 dc 40p
 .option method=gear
 
 .control
+set num_threads=1
 tran 1u 6m uic
 meas tran up when v(spike)=v(half) rise=1
 meas tran down when v(spike)=v(half) fall=1

@@ -37,6 +37,7 @@ Ilk vlk 0 dc 40p
 * it holds the four spikes of three intervals at the slowest corner. A level with fewer
 * fails its fourth measure, and with it the span.
 .control
+set num_threads=1
 alterparam iin = 100p
 reset
 let tstop = 8e-12 / 100p

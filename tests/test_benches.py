@@ -20,3 +20,8 @@ def test_every_bench_has_a_title_line_and_prints_its_figures():
         lines = deck.read_text().splitlines()
         assert lines[0].startswith("* "), f"{deck.name} lacks a title line"
         assert any(line.startswith("print ") for line in lines), f"{deck.name} prints nothing"
+
+
+def test_every_bench_runs_ngspice_on_one_thread():
+    for deck in sorted(BENCHES.glob("*.sp")):
+        assert "\n.control\nset num_threads=1\n" in deck.read_text(), f"{deck.name} lets ngspice take more threads"

@@ -40,7 +40,7 @@ def op_deck(device, section_load, width, length, vgs, vds, prints, temp=27, opti
         "* char cross-check", section_load, f".temp {temp:g}", options,
         f"Xdut d g 0 0 {device.model} W={width:g} L={length:g}",
         f"Vd d 0 {sign * vds:g}", f"Vg g 0 {sign * vgs:g}",
-        ".control", "op", "print " + " ".join(prints), ".endc", ".end", ""])
+        ".control", "set num_threads=1", "op", "print " + " ".join(prints), ".endc", ".end", ""])
 
 
 def instance_vector(device, quantity):

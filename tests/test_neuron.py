@@ -74,7 +74,7 @@ def membrane_charge(tmp, low, folder):
         f".include {NETLISTS / 'lif_membrane.spice'}",
         "Xdut vmem 0 lif_membrane",
         f"Vramp vmem 0 pwl(0 {low:.4f} 1m 1.2)",
-        ".control", "tran 1u 1m", "meas tran q integ i(vramp) from=0 to=1m", "let charge = -q", "print charge",
+        ".control", "set num_threads=1", "tran 1u 1m", "meas tran q integ i(vramp) from=0 to=1m", "let charge = -q", "print charge",
         "wrdata ramp.txt i(vramp)", ".endc", ".end", ""])
     output = spice.run(deck, Path(tmp) / folder, "deck")
     rows = np.loadtxt(Path(tmp) / folder / "ramp.txt", skiprows=1)

@@ -1,6 +1,6 @@
 # First-cut sizing of the neuron
 
-Every device of the neuron is sized here by hand, from the kit's constants, the characterisation tables and a few ngspice runs. The sizes live in `designs/lif_neuron/sizes.toml`, which the schematics and the layout generators read. `domlet size` will take over this calculation. The input mirror, the membrane and the leak are drawn and signed off as cells; the spike generator, the reset with its refractory node, and the top cell that places all five are drawn at schematic level.
+Every device of the neuron is sized in these notes, from the kit's constants, the characterisation tables and a few ngspice runs, until `domlet size` does it. The sizes live in `designs/lif_neuron/sizes.toml`, which the schematics and the layout generators read. The input mirror, the membrane and the leak are drawn and signed off as cells; the spike generator, the reset with its refractory node, and the top cell that places all five are drawn at schematic level.
 
 | cell | device | unit W x L (um) | units | why |
 |---|---|---|---|---|
