@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells schematics venv test signoff lock clean char bench-char noise match
+.PHONY: all cells schematics venv test signoff lock clean char bench-char noise match size bench-size
 .DELETE_ON_ERROR:
 
 all: cells
@@ -90,6 +90,15 @@ match:
 	for device in $(MATCH_DEVICES); do \
 	    $(PY) -m domlet.cli match --device $$device --areas 1,4,16 --out data/match || exit 1; \
 	done
+
+# Regenerates the sizes of the neuron for its use profiles; sensor-hub's are the ones the cells are built from
+size:
+	$(PY) -m domlet.cli size neuron --use sensor-hub
+	$(PY) -m domlet.cli size neuron --use wearable
+
+# Counts the ngspice runs of one sensor-hub sizing and times it; writes its part of doc/performance.md
+bench-size:
+	$(PY) -m domlet.bench_size
 
 # Times char with the section headers against a .lib load per run; writes doc/performance.md
 bench-char:

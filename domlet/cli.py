@@ -4,10 +4,9 @@ import argparse
 import shlex
 import sys
 
-from domlet import char, kit, match, noise, schematic, spice
+from domlet import char, kit, match, noise, schematic, size, spice
 
 NOT_BUILT = {
-    "size": "sizing from the characterisation tables",
     "build": "the full cell build with Verilog-A and datasheet",
 }
 
@@ -74,6 +73,14 @@ def run_match(arguments):
     return 0
 
 
+def run_size(arguments):
+    if arguments.cell != "neuron":
+        raise size.SizeError(f"domlet size sizes the neuron only, not {arguments.cell!r}")
+    command = "domlet " + " ".join(shlex.quote(word) for word in arguments.words)
+    size.size_neuron(arguments.use, arguments.build, arguments.out, command)
+    return 0
+
+
 def main(argv=None):
     words = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="domlet", description="Sizes SKY130 neuromorphic cells.")
@@ -121,6 +128,14 @@ def main(argv=None):
     pairs.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the cores)")
     pairs.set_defaults(handler=run_match)
 
+    sizing = commands.add_parser("size", help="size the neuron for a use profile from the characterisation data")
+    sizing.add_argument("cell", help="the cell to size: neuron")
+    sizing.add_argument("--use", default=size.DEFAULT_PROFILE,
+                        help="use profile: a name under designs/lif_neuron/uses/ or a path (default sensor-hub)")
+    sizing.add_argument("--out", help="folder for sizes.toml and sizing.json (default: by profile)")
+    sizing.add_argument("--build", default=str(size.BUILD), help="folder of the run folders")
+    sizing.set_defaults(handler=run_size)
+
     for name, what in NOT_BUILT.items():
         stub = commands.add_parser(name, help=f"{what} (not built yet)")
         stub.set_defaults(handler=None, what=what)
@@ -135,7 +150,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (schematic.SchematicError, char.CharError, kit.KitError, spice.SpiceError,
-            noise.NoiseError, match.MatchError) as error:
+            noise.NoiseError, match.MatchError, size.SizeError) as error:
         print(f"domlet {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,473 @@
+"""Sizing of the neuron from the characterisation data and a use profile."""
+
+import json
+import math
+import os
+import sys
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from domlet import char, kit, physics, spice
+
+DESIGN = kit.ROOT / "designs" / "lif_neuron"
+USES = DESIGN / "uses"
+DEFAULT_PROFILE = "sensor-hub"
+BUILD = kit.ROOT / "build"
+
+NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
+MIN_W = 0.42
+GRID = 0.05
+# a pfet held off across the supply or against a nanoamp bias leaks tens of nA at ff and
+# 85 C when it is short, so none is drawn under this length
+PFET_MIN_L = 1.0
+
+# structure of the cells, which the steps below keep
+MIRROR_UNITS, MIRROR_DUMMIES = 2, 2
+MEMBRANE_UNIT, MEMBRANE_COLUMNS = (5.0, 4.6), 4
+LEAK_UNIT = (0.42, 8.0)
+SOURCE = (0.42, 4.0)
+BUFFER = (0.42, 2.0)
+DRIVER_P, DRIVER_N = (1.0, 1.0), (0.42, 0.5)
+SET, CAP = (0.42, 0.5), (1.0, 1.0)
+MAX_STACK = 10
+
+# Drawn areas as the layout generators draw them, fitted to the cells drawn so far: the
+# mirror's row of six devices, and the membrane's rows of four 5 x 4.6 um gates.
+def mirror_area(width, length):
+    return (width + 1.17) * (6 * length + 3.24)
+
+
+def membrane_area(units):
+    return 111.4 * units / MEMBRANE_COLUMNS + 7.8
+
+
+LEAK_AREA_PER_UNIT = 7.62
+
+PROFILE_KEYS = {
+    "": {"supply_v", "corners", "input_a", "rate_at_1na_hz", "budgets", "choices"},
+    "budgets": {"area_um2", "mirror_area_um2", "rate_mismatch", "mirror_mismatch", "energy_pj", "quiescent_na",
+                "span", "leak_pa", "reset_off_pa", "starve_na", "dead_time_us"},
+    "choices": {"starve_na", "leak_reference_pa", "refractory_na", "mirror_gm_gds", "mirror_share_margin"},
+}
+OPTIONAL = {"choices": {"input_l": 1.0}}
+def transfer_levels(low, high):
+    """The 1-2-5 steps from the lowest input to the highest, both ends included."""
+    levels = [low]
+    decade = 10 ** math.floor(math.log10(low))
+    while decade < high:
+        for step in (1, 2, 5):
+            level = step * decade
+            if low * 1.001 < level < high * 0.999:
+                levels.append(level)
+        decade *= 10
+    return tuple(levels + [high])
+
+
+class SizeError(Exception):
+    pass
+
+
+# the profile
+
+def load_profile(name_or_path):
+    path = Path(name_or_path)
+    if not path.suffix:
+        path = USES / f"{name_or_path}.toml"
+    if not path.is_file():
+        raise SizeError(f"no use profile {path}")
+    try:
+        profile = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"use profile {path} is not valid TOML: {error}") from None
+    for section, keys in PROFILE_KEYS.items():
+        table = profile if not section else profile.get(section)
+        if not isinstance(table, dict):
+            raise SizeError(f"{path}: no [{section}] table")
+        allowed = keys | set(OPTIONAL.get(section, {}))
+        unknown = sorted(set(table) - allowed)
+        if unknown:
+            raise SizeError(f"{path}: unknown key {'.'.join(filter(None, [section, unknown[0]]))}")
+        missing = sorted(keys - set(table))
+        if missing:
+            raise SizeError(f"{path}: missing key {'.'.join(filter(None, [section, missing[0]]))}")
+        for key, value in OPTIONAL.get(section, {}).items():
+            table.setdefault(key, value)
+    for name in profile["corners"]:
+        kit.corner(name)
+    if profile["supply_v"] != 1.2:
+        raise SizeError(f"{path}: supply_v {profile['supply_v']} V lies outside the characterised 1.2 V")
+    low, high = profile["input_a"]
+    if not 0 < low < 1e-9 < high:
+        raise SizeError(f"{path}: input_a must run from under 1 nA to over it, got {low} A to {high} A")
+    if profile["choices"]["starve_na"] > profile["budgets"]["starve_na"]:
+        raise SizeError(f"budget starve_na: the chosen starving current {profile['choices']['starve_na']} nA "
+                        f"exceeds {profile['budgets']['starve_na']} nA")
+    profile["name"] = path.stem
+    return profile
+
+
+def summary(device):
+    path = char.DATA / device / "summary.json"
+    if device not in kit.DEVICES or not path.is_file():
+        raise SizeError(f"no characterisation data for device {device!r} (run domlet char)")
+    return json.loads(path.read_text())
+
+
+def thermal_voltage(corner):
+    return physics.BOLTZMANN * (kit.corner(corner).temp + 273.15) / physics.ELEMENTARY_CHARGE
+
+
+def round_up(value):
+    return round(math.ceil(value / GRID - 1e-9) * GRID, 4)
+
+
+def round_down(value):
+    return round(math.floor(value / GRID + 1e-9) * GRID, 4)
+
+
+def nearest_length(entries, length):
+    return min(entries, key=lambda key: abs(math.log(float(key) / length)))
+
+
+def refuse_short_pfet(block, sizes):
+    entry = sizes[block]
+    if entry["device"] == PFET and entry["l"] < PFET_MIN_L:
+        raise SizeError(f"{block}: a {PFET} of L {entry['l']:g} um is held off across the supply; "
+                        f"it must be {PFET_MIN_L:g} um or longer")
+
+
+# runs
+
+class Runner:
+    """ngspice runs of the sizing, one thread a run, each in its own folder."""
+
+    def __init__(self, build, profile, progress=None):
+        self.folder = Path(build) / "size" / profile["name"]
+        self.models = Path(build) / "models"
+        self.count = 0
+        self.progress = progress
+
+    def header(self, corner):
+        return f".include {kit.write_header(kit.corner(corner).section, self.models)}"
+
+    def run(self, name, deck, prints):
+        output = spice.run(deck, self.folder / name, "deck")
+        self.count += 1
+        if self.progress:
+            self.progress(self.count, name)
+        return spice.read_prints(output, prints)
+
+    def many(self, jobs):
+        with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+            return list(pool.map(lambda job: self.run(*job), jobs))
+
+
+def mos(name, d, g, s, b, entry):
+    return f"X{name} {d} {g} {s} {b} sky130_fd_pr__{entry['device']} W={entry['w']:g} L={entry['l']:g}"
+
+
+def switching_deck(runner, corner, sizes, starve_na, supply):
+    return "\n".join([
+        f"* size: switching point of the first inverter at {corner}", runner.header(corner),
+        f".temp {kit.corner(corner).temp:g}", f"Vdd vdd 0 {supply:g}",
+        mos("diode", "vsp", "vsp", "vdd", "vdd", sizes["starve"]), f"Isp vsp 0 {starve_na}n",
+        mos("s", "ns", "vsp", "vdd", "vdd", sizes["starve"]),
+        mos("p", "a", "vmem", "ns", "vdd", sizes["spike_input_p"]),
+        mos("n", "a", "vmem", "0", "0", sizes["spike_input_n"]),
+        f"Vmem vmem 0 {supply:g}",
+        ".control", "set num_threads=1", f"dc Vmem 0 {supply:g} 0.001",
+        f"meas dc vsw when v(a)={supply / 2:g}", ".endc", ".end", ""])
+
+
+def mirror_deck(runner, corner, sizes, current, output):
+    mirror = sizes["mirror"]
+    lines = [f"* size: mirror output at {current:g} A at {corner}", runner.header(corner),
+             f".temp {kit.corner(corner).temp:g}", f"Iin 0 iin {current:g}", f"Vout out 0 {output:.4f}"]
+    for unit in range(mirror["units"]):
+        lines.append(mos(f"a{unit}", "iin", "iin", "0", "0", mirror))
+        lines.append(mos(f"b{unit}", "out", "iin", "0", "0", mirror))
+    return "\n".join(lines + [".control", "set num_threads=1", "op", "let iout = -i(vout)", "print iout",
+                              ".endc", ".end", ""])
+
+
+def stack_lines(prefix, top, bottom, gate, units, entry, supply_node):
+    lines = []
+    for index in range(units):
+        source = top if index == 0 else f"{prefix}{index}"
+        drain = bottom if index == units - 1 else f"{prefix}{index + 1}"
+        lines.append(mos(f"{prefix}{index}", drain, gate, source, supply_node, entry))
+    return lines
+
+
+def leak_deck(runner, corner, temp, units, reference_pa, supply, vmem):
+    entry = {"device": PFET, "w": LEAK_UNIT[0], "l": LEAK_UNIT[1]}
+    lines = [f"* size: leak stack of {units} at {corner} {temp:g} C", runner.header(corner), f".temp {temp:g}",
+             f"Vdd vdd 0 {supply:g}", f"Vmem vmem 0 {vmem:g}", f"Iref vlk 0 {reference_pa}p", "Voff off 0 0"]
+    lines += stack_lines("k", "vdd", "vmem", "vlk", units, entry, "vdd")
+    lines += stack_lines("b", "vdd", "vlk", "vlk", units, entry, "vdd")
+    lines += stack_lines("o", "vdd", "off", "vdd", units, entry, "vdd")
+    return "\n".join(lines + [".control", "set num_threads=1", "op", "let ileak = 1e12 * i(vmem)",
+                              "let ioff = 1e12 * i(voff)", "print ileak ioff", ".endc", ".end", ""])
+
+
+# tables
+
+def cgg_per_area(corner):
+    """Gate capacitance of the membrane device per um^2 against VGS, from the C(V) table."""
+    process = kit.corner(corner).section if kit.corner(corner).section in ("tt", "ss", "ff") else "tt"
+    lengths = summary(NFET)["char"]["corners"][process]
+    length = float(nearest_length(lengths, MEMBRANE_UNIT[1]))
+    rows = char.read_table(char.DATA / NFET / f"{process}_{char.length_tag(length)}.csv")
+    keep = np.isclose(rows["vds"], rows["vds"].min())
+    return rows["vgs"][keep], rows["cgg_w"][keep] / length
+
+
+def charge(corner, low, high, units):
+    vgs, per_area = cgg_per_area(corner)
+    keep = (vgs >= low) & (vgs <= high)
+    points = np.concatenate([[low], vgs[keep], [high]])
+    values = np.interp(points, vgs, per_area)
+    return float(np.trapezoid(values, points)) * MEMBRANE_UNIT[0] * MEMBRANE_UNIT[1] * units
+
+
+def off_current(device, corner, width, length):
+    rows = char.read_off_rows(char.DATA / device / "offcurrent.csv")
+    table = {(name, w, l): current for name, w, l, current in rows}
+    base = min(char.OFF_WIDTHS, key=lambda w: abs(w - width))
+    if (corner, base, length) not in table:
+        raise SizeError(f"no off-current of {device} at L {length:g} um and {corner} in the characterisation")
+    return table[(corner, base, length)] * width / base
+
+
+# the steps
+
+def step_mirror(profile, sizes, say):
+    budgets, choices = profile["budgets"], profile["choices"]
+    data = summary(NFET)
+    tt = data["char"]["corners"]["tt"]
+    longest = max(tt, key=float)
+    gain = tt[longest]["at_gm_id"]["25"]["gm_gds"]
+    length = round(2 * float(longest) * choices["mirror_gm_gds"] / gain) / 2
+    cold = min(profile["corners"], key=lambda name: kit.corner(name).temp)
+    n = tt[nearest_length(tt, length)]["n"]
+    avt = data["match"]["avt"] * 1e3
+    share = budgets["mirror_mismatch"] * choices["mirror_share_margin"]
+    needed = (avt / (share * n * thermal_voltage(cold) * 1e3)) ** 2
+    width = round_up(needed / (MIRROR_UNITS * length))
+    if mirror_area(width, length) > budgets["mirror_area_um2"]:
+        width = round_down(budgets["mirror_area_um2"] / (6 * length + 3.24) - 1.17)
+    estimate = avt / (math.sqrt(MIRROR_UNITS * width * length) * n * thermal_voltage(cold) * 1e3)
+    if width < MIN_W or estimate > budgets["mirror_mismatch"]:
+        raise SizeError(f"budget mirror_mismatch: {100 * estimate:.2f}% at {cold} within the mirror's "
+                        f"{budgets['mirror_area_um2']:g} um^2, over {100 * budgets['mirror_mismatch']:g}%")
+    sizes["mirror"] = {"device": NFET, "w": width, "l": length, "units": MIRROR_UNITS, "dummies": MIRROR_DUMMIES}
+    say("mirror", f"{100 * budgets['mirror_mismatch']:g}% share at {cold}, sized for {100 * share:.2f}%",
+        f"A_VT {avt:.2f} mV um from the match section, n {n:.3f}, gm/gds {gain:.1f} at L {longest} um",
+        f"{MIRROR_UNITS} units of {width:g} x {length:g} um a side, {mirror_area(width, length):.1f} um^2 drawn, "
+        f"{100 * estimate:.2f}% at {cold}")
+    return {"mirror_mismatch": estimate}
+
+
+def step_spike(profile, sizes, runner, say):
+    budgets, choices = profile["budgets"], profile["choices"]
+    sizes["starve"] = {"device": PFET, "w": SOURCE[0], "l": SOURCE[1]}
+    sizes["spike_input_p"] = {"device": PFET, "w": MIN_W, "l": choices["input_l"]}
+    sizes["spike_input_n"] = {"device": NFET, "w": MIN_W, "l": choices["input_l"]}
+    sizes["feedback"] = {"device": NFET, "w": MIN_W, "l": 1.0}
+    sizes["gating"] = {"device": NFET, "w": MIN_W, "l": 1.0}
+    sizes["buffer_p"] = {"device": PFET, "w": BUFFER[0], "l": BUFFER[1]}
+    sizes["buffer_n"] = {"device": NFET, "w": BUFFER[0], "l": BUFFER[1]}
+    sizes["driver_p"] = {"device": PFET, "w": DRIVER_P[0], "l": DRIVER_P[1]}
+    sizes["driver_n"] = {"device": NFET, "w": DRIVER_N[0], "l": DRIVER_N[1]}
+    for block in ("starve", "spike_input_p", "buffer_p", "driver_p"):
+        refuse_short_pfet(block, sizes)
+    jobs = [(f"switch_{corner}", switching_deck(runner, corner, sizes, choices["starve_na"], profile["supply_v"]),
+             ["vsw"]) for corner in profile["corners"]]
+    points = {corner: found["vsw"] for corner, found in zip(profile["corners"], runner.many(jobs))}
+    say("spike generator", f"starving current {choices['starve_na']:g} nA of at most {budgets['starve_na']:g} nA",
+        "DC sweep of the first inverter at every corner",
+        "input pair " + f"{MIN_W:g} x {choices['input_l']:g} um, switching point "
+        + ", ".join(f"{corner} {1000 * value:.0f} mV" for corner, value in points.items()))
+    return points
+
+
+def step_membrane(profile, sizes, runner, points, say):
+    supply = profile["supply_v"]
+    jobs = [(f"mirror_{corner}", mirror_deck(runner, corner, sizes, 1e-9, (points[corner] + supply) / 2), ["iout"])
+            for corner in profile["corners"]]
+    gains = {corner: found["iout"] / 1e-9 for corner, found in zip(profile["corners"], runner.many(jobs))}
+    leak = profile["choices"]["leak_reference_pa"] * 1e-12
+    net = 1e-9 * gains["tt"] - leak
+    target = net / profile["rate_at_1na_hz"]
+    per_unit = charge("tt", points["tt"], supply, 1)
+    units = max(MEMBRANE_COLUMNS, MEMBRANE_COLUMNS * round(target / per_unit / MEMBRANE_COLUMNS))
+    sizes["membrane"] = {"device": NFET, "w": MEMBRANE_UNIT[0], "l": MEMBRANE_UNIT[1], "units": units,
+                         "columns": MEMBRANE_COLUMNS}
+    say("membrane", f"{profile['rate_at_1na_hz']:g} Hz at 1 nA: {1e12 * target:.3f} pC over the swing",
+        f"C(V) table from {1000 * points['tt']:.0f} mV to {supply:g} V, {1e12 * per_unit:.4f} pC a unit; "
+        f"mirror gain {gains['tt']:.3f} at tt",
+        f"{units} units of {MEMBRANE_UNIT[0]:g} x {MEMBRANE_UNIT[1]:g} um in {MEMBRANE_COLUMNS} columns")
+    return gains
+
+
+def crossing(profile):
+    fast = "ff" if any(kit.corner(name).section == "ff" for name in profile["corners"]) else "tt"
+    hot = max(kit.corner(name).temp for name in profile["corners"])
+    return fast, hot
+
+
+def step_leak(profile, sizes, runner, points, say):
+    low, high = profile["budgets"]["leak_pa"]
+    reference = profile["choices"]["leak_reference_pa"]
+    supply = profile["supply_v"]
+    fast, hot = crossing(profile)
+    # the bias diode must carry its reference at least twice its own off-current at the fast
+    # and hot crossing, or it leaves saturation and its copy carries more than the reference
+    jobs = [(f"stack_{units}", leak_deck(runner, fast, hot, units, reference, supply, 0.9), ["ioff"])
+            for units in range(1, MAX_STACK + 1)]
+    offs = [found["ioff"] for found in runner.many(jobs)]
+    units = next((index + 1 for index, off in enumerate(offs) if off <= reference / 2), None)
+    if units is None:
+        raise SizeError(f"budget leak_pa: a stack of {MAX_STACK} still leaks {offs[-1]:.1f} pA at {fast} "
+                        f"{hot:g} C, more than half the {reference:g} pA reference")
+    sizes["leak"] = {"device": PFET, "w": LEAK_UNIT[0], "l": LEAK_UNIT[1], "units": units}
+    refuse_short_pfet("leak", sizes)
+    checks = [(name, kit.corner(name).section, kit.corner(name).temp) for name in profile["corners"]]
+    checks.append((f"{fast}_{hot:g}C", fast, hot))
+    jobs = [(f"leak_{name}_{where}", leak_deck(runner, section, temp, units, reference, supply, vmem), ["ileak"])
+            for name, section, temp in checks for where, vmem in (("mid", 0.9), ("low", points.get(name, 0.4) + 0.1))]
+    found = [result["ileak"] for result in runner.many(jobs)]
+    if not all(low <= value <= high for value in found):
+        raise SizeError(f"budget leak_pa: the stack of {units} carries {min(found):.1f} pA to {max(found):.1f} pA, "
+                        f"outside {low:g} pA to {high:g} pA")
+    say("leak", f"{low:g} pA to {high:g} pA at every corner and at {fast} {hot:g} C",
+        f"stack off-current at {fast} {hot:g} C: {offs[units - 1]:.1f} pA against half of {reference:g} pA",
+        f"{units} units of {LEAK_UNIT[0]:g} x {LEAK_UNIT[1]:g} um in series, {min(found):.1f} pA to {max(found):.1f} pA")
+    return found
+
+
+def step_reset(profile, sizes, say):
+    budget = profile["budgets"]["reset_off_pa"]
+    lengths = kit.DEVICES[PFET].off_lengths
+    chosen = None
+    for length in lengths:
+        worst = max(off_current(PFET, corner, MIN_W, length) for corner in profile["corners"]) * 1e12
+        if worst <= budget:
+            chosen = (length, worst)
+            break
+    if chosen is None:
+        raise SizeError(f"budget reset_off_pa: no length of the off-current table keeps the reset under {budget:g} pA")
+    sizes["reset"] = {"device": PFET, "w": MIN_W, "l": chosen[0]}
+    sizes["refractory_source"] = {"device": PFET, "w": SOURCE[0], "l": SOURCE[1]}
+    sizes["refractory_set"] = {"device": NFET, "w": SET[0], "l": SET[1]}
+    sizes["refractory_cap"] = {"device": NFET, "w": CAP[0], "l": CAP[1]}
+    for block in ("reset", "refractory_source"):
+        refuse_short_pfet(block, sizes)
+    say("reset and refractory", f"reset off-current at most {budget:g} pA at every corner",
+        "off-current table of pfet_01v8_lvt at W 0.42 um",
+        f"reset {MIN_W:g} x {chosen[0]:g} um ({chosen[1]:.1f} pA at worst), refractory source "
+        f"{SOURCE[0]:g} x {SOURCE[1]:g} um at {profile['choices']['refractory_na']:g} nA")
+
+
+# predictions
+
+def predict(profile, sizes, points, gains, leak_figures, mirror):
+    supply = profile["supply_v"]
+    budgets, choices = profile["budgets"], profile["choices"]
+    units = sizes["membrane"]["units"]
+    leak = choices["leak_reference_pa"] * 1e-12
+    dead = budgets["dead_time_us"] * 1e-6
+    pfet_vth = summary(PFET)["char"]["corners"]["tt"]
+    turn_on = supply - pfet_vth[nearest_length(pfet_vth, choices["input_l"])]["vth"]
+    mirror_entry = sizes["mirror"]
+    cold = min(profile["corners"], key=lambda name: kit.corner(name).temp)
+    corners = {}
+    for corner in profile["corners"]:
+        q = charge(corner, points[corner], supply, units)
+        levels = transfer_levels(*profile["input_a"])
+        rates = {f"{level:.0e}": 1.0 / (q / (level * gains[corner] - leak) + dead)
+                 for level in levels if level * gains[corner] > leak}
+        net = 1e-9 * gains[corner] - leak
+        crossing_charge = charge(corner, points[corner], max(turn_on, points[corner]), units)
+        energy = supply * (q + choices["starve_na"] * 1e-9 * crossing_charge / net)
+        quiet = sum(off_current(device, corner, sizes[block]["w"], sizes[block]["l"])
+                    for device, block in ((PFET, "spike_input_p"), (PFET, "driver_p"), (NFET, "buffer_n"),
+                                          (NFET, "refractory_set"), (NFET, "feedback")))
+        quiet += mirror_entry["units"] * off_current(NFET, corner, mirror_entry["w"], mirror_entry["l"])
+        mismatch = mirror["mirror_mismatch"] * thermal_voltage(cold) / thermal_voltage(corner)
+        values = list(rates.values())
+        corners[corner] = {
+            "switching_point_v": points[corner], "charge_pc": 1e12 * q, "mirror_gain": gains[corner],
+            "rate_hz": {key: value for key, value in rates.items()},
+            "rate_at_1na_hz": 1.0 / (q / net + dead),
+            "span": values[-1] / values[0] if len(values) == len(levels) else None,
+            "rate_mismatch": mismatch, "energy_pj": 1e12 * energy, "quiescent_na": 1e9 * quiet,
+        }
+    area = (mirror_area(mirror_entry["w"], mirror_entry["l"]) + membrane_area(units)
+            + LEAK_AREA_PER_UNIT * sizes["leak"]["units"] + 400 + 200 + 500)
+    return {"corners": corners, "area_um2": area, "leak_pa": [min(leak_figures), max(leak_figures)],
+            "assumed": {"dead_time_us": budgets["dead_time_us"], "parts_not_drawn_um2": 1100}}
+
+
+# output
+
+def sizes_text(sizes, command):
+    lines = ["# Generated by domlet size; regenerate with the command below, do not edit.",
+             f"# {command}", "# Sizes in um; the steps behind each are in the notes \"First-cut sizing of the neuron\"."]
+    for block, entry in sizes.items():
+        lines += ["", f"[{block}]"]
+        for key, value in entry.items():
+            lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value!r}")
+    return "\n".join(lines) + "\n"
+
+
+def write_atomic(target, text):
+    target.parent.mkdir(parents=True, exist_ok=True)
+    handle, scratch = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(scratch, target)
+
+
+def targets(profile_name, out=None):
+    folder = Path(out) if out else (DESIGN if profile_name == DEFAULT_PROFILE else DESIGN / "sized" / profile_name)
+    return folder / "sizes.toml", folder / "sizing.json"
+
+
+def size_neuron(profile_name, build=BUILD, out=None, command=None, stream=None):
+    stream = stream or sys.stdout
+    profile = load_profile(profile_name)
+    command = command or f"domlet size neuron --use {profile['name']}"
+
+    def say(step, budget, source, chosen):
+        stream.write(f"{step}\n  budget: {budget}\n  reads: {source}\n  chooses: {chosen}\n")
+
+    def progress(count, name):
+        stream.write(f"  run {count}: {name}\n")
+
+    runner = Runner(build, profile, progress)
+    sizes = {}
+    mirror = step_mirror(profile, sizes, say)
+    points = step_spike(profile, sizes, runner, say)
+    gains = step_membrane(profile, sizes, runner, points, say)
+    leak = step_leak(profile, sizes, runner, points, say)
+    step_reset(profile, sizes, say)
+    order = ["mirror", "membrane", "leak", "starve", "spike_input_p", "spike_input_n", "feedback", "gating",
+             "buffer_p", "buffer_n", "driver_p", "driver_n", "reset", "refractory_source", "refractory_set",
+             "refractory_cap"]
+    sizes = {block: sizes[block] for block in order}
+    predictions = predict(profile, sizes, points, gains, leak, mirror)
+    if predictions["area_um2"] > profile["budgets"]["area_um2"]:
+        raise SizeError(f"budget area_um2: the cell needs about {predictions['area_um2']:.0f} um^2, over "
+                        f"{profile['budgets']['area_um2']:g} um^2")
+    sizing = {"profile": profile["name"], "command": command, "commit": kit.commit(), "runs": runner.count,
+              "mirror_mismatch_cold": mirror["mirror_mismatch"], **predictions}
+    sizes_path, sizing_path = targets(profile["name"], out)
+    write_atomic(sizes_path, sizes_text(sizes, command))
+    write_atomic(sizing_path, json.dumps(sizing, indent=1, sort_keys=True) + "\n")
+    stream.write(f"wrote {sizes_path} and {sizing_path} after {runner.count} ngspice runs\n")
+    return sizes, sizing
