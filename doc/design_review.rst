@@ -315,9 +315,9 @@ the synapse's response row asks for at 100 Hz.
 The ``spike`` output is active-high and driven by its own buffer, with a
 minimum and a maximum width into a stated load, held by a project row on the
 neuron. The maximum must fit inside the dead-time budget of 10 us at 10 nA.
-The spike comes out of two buffer inverters into 50 fF and lasts 139 ns to
-254 ns over the five corners at 100 pA and 10 nA on the schematic. The rows
-spike_width_min and spike_width_max hold it to 130 ns to 260 ns, well inside
+The spike comes out of two buffer inverters into 50 fF and lasts 147 ns to
+268 ns over the five corners at 100 pA and 10 nA on the schematic. The rows
+spike_width_min and spike_width_max hold it to 137 ns to 274 ns, well inside
 the dead-time budget. Every synapse bench will drive its pulse input with
 that pulse at both width limits, and the synapse's weight is set for it.
 
@@ -375,7 +375,7 @@ there.
      - ``syn_response`` runs at the minimum width, ``syn_response_wide`` at the
        maximum, each with its own figures.
      - Pending: the synapse (``dpi_synapse:*``). The widths it will be driven
-       with are the neuron's 130 ns and 260 ns.
+       with are the neuron's 137 ns and 274 ns.
    * - 18
      - minor
      - Started 100 mV above the switching point, the quiescent bench reads the
