@@ -47,8 +47,10 @@ Findings
      - The quiescent bench sweeps the held ``vmem`` at every corner and prints
        the switching point: 341 mV at tt, 286 mV to 406 mV over the five
        corners, 255 mV and 433 mV at the two crossings. The membrane was
-       resized from it (finding 10). Pending: the switching-point test of
-       ``domlet size`` (``domlet:size``).
+       resized from it (finding 10). ``domlet size`` writes the switching point
+       of every corner into ``sizing.json`` from a DC sweep of the first
+       inverter alone, and ``tests/test_size.py`` holds it at tt to the
+       quiescent bench's sweep of the whole neuron within 1%.
    * - 3
      - serious
      - The first spike at every corner, and the 100 pA level at ff and

@@ -64,6 +64,14 @@ def test_rate_and_charge_against_the_schematic(sized, tmp_path):
     assert tt["charge_pc"] * 1e-12 == pytest.approx(charge, rel=0.3)
 
 
+def test_switching_point_against_the_whole_neuron(sized, tmp_path):
+    # the sizing sweeps the first inverter alone; the quiescent bench sweeps it inside the neuron
+    import test_neuron as neuron
+
+    found = neuron.run("quiescent.sp", tmp_path, ["vsw_mv"], folder="quiet")
+    assert sized["sizing"]["corners"]["tt"]["switching_point_v"] == pytest.approx(found["vsw_mv"] / 1000, rel=0.01)
+
+
 # hand calculation of the mirror step
 
 def test_mirror_width_by_hand(sized):

@@ -128,8 +128,21 @@ At ff and 85 C the lvt reset pfet leaks about 125 pA into `vmem` and the leak 51
 
 The logic devices (buffer, driver, feedback and gating devices, the refractory set device and capacitor, the current sources) keep the structure of the sections above. The hand sizes differ from the command's in one place: the mirror's units are 4.3 um, where the notes took 4.2 um. The cells are built from the generated file, and the fault patches of the mirror follow it.
 
-The command also writes `designs/lif_neuron/sizing.json`, with the predicted switching point, charge per spike, mirror gain, rate at each transfer level, span, rate mismatch, energy per spike and quiescent current at every corner, and the area. The rates take the dead time as its 10 us budget, the mismatch is the mirror's alone, and the energy is Q VDD plus the starving current over the time the ramp spends between the input pfet's threshold and the switching point. Against the schematic figures of the sign-off run at commit COMMIT at tt:
+The command also writes `designs/lif_neuron/sizing.json`, with the predicted switching point, charge per spike, mirror gain, rate at each transfer level, span, rate mismatch, energy per spike and quiescent current at every corner, and the area. The rates take the dead time as its 10 us budget, the mismatch is the mirror's alone, and the energy is Q VDD plus the starving current over the time the ramp spends between the input pfet's threshold and the switching point. Against the figures of the sign-off run at commit 05334b2 at tt (`signoff run signoff/lif_neuron.toml`, schematic items unless named):
 
-TABLE
+| figure | predicted (sizing.json) | simulated | ratio |
+|---|---|---|---|
+| switching point (mV) | 341 | 341, quiescent bench | 1.00 |
+| charge per spike (pC) | 1.056 | 1.111, membrane bench on the extracted membrane from 0.34 V | 0.95 |
+| rate at 100 pA (Hz) | 70.2 | 71.2, transfer bench | 0.99 |
+| rate at 1 nA (Hz) | 1033 | 984, rate bench | 1.05 |
+| rate at 10 nA (Hz) | 9726 | 9323, transfer bench | 1.04 |
+| span | 138.5 | 130.9 | 1.06 |
+| rate mismatch at 1 nA | 4.4% (the mirror alone) | 4.2% over 30 samples | 1.05 |
+| energy per spike at 1 kHz (pJ) | 3.78 | 5.44 | 0.69 |
+| quiescent current (nA) | 0.017 | 0.036 | 0.47 |
+| area (um^2) | 1525, of which 1100 the allotments of the parts not drawn | 425 for the three drawn cells; the rest is not drawn | |
+
+The energy is 31% low: the crossing current does not stop at the switching point but goes on while the feedback and the reset act, and the buffers draw their own. The quiescent current is the off-current sum of the tables, 17 pA at tt. The sign-off keeps ngspice's default gmin, which adds about 9 pA of its 36 pA (the quiescent bench run alone with gmin at 1e-15 S reads 27 pA), and the junctions and devices that the sum leaves out make up the rest. `tests/test_size.py` holds the rate at 1 nA and the charge per spike to 30% of a run of the rate bench and of a ramp of the membrane from the predicted switching point, and the switching point to 1% of the quiescent bench's sweep.
 
 A profile that cannot be met stops with the budget and its figure, and leaves both files as they were; a second profile, `wearable.toml` (500 Hz at 1 nA, 50 pA to 20 nA), is sized into `designs/lif_neuron/sized/wearable/` and never touches the cells' files. It needs 16 membrane units for the halved rate, with the same mirror, leak and reset.
