@@ -425,12 +425,22 @@ def sizes_text(sizes, command):
     return "\n".join(lines) + "\n"
 
 
-def write_atomic(target, text):
-    target.parent.mkdir(parents=True, exist_ok=True)
-    handle, scratch = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(scratch, target)
+def write_together(files):
+    """Writes every file to a scratch file beside it first, then moves them all into place."""
+    scratches = []
+    try:
+        for target, text in files:
+            target.parent.mkdir(parents=True, exist_ok=True)
+            handle, scratch = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
+            scratches.append((scratch, target))
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+    except BaseException:
+        for scratch, _ in scratches:
+            os.unlink(scratch)
+        raise
+    for scratch, target in scratches:
+        os.replace(scratch, target)
 
 
 def targets(profile_name, out=None):
@@ -467,7 +477,7 @@ def size_neuron(profile_name, build=BUILD, out=None, command=None, stream=None):
     sizing = {"profile": profile["name"], "command": command, "commit": kit.commit(), "runs": runner.count,
               "mirror_mismatch_cold": mirror["mirror_mismatch"], **predictions}
     sizes_path, sizing_path = targets(profile["name"], out)
-    write_atomic(sizes_path, sizes_text(sizes, command))
-    write_atomic(sizing_path, json.dumps(sizing, indent=1, sort_keys=True) + "\n")
+    write_together([(sizes_path, sizes_text(sizes, command)),
+                    (sizing_path, json.dumps(sizing, indent=1, sort_keys=True) + "\n")])
     stream.write(f"wrote {sizes_path} and {sizing_path} after {runner.count} ngspice runs\n")
     return sizes, sizing

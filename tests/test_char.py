@@ -9,15 +9,10 @@ import numpy as np
 import pytest
 
 from domlet import char, cli, kit, spice
+from helpers import one_line_error
 
 CASES = Path(__file__).parent / "cases"
 NFET = kit.DEVICES["nfet_01v8_lvt"]
-
-
-def one_line_error(capsys):
-    message = capsys.readouterr().err.strip()
-    assert message.count("\n") == 0, message
-    return message
 
 
 # one real run shared by the cross-checks

@@ -6,15 +6,10 @@ import numpy as np
 import pytest
 
 from domlet import cli, kit, match, spice
+from helpers import one_line_error
 
 CASES = Path(__file__).parent / "cases"
 AVT = 7.72e-3
-
-
-def one_line_error(capsys):
-    message = capsys.readouterr().err.strip()
-    assert message.count("\n") == 0, message
-    return message
 
 
 # the fit on noise-free tables

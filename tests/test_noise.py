@@ -7,15 +7,10 @@ import numpy as np
 import pytest
 
 from domlet import cli, kit, noise, physics, spice
+from helpers import one_line_error
 
 CASES = Path(__file__).parent / "cases"
 K = physics.BOLTZMANN
-
-
-def one_line_error(capsys):
-    message = capsys.readouterr().err.strip()
-    assert message.count("\n") == 0, message
-    return message
 
 
 # the nominal benches, run once

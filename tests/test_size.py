@@ -4,15 +4,10 @@ import json
 import pytest
 
 from domlet import char, cli, size
+from helpers import one_line_error
 
 HUB = size.USES / "sensor-hub.toml"
 COMMAND = "domlet size neuron --use sensor-hub"
-
-
-def one_line_error(capsys):
-    message = capsys.readouterr().err.strip()
-    assert message.count("\n") == 0, message
-    return message
 
 
 @pytest.fixture(scope="module")
@@ -202,6 +197,15 @@ def test_transfer_levels_follow_the_input_range():
     assert size.transfer_levels(100e-12, 10e-9) == pytest.approx((1e-10, 2e-10, 5e-10, 1e-9, 2e-9, 5e-9, 1e-8))
     assert size.transfer_levels(50e-12, 20e-9) == pytest.approx(
         (5e-11, 1e-10, 2e-10, 5e-10, 1e-9, 2e-9, 5e-9, 1e-8, 2e-8))
+
+
+def test_both_files_or_neither(tmp_path):
+    # the second file's text is no text, so writing it fails after the first was staged
+    (tmp_path / "a.txt").write_text("earlier a\n")
+    with pytest.raises(TypeError):
+        size.write_together([(tmp_path / "a.txt", "new a\n"), (tmp_path / "b.txt", 42)])
+    assert (tmp_path / "a.txt").read_text() == "earlier a\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["a.txt"]
 
 
 def test_round_to_the_grid_in_both_directions():
