@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells schematics venv test signoff lock clean char bench-char noise match size bench-size
+.PHONY: all cells schematics venv test check-signed signoff lock clean char bench-char noise match size bench-size
 .DELETE_ON_ERROR:
 
 all: cells
@@ -65,7 +65,11 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	@test -s $@ || { cat build/lef/$*.magic.log; echo "magic wrote no $@"; exit 1; }
 
 test:
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q --ignore=tests/after_signoff
+
+# Checks that read the sign-off's figures, so they run after it
+check-signed:
+	$(PY) -m pytest -q tests/after_signoff
 
 # Regenerates the committed device tables, plots and summaries under data/char
 char:

@@ -12,7 +12,7 @@ The tests:
 
     make venv && make test
 
-CI runs both through `.ci/run`, which also installs what it needs and prints the open items in `signoff/pending`.
+CI runs both through `.ci/run`, which also installs what it needs, runs `make check-signed` (the checks that read the sign-off's figures) after the sign-off, and prints the open items in `signoff/pending`.
 
 ## Tools
 

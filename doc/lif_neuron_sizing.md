@@ -143,6 +143,6 @@ The command also writes `designs/lif_neuron/sizing.json`, with the predicted swi
 | quiescent current (nA) | 0.017 | 0.036 | 0.47 |
 | area (um^2) | 1525, of which 1100 the allotments of the parts not drawn | 425 for the three drawn cells; the rest is not drawn | |
 
-The energy is 31% low: the crossing current does not stop at the switching point but goes on while the feedback and the reset act, and the buffers draw their own. The quiescent current is the off-current sum of the tables, 17 pA at tt. The sign-off keeps ngspice's default gmin, which adds about 9 pA of its 36 pA (the quiescent bench run alone with gmin at 1e-15 S reads 27 pA), and the junctions and devices that the sum leaves out make up the rest. `tests/test_size.py` holds the rate at 1 nA and the charge per spike to 30% of a run of the rate bench and of a ramp of the membrane from the predicted switching point, and the switching point to 1% of the quiescent bench's sweep.
+The energy is 31% low: the crossing current does not stop at the switching point but goes on while the feedback and the reset act, and the buffers draw their own. The quiescent current is the off-current sum of the tables, 17 pA at tt. The sign-off keeps ngspice's default gmin, which adds about 9 pA of its 36 pA (the quiescent bench run alone with gmin at 1e-15 S reads 27 pA), and the junctions and devices that the sum leaves out make up the rest. `tests/test_size.py` holds the rate at 1 nA and the charge per spike to 30% of a run of the rate bench and of a ramp of the membrane from the predicted switching point, and the switching point to 1% of the quiescent bench's sweep. After the sign-off, `make check-signed` (in CI too) holds the same two figures to 30% of the sign-off's own `spec/values.csv`.
 
 A profile that cannot be met stops with the budget and its figure, and leaves both files as they were; a second profile, `wearable.toml` (500 Hz at 1 nA, 50 pA to 20 nA), is sized into `designs/lif_neuron/sized/wearable/` and never touches the cells' files. It needs 16 membrane units for the halved rate, with the same mirror, leak and reset.
