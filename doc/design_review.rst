@@ -303,8 +303,9 @@ the neuron's own 10 pA of pull-down, which leaves the leak's 30 pA floor in
 control. The linearity row is defined at each input rate from 10 Hz to 100 Hz
 as the deviation of the mean output from its proportional value (the 100 Hz
 output scaled by rate), in percent of that proportional value. Low rates then
-count as much as high ones. The row in the pending list is
-``domlet:row:synapse_idle_output``.
+count as much as high ones. Finding 16 of the second round (below) lowers the
+idle limit to 2 pA, a 3% share of the linearity row. The row in the pending
+list is ``domlet:row:synapse_idle_output``.
 
 Spike width and polarity
 ~~~~~~~~~~~~~~~~~~~~~~~~
