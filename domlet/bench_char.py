@@ -17,12 +17,13 @@ TARGET = kit.ROOT / "doc" / "performance.md"
 SIZING_HEADING = "## Sizing time"
 
 
-def timed(words):
+def timed(job):
+    words, folder = job
     start = time.perf_counter()
-    done = subprocess.run(words, cwd=kit.ROOT, capture_output=True, text=True)
+    done = subprocess.run(words, cwd=folder, capture_output=True, text=True)
     elapsed = time.perf_counter() - start
     if done.returncode != 0:
-        sys.exit(f"bench-char: {' '.join(words)} failed:\n{done.stderr.strip()}")
+        sys.exit(f"bench-char: {' '.join(words)} in {folder} failed:\n{done.stderr.strip()}")
     return elapsed
 
 
@@ -31,17 +32,17 @@ def whole(mode, folder):
              "--out", str(folder / "data"), "--build", str(folder)]
     if mode == "lib":
         words.append("--lib-load")
-    return words
+    return words, kit.ROOT
 
 
 def one_run(mode, folder):
-    """One sweep deck of nfet_01v8_lvt at tt, run by ngspice alone."""
+    """One sweep deck of nfet_01v8_lvt at tt, run by ngspice alone in its own folder."""
     device = kit.DEVICES["nfet_01v8_lvt"]
     load = char.model_line("tt", mode == "lib", folder / "models")
     deck = folder / "single" / "sweep.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(char.sweep_deck(device, kit.CORNERS["tt"], 1.0, load))
-    return ["env", "OMP_NUM_THREADS=1", "ngspice", "-b", str(deck)]
+    return ["ngspice", "-b", deck.name], deck.parent
 
 
 def main():
@@ -49,8 +50,8 @@ def main():
     results = {}
     for label, build in (("whole", whole), ("single", one_run)):
         for mode in ("headers", "lib"):
-            words = build(mode, top / mode)
-            results[(label, mode)] = statistics.median(timed(words) for _ in range(REPEATS))
+            job = build(mode, top / mode)
+            results[(label, mode)] = statistics.median(timed(job) for _ in range(REPEATS))
             print(f"{label} {mode}: {results[(label, mode)]:.2f} s", file=sys.stderr)
 
     commit = kit.commit()
