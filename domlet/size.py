@@ -46,6 +46,8 @@ def membrane_area(units):
 
 
 LEAK_AREA_PER_UNIT = 7.62
+# the area budget's allotments for what is not drawn yet: spike generator, reset, wiring
+NOT_DRAWN_UM2 = 400 + 200 + 500
 
 PROFILE_KEYS = {
     "": {"supply_v", "corners", "input_a", "rate_at_1na_hz", "budgets", "choices"},
@@ -408,9 +410,9 @@ def predict(profile, sizes, points, gains, leak_figures, mirror):
             "rate_mismatch": mismatch, "energy_pj": 1e12 * energy, "quiescent_na": 1e9 * quiet,
         }
     area = (mirror_area(mirror_entry["w"], mirror_entry["l"]) + membrane_area(units)
-            + LEAK_AREA_PER_UNIT * sizes["leak"]["units"] + 400 + 200 + 500)
+            + LEAK_AREA_PER_UNIT * sizes["leak"]["units"] + NOT_DRAWN_UM2)
     return {"corners": corners, "area_um2": area, "leak_pa": [min(leak_figures), max(leak_figures)],
-            "assumed": {"dead_time_us": budgets["dead_time_us"], "parts_not_drawn_um2": 1100}}
+            "assumed": {"dead_time_us": budgets["dead_time_us"], "parts_not_drawn_um2": NOT_DRAWN_UM2}}
 
 
 # output
