@@ -1,8 +1,8 @@
 # domlet build: schematics, netlists, layouts and LEF of the drawn cells, tests and sign-off
 
-CELLS   := lif_mirror lif_membrane lif_leak
-# drawn at schematic level only, until their layouts exist
-SCHEMATIC_CELLS := spike_generator reset_refractory lif_neuron
+CELLS   := lif_mirror lif_membrane lif_leak spike_generator reset_refractory
+# drawn at schematic level only, until its layout exists
+SCHEMATIC_CELLS := lif_neuron
 PARTS   := lif_mirror lif_membrane lif_leak spike_generator reset_refractory
 VENV    ?= .venv
 # the project's venv where there is one, else the python on PATH (planted-fault copies have no venv)

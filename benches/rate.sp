@@ -12,17 +12,17 @@ Vbias vbias 0 dc {vdd}
 * vsp: diode copy of the starving pfet, fed by 5 nA
 Xspd vsp vsp vbias vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4
 Isp vsp 0 dc 5n
-* vrf: diode copy of the refractory source, fed by 2 nA
+* vrf: diode copy of the refractory source, fed by 1 nA
 Xrfd vrf vrf vbias vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4
-Irf vrf 0 dc 2n
-* vlk: diode copy of the leak's series stack, fed by 40 pA
+Irf vrf 0 dc 1n
+* vlk: diode copy of the leak's series stack, fed by 48 pA
 Xlk1 k1 vlk vbias vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Xlk2 k2 vlk k1 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Xlk3 k3 vlk k2 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Xlk4 k4 vlk k3 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Xlk5 k5 vlk k4 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Xlk6 vlk vlk k5 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
-Ilk vlk 0 dc 40p
+Ilk vlk 0 dc 48p
 
 * the membrane starts at rest, charged to vdd, with the refractory node released
 .ic v(xdut.vmem)={vdd} v(xdut.rn)={vdd}

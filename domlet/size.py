@@ -33,6 +33,8 @@ SOURCE = (0.42, 4.0)
 BUFFER = (0.42, 2.0)
 DRIVER_P, DRIVER_N = (1.0, 1.0), (0.42, 0.5)
 SET, CAP = (0.42, 0.5), (1.0, 1.0)
+RESET_STANDARD = {"device": "pfet_01v8", "w": 0.42, "l": 1.2}
+CAP_STANDARD = {"device": "pfet_01v8", "w": 2.0, "l": 2.0}
 MAX_STACK = 10
 
 # Drawn areas as the layout generators draw them, fitted to the cells drawn so far: the
@@ -332,47 +334,82 @@ def step_leak(profile, sizes, runner, points, say):
     jobs = [(f"stack_{units}", leak_deck(runner, fast, hot, units, reference, supply, 0.9), ["ioff"])
             for units in range(1, MAX_STACK + 1)]
     offs = [found["ioff"] for found in runner.many(jobs)]
-    units = next((index + 1 for index, off in enumerate(offs) if off <= reference / 2), None)
-    if units is None:
+    first = next((index + 1 for index, off in enumerate(offs) if off <= reference / 2), None)
+    if first is None:
         raise SizeError(f"budget leak_pa: a stack of {MAX_STACK} still leaks {offs[-1]:.1f} pA at {fast} "
                         f"{hot:g} C, more than half the {reference:g} pA reference")
-    sizes["leak"] = {"device": PFET, "w": LEAK_UNIT[0], "l": LEAK_UNIT[1], "units": units}
-    refuse_short_pfet("leak", sizes)
     checks = [(name, kit.corner(name).section, kit.corner(name).temp) for name in profile["corners"]]
     checks.append((f"{fast}_{hot:g}C", fast, hot))
-    jobs = [(f"leak_{name}_{where}", leak_deck(runner, section, temp, units, reference, supply, vmem), ["ileak"])
-            for name, section, temp in checks for where, vmem in (("mid", 0.9), ("low", points.get(name, 0.4) + 0.1))]
-    found = [result["ileak"] for result in runner.many(jobs)]
-    if not all(low <= value <= high for value in found):
+
+    # the shortest stack from there whose copy stays inside the window everywhere; a longer one
+    # leaks less at the fast and hot crossing
+    for units in range(first, MAX_STACK + 1):
+        jobs = [(f"leak_{units}_{name}_{where}", leak_deck(runner, section, temp, units, reference, supply, vmem),
+                 ["ileak"])
+                for name, section, temp in checks for where, vmem in (("mid", 0.9), ("low", points.get(name, 0.4) + 0.1))]
+        found = [result["ileak"] for result in runner.many(jobs)]
+        if all(low <= value <= high for value in found):
+            break
+    else:
         raise SizeError(f"budget leak_pa: the stack of {units} carries {min(found):.1f} pA to {max(found):.1f} pA, "
                         f"outside {low:g} pA to {high:g} pA")
+    sizes["leak"] = {"device": PFET, "w": LEAK_UNIT[0], "l": LEAK_UNIT[1], "units": units}
+    refuse_short_pfet("leak", sizes)
     say("leak", f"{low:g} pA to {high:g} pA at every corner and at {fast} {hot:g} C",
         f"stack off-current at {fast} {hot:g} C: {offs[units - 1]:.1f} pA against half of {reference:g} pA",
         f"{units} units of {LEAK_UNIT[0]:g} x {LEAK_UNIT[1]:g} um in series, {min(found):.1f} pA to {max(found):.1f} pA")
     return found
 
 
-def step_reset(profile, sizes, say):
+def off_deck(runner, corner, temp, entry, supply):
+    lines = [f"* size: off-current of a {entry['device']} of {entry['w']:g} x {entry['l']:g} um at {corner} {temp:g} C",
+             runner.header(corner), f".temp {temp:g}", f"Vdd vdd 0 {supply:g}", "Vout out 0 0",
+             mos("reset", "out", "vdd", "vdd", "vdd", entry)]
+    return "\n".join(lines + [".control", "set num_threads=1", "op", "let ioff = 1e12 * i(vout)", "print ioff",
+                              ".endc", ".end", ""])
+
+
+def step_reset(profile, sizes, runner, say):
+    """The lvt reset where it stays under the budget at the fast and hot crossing too, else the standard one.
+
+    A standard-threshold reset turns off once the refractory node passes vdd - |VT|, so it is
+    longer and its node carries a pfet capacitor, which stays inverted while the node is low.
+    """
     budget = profile["budgets"]["reset_off_pa"]
-    lengths = kit.DEVICES[PFET].off_lengths
-    chosen = None
-    for length in lengths:
+    supply = profile["supply_v"]
+    fast, hot = crossing(profile)
+    candidates = []
+    for length in kit.DEVICES[PFET].off_lengths:
         worst = max(off_current(PFET, corner, MIN_W, length) for corner in profile["corners"]) * 1e12
         if worst <= budget:
-            chosen = (length, worst)
+            candidates.append(({"device": PFET, "w": MIN_W, "l": length}, {"device": NFET, "w": CAP[0], "l": CAP[1]}))
             break
+    candidates.append((dict(RESET_STANDARD), dict(CAP_STANDARD)))
+    checks = [(name, kit.corner(name).section, kit.corner(name).temp) for name in profile["corners"]]
+    checks.append((f"{fast}_{hot:g}C", fast, hot))
+    jobs = [(f"reset_{reset['device']}_{name}", off_deck(runner, section, temp, reset, supply), ["ioff"])
+            for reset, _ in candidates for name, section, temp in checks]
+    found = iter(result["ioff"] for result in runner.many(jobs))
+    worst = [max(next(found) for _ in checks) for _ in candidates]
+    chosen = next((index for index, value in enumerate(worst) if value <= budget), None)
+    tried = ", ".join(f"{reset['device']} {reset['w']:g} x {reset['l']:g} um {value:.3g} pA"
+                      for (reset, _), value in zip(candidates, worst))
     if chosen is None:
-        raise SizeError(f"budget reset_off_pa: no length of the off-current table keeps the reset under {budget:g} pA")
-    sizes["reset"] = {"device": PFET, "w": MIN_W, "l": chosen[0]}
+        raise SizeError(f"budget reset_off_pa: every reset leaks more than {budget:g} pA somewhere ({tried})")
+    reset, cap = candidates[chosen]
+    sizes["reset"] = reset
     sizes["refractory_source"] = {"device": PFET, "w": SOURCE[0], "l": SOURCE[1]}
     sizes["refractory_set"] = {"device": NFET, "w": SET[0], "l": SET[1]}
-    sizes["refractory_cap"] = {"device": NFET, "w": CAP[0], "l": CAP[1]}
+    sizes["refractory_cap"] = cap
     for block in ("reset", "refractory_source"):
         refuse_short_pfet(block, sizes)
-    say("reset and refractory", f"reset off-current at most {budget:g} pA at every corner",
-        "off-current table of pfet_01v8_lvt at W 0.42 um",
-        f"reset {MIN_W:g} x {chosen[0]:g} um ({chosen[1]:.1f} pA at worst), refractory source "
-        f"{SOURCE[0]:g} x {SOURCE[1]:g} um at {profile['choices']['refractory_na']:g} nA")
+    say("reset and refractory", f"reset off-current at most {budget:g} pA at every corner and at {fast} {hot:g} C",
+        f"off-current table of {PFET} at W {MIN_W:g} um, and a run of each reset at every corner and the crossing "
+        f"({tried})",
+        f"reset {reset['device']} {reset['w']:g} x {reset['l']:g} um, refractory capacitor {cap['device']} "
+        f"{cap['w']:g} x {cap['l']:g} um, refractory source {SOURCE[0]:g} x {SOURCE[1]:g} um at "
+        f"{profile['choices']['refractory_na']:g} nA")
+    return {"reset_off_pa": {reset["device"]: value for (reset, _), value in zip(candidates, worst)}}
 
 
 # predictions
@@ -467,7 +504,7 @@ def size_neuron(profile_name, build=BUILD, out=None, command=None, stream=None):
     points = step_spike(profile, sizes, runner, say)
     gains = step_membrane(profile, sizes, runner, points, say)
     leak = step_leak(profile, sizes, runner, points, say)
-    step_reset(profile, sizes, say)
+    reset = step_reset(profile, sizes, runner, say)
     order = ["mirror", "membrane", "leak", "starve", "spike_input_p", "spike_input_n", "feedback", "gating",
              "buffer_p", "buffer_n", "driver_p", "driver_n", "reset", "refractory_source", "refractory_set",
              "refractory_cap"]
@@ -477,7 +514,7 @@ def size_neuron(profile_name, build=BUILD, out=None, command=None, stream=None):
         raise SizeError(f"budget area_um2: the cell needs about {predictions['area_um2']:.0f} um^2, over "
                         f"{profile['budgets']['area_um2']:g} um^2")
     sizing = {"profile": profile["name"], "command": command, "commit": kit.commit(), "runs": runner.count,
-              "mirror_mismatch_cold": mirror["mirror_mismatch"], **predictions}
+              "mirror_mismatch_cold": mirror["mirror_mismatch"], **reset, **predictions}
     sizes_path, sizing_path = targets(profile["name"], out)
     write_together([(sizes_path, sizes_text(sizes, command)),
                     (sizing_path, json.dumps(sizing, indent=1, sort_keys=True) + "\n")])

@@ -120,7 +120,7 @@ def test_energy_against_charge_and_first_inverter_current(tt):
 # the quiescent bench under cases that move its margin
 
 def quiescent_case(tmp, folder, leak, input_current="0"):
-    changes = [("Ilk vlk 0 dc 40p", f"Ilk vlk 0 dc {leak}"), ("Iin 0 iin dc 0", f"Iin 0 iin dc {input_current}"),
+    changes = [("Ilk vlk 0 dc 48p", f"Ilk vlk 0 dc {leak}"), ("Iin 0 iin dc 0", f"Iin 0 iin dc {input_current}"),
                ("tran 2u 50m\n", "tran 2u 50m\nwrdata spikes.txt v(spike)\n")]
     names = ["net_current_pa", "spike_count", "vmem_rise_mv"]
     return run("quiescent.sp", tmp, names, changes, folder), Path(tmp) / folder / "spikes.txt"
