@@ -16,14 +16,11 @@ from pathlib import Path
 import numpy as np
 
 from domlet import kit, match, noise, spice
+from domlet.tables import OFF_WIDTHS, REFERENCE_W, TABLE_VDS, VDD, CharError, at_vds
 
-VDD = 1.2
 VGS_STEP = 0.01
 VDS_START = 0.05
 VDS_STEP = 0.05
-REFERENCE_W = 5.0
-TABLE_VDS = 0.6
-OFF_WIDTHS = (0.42, 5.0)
 # ngspice's default gmin of 1 pS across each junction would add 1.2 pA at 1.2 V, above
 # the real leakage of a long device at tt_cold, so the off-current runs lower it.
 OFF_GMIN = 1e-15
@@ -36,10 +33,6 @@ BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 DATA = kit.ROOT / "data" / "char"
 BUILD = kit.ROOT / "build"
-
-
-class CharError(Exception):
-    pass
 
 
 # sweep grid
@@ -146,13 +139,6 @@ def table(sweep, device, width=REFERENCE_W):
             "vth": sweep["vth"],
         }
     return {name: np.asarray(values[name]).ravel() for name in COLUMNS}
-
-
-def at_vds(rows, vds=TABLE_VDS):
-    keep = np.isclose(rows["vds"], vds, atol=1e-6)
-    if not keep.any():
-        raise CharError(f"the table has no VDS of {vds:g} V")
-    return {name: values[keep] for name, values in rows.items()}
 
 
 # figures from a table
@@ -410,6 +396,7 @@ def worst_off(rows):
 
 
 def draw_plot(name, *arguments):
+    # matplotlib loads only where plots are drawn
     from domlet import plots
     getattr(plots, name)(*arguments)
 

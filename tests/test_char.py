@@ -2,6 +2,8 @@ import json
 import math
 import os
 import shutil
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -466,3 +468,9 @@ def test_progress_counts_runs():
         progress.step()
     progress.close()
     assert stream.getvalue().strip().endswith("4/4 runs")
+
+
+def test_plots_load_without_char():
+    # plots and char once imported each other; plots now takes the table helpers from below both
+    probe = "import sys, domlet.plots; sys.exit('domlet.char' in sys.modules)"
+    assert subprocess.run([sys.executable, "-c", probe], cwd=kit.ROOT).returncode == 0
