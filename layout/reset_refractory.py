@@ -1,0 +1,255 @@
+"""Layout of the lif_neuron reset and its refractory node."""
+
+import numpy as np
+from laygo2.object.physical import Pin
+
+import sky130
+from sky130 import rect
+
+CELL = "reset_refractory"
+
+# Rule values in nm that the shared technology does not carry
+POLY_SPACE = 210                  # poly.2
+NDIFF_NWELL_SPACE = 340           # diff/tap.9
+LVTN_SPACE = 380                  # lvtn.2
+MET1_SPACE = 140                  # met1.2
+
+# The template's head bar keeps li1 spacing from the S/D stripes inside the finger, which
+# needs a finger of at least this length. Shorter fingers get the upright bar drawn below.
+SHORTEST_HEAD = sky130.LICON + 2 * (sky130.GATE_PAD_INSET + sky130.LI_LICON_END_ENCLOSURE)
+
+
+def draw_short_gate(params):
+    """One finger too short for the template's head contact.
+
+    The li1 bar over the single head contact stands upright, so it meets the li1 end enclosure
+    above and below the cut and stays clear of the S/D stripes beside the finger.
+    """
+    kind, width, length = params["kind"], params["w"], params["l"]
+    if length < sky130.LICON + 2 * sky130.POLY_LICON_ENCLOSURE:
+        raise SystemExit(f"a {length} nm finger cannot enclose its head contact")
+    right = 2 * sky130.SD_END + length
+    head_space = sky130.POLY_LICON_NDIFF_SPACE if kind == "n" else sky130.POLY_LICON_PDIFF_SPACE
+    head_bottom = width + head_space
+    elements, pins = {"diff0": rect("diff", 0, 0, right, width)}, {}
+
+    # source and drain stripes
+    licon_ys = sky130.cut_row(0, width, margin=sky130.DIFF_LICON_END_ENCLOSURE)
+    for column in (0, 1):
+        center = sky130.SD_CENTER + column * (length + sky130.SD_GAP)
+        name = f"sd{column}_0"
+        for index, y in enumerate(licon_ys):
+            elements[f"{name}_licon{index}"] = rect("licon1", center - sky130.LICON // 2, y,
+                                                    center + sky130.LICON // 2, y + sky130.LICON)
+        stripe = rect("li1", center - sky130.LI_WIDTH // 2, licon_ys[0] - sky130.LI_LICON_END_ENCLOSURE,
+                      center + sky130.LI_WIDTH // 2,
+                      licon_ys[-1] + sky130.LICON + sky130.LI_LICON_END_ENCLOSURE)
+        elements[name] = stripe
+        pins[name] = Pin(xy=stripe.xy, layer=["li1", "pin"], netname=name)
+
+    # gate finger and its head
+    left = sky130.SD_END
+    head_top = head_bottom + sky130.LICON + sky130.POLY_LICON_ENCLOSURE
+    elements["poly0"] = rect("poly", left, -sky130.POLY_ENDCAP, left + length, head_top)
+    x = sky130.snap(left + (length - sky130.LICON) / 2)
+    elements["g0_licon0"] = rect("licon1", x, head_bottom, x + sky130.LICON, head_bottom + sky130.LICON)
+    gate = rect("li1", x, head_bottom - sky130.LI_LICON_END_ENCLOSURE, x + sky130.LICON,
+                head_bottom + sky130.LICON + sky130.LI_LICON_END_ENCLOSURE)
+    elements["gate"] = gate
+    pins["gate"] = Pin(xy=gate.xy, layer=["li1", "pin"], netname="gate")
+    elements["npc"] = rect("npc", x - sky130.NPC_LICON_ENCLOSURE, head_bottom - sky130.NPC_LICON_ENCLOSURE,
+                           x + sky130.LICON + sky130.NPC_LICON_ENCLOSURE,
+                           head_bottom + sky130.LICON + sky130.NPC_LICON_ENCLOSURE)
+
+    # implant, threshold and well
+    implant = "nsdm" if kind == "n" else "psdm"
+    elements[implant] = rect(implant, -sky130.IMPLANT_ENCLOSURE, -sky130.IMPLANT_ENCLOSURE,
+                             right + sky130.IMPLANT_ENCLOSURE, width + sky130.IMPLANT_ENCLOSURE)
+    if params.get("lvt", True):
+        margin = sky130.LVTN_GATE_ENCLOSURE
+        elements["lvtn"] = rect("lvtn", left - margin, -margin, left + length + margin, width + margin)
+    if kind == "p":
+        elements["nwell"] = rect("nwell", -sky130.NWELL_ENCLOSURE, -sky130.NWELL_ENCLOSURE,
+                                 right + sky130.NWELL_ENCLOSURE, width + sky130.NWELL_ENCLOSURE)
+    return elements, pins, np.array([right, width])
+
+
+SHORT_GATE = sky130.template("mos_short_gate", draw_short_gate)
+
+
+def device(name, params):
+    template = SHORT_GATE if params["l"] < SHORTEST_HEAD else sky130.TEMPLATES["mos"]
+    return template.generate(name=name, params=params)
+
+
+def box(instance):
+    return np.sort(instance.bbox, axis=0)
+
+
+def bridge(design, layer, left, right, margin):
+    """Fill the gap between the implants of two neighbours over the height they share."""
+    (_, left_bottom), (left_right, left_top) = box(left)
+    (right_left, right_bottom), (_, right_top) = box(right)
+    design.append(rect(layer, left_right, max(left_bottom, right_bottom) - margin,
+                       right_left, min(left_top, right_top) + margin))
+
+
+def main():
+    args = sky130.arguments(CELL)
+    sizes = {section: sky130.read_sizes(args.sizes, section)["device"]
+             for section in ("reset", "refractory_source", "refractory_set", "refractory_cap")}
+    kinds = {section: params["kind"] for section, params in sizes.items()}
+    if (kinds["reset"], kinds["refractory_source"], kinds["refractory_set"]) != ("p", "p", "n"):
+        raise SystemExit("the reset and the refractory source must be pfets and the set device an nfet")
+    library, design = sky130.new_design(CELL)
+    placement = sky130.placement_grid()
+
+    source = device("source", sizes["refractory_source"])
+    reset = device("reset", sizes["reset"])
+    setter = device("set", sizes["refractory_set"])
+    capacitor = device("capacitor", sizes["refractory_cap"])
+    pfet_capacitor = kinds["refractory_cap"] == "p"
+    upper = [source, reset] + ([capacitor] if pfet_capacitor else [])
+    lower = [setter] + ([] if pfet_capacitor else [capacitor])
+
+    def width(instance):
+        return int(instance.bbox[1][0] - instance.bbox[0][0])
+
+    def place(instance, x, y):
+        design.place(instance, placement, mn=placement.mn([x, y]))
+
+    # pfet row in the well, tops aligned at y = 0 so that every gate head sits on one track
+    x = 0
+    for instance in upper:
+        place(instance, x, -instance.params["w"])
+        x += width(instance) + sky130.DIFF_SPACE
+
+    # The nfet row hangs under the source with the set drain below the source drain, so one li1
+    # column carries rn between them. Its gap to the pfets above is the largest of the poly, well
+    # and lvtn spacings.
+    nfet_head = sky130.POLY_LICON_NDIFF_SPACE + sky130.LICON + sky130.POLY_LICON_ENCLOSURE
+    row_gap = max(nfet_head + POLY_SPACE + sky130.POLY_ENDCAP,
+                  NDIFF_NWELL_SPACE + sky130.NWELL_ENCLOSURE,
+                  2 * sky130.LVTN_GATE_ENCLOSURE + LVTN_SPACE)
+    x = int(box(source)[1][0]) - width(setter)
+    lower_left = x
+    lower_right = x + sum(width(instance) for instance in lower) + sky130.DIFF_SPACE * (len(lower) - 1)
+    reach = sky130.NWELL_ENCLOSURE + NDIFF_NWELL_SPACE
+    above = [instance for instance in upper
+             if box(instance)[0][0] < lower_right + reach and box(instance)[1][0] > lower_left - reach]
+    lower_top = min(int(box(instance)[0][1]) for instance in above) - row_gap
+    for instance in lower:
+        place(instance, x, lower_top - instance.params["w"])
+        x += width(instance) + sky130.DIFF_SPACE
+
+    # implants merged across the diffusion gaps
+    for left, right in zip(upper, upper[1:]):
+        bridge(design, "psdm", left, right, sky130.IMPLANT_ENCLOSURE)
+    for left, right in zip(lower, lower[1:]):
+        bridge(design, "nsdm", left, right, sky130.IMPLANT_ENCLOSURE)
+
+    # well tap over the pfet gate heads, clear of their contacts (licon.14) and of the rn track
+    head_track = sky130.center_y(source.pins["gate"])
+    upper_right = int(box(upper[-1])[1][0])
+    well_tap = sky130.TEMPLATES["tap"].generate(name="well_tap", params={"kind": "n", "length": upper_right})
+    well_tap_y = max(head_track + sky130.LICON // 2 + sky130.POLY_LICON_NDIFF_SPACE,
+                     head_track + sky130.MET1_WIRE + MET1_SPACE - sky130.TAP_WIDTH // 2)
+    place(well_tap, 0, well_tap_y)
+    highest_bottom = max(int(box(instance)[0][1]) for instance in upper)
+    design.append(rect("nwell", -sky130.NWELL_ENCLOSURE, highest_bottom - sky130.NWELL_ENCLOSURE,
+                       upper_right + sky130.NWELL_ENCLOSURE,
+                       well_tap_y + sky130.TAP_WIDTH + sky130.NWELL_ENCLOSURE))
+
+    # substrate tap under the nfet row
+    substrate_tap = sky130.TEMPLATES["tap"].generate(name="substrate_tap",
+                                                     params={"kind": "p", "length": lower_right - lower_left})
+    lowest_bottom = min(int(box(instance)[0][1]) for instance in lower)
+    place(substrate_tap, lower_left, lowest_bottom - sky130.GATE_TAP_SPACE - sky130.TAP_WIDTH)
+
+    # tracks
+    def column(instance, index):
+        return sky130.center_x(instance.pins[f"sd{index}_0"])
+
+    def strip(instance):
+        return sky130.center_y(instance.pins["sd0_0"])
+
+    def gate_x(instance):
+        return sky130.center_x(instance.pins["gate"])
+
+    # the capacitor's S/D go to the rail of its own row
+    capacitor_sd = [(capacitor, 0), (capacitor, 1)]
+    vdd_sd = [(source, 0), (reset, 0)] + (capacitor_sd if pfet_capacitor else [])
+    vss_sd = [(setter, 0)] + ([] if pfet_capacitor else capacitor_sd)
+    rn_column = column(source, 1)
+    xs = [column(instance, index) for instance in upper + lower for index in (0, 1)]
+    xs += [gate_x(instance) for instance in upper + lower]
+    vdd_track = sky130.center_y(well_tap.pins["tap"])
+    vss_track = sky130.center_y(substrate_tap.pins["tap"])
+    spike_track = sky130.center_y(setter.pins["gate"])
+    vmem_track = strip(reset)
+    ys = [vdd_track, head_track, vmem_track, spike_track, vss_track]
+    ys += [strip(instance) for instance in upper + lower]
+    grid = sky130.routing_grid("li1_met1", "li1", "met1", xs, ys)
+
+    def mn(x, y):
+        return grid.mn([x, y])
+
+    def tie(terminals, track):
+        for instance, index in terminals:
+            x = column(instance, index)
+            design.route(grid, [mn(x, strip(instance)), mn(x, track)])
+            design.via(grid, mn(x, track))
+
+    # rails: S/D columns to their tap, strapped over it from end to end
+    tie(vdd_sd, vdd_track)
+    vdd_ends = [mn(column(upper[0], 0), vdd_track), mn(column(upper[-1], 1), vdd_track)]
+    design.route(grid, vdd_ends)
+    tie(vss_sd, vss_track)
+    vss_ends = [mn(column(lower[0], 0), vss_track), mn(column(lower[-1], 1), vss_track)]
+    design.route(grid, vss_ends)
+
+    # rn: one li1 column from the set drain through the source drain to the head track, where
+    # met1 picks up the gates of the reset and of a pfet capacitor
+    design.route(grid, [mn(rn_column, strip(setter)), mn(rn_column, head_track)])
+    rn_gates = [reset] + ([capacitor] if pfet_capacitor else [])
+    rn_ends = [mn(rn_column, head_track), mn(gate_x(rn_gates[-1]), head_track)]
+    design.route(grid, rn_ends)
+    design.via(grid, [mn(x, head_track) for x in [rn_column] + [gate_x(instance) for instance in rn_gates]])
+
+    # An nfet capacitor sits right of the set drain with its head on the same row, so a short li1
+    # bar reaches its gate from the rn column.
+    if not pfet_capacitor:
+        head = box(capacitor.pins["gate"])
+        design.append(rect("li1", rn_column, head[0][1], head[0][0], head[1][1]))
+
+    # vrf over the source gate, reaching left over the source's vdd column. It shares the head
+    # track with rn, so its pad clears the rn pad on the source drain only for a source of 0.58 um
+    # or longer.
+    vrf_ends = [mn(column(source, 0), head_track), mn(gate_x(source), head_track)]
+    design.route(grid, vrf_ends)
+    design.via(grid, mn(gate_x(source), head_track))
+
+    # spike over the set gate, reaching left over its vss column
+    spike_ends = [mn(column(setter, 0), spike_track), mn(gate_x(setter), spike_track)]
+    design.route(grid, spike_ends)
+    design.via(grid, mn(gate_x(setter), spike_track))
+
+    # vmem on the reset drain, strapped across the reset for the met1 area rule
+    vmem_ends = [mn(column(reset, 0), vmem_track), mn(column(reset, 1), vmem_track)]
+    design.route(grid, vmem_ends)
+    design.via(grid, mn(column(reset, 1), vmem_track))
+
+    # ports
+    design.pin("vdd", grid, vdd_ends, netname="vdd")
+    design.pin("vss", grid, vss_ends, netname="vss")
+    design.pin("vmem", grid, vmem_ends, netname="vmem")
+    design.pin("vrf", grid, vrf_ends, netname="vrf")
+    design.pin("spike", grid, spike_ends, netname="spike")
+    design.pin("rn", grid, rn_ends, netname="rn")
+
+    box_um = sky130.export(library, CELL, args.gds)
+    print(f"{CELL}: {box_um.width():.3f} x {box_um.height():.3f} um, {box_um.area():.1f} um^2")
+
+
+if __name__ == "__main__":
+    main()
