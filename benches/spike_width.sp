@@ -25,9 +25,6 @@ Xlk5 k5 vlk k4 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Xlk6 vlk vlk k5 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Ilk vlk 0 dc 48p
 
-* the membrane starts at rest, charged to vdd, with the refractory node released
-.ic v(xdut.vmem)={vdd} v(xdut.rn)={vdd}
-
 * the membrane starts at 0.5 V, above the switching point at every corner, to reach the
 * first spike sooner
 .ic v(xdut.vmem)=0.5 v(xdut.rn)={vdd}

@@ -378,16 +378,16 @@ def step_reset(profile, sizes, runner, say):
     budget = profile["budgets"]["reset_off_pa"]
     supply = profile["supply_v"]
     fast, hot = crossing(profile)
+    # every lvt length that the table keeps under the budget, shortest first, then the standard device
     candidates = []
     for length in kit.DEVICES[PFET].off_lengths:
         worst = max(off_current(PFET, corner, MIN_W, length) for corner in profile["corners"]) * 1e12
         if worst <= budget:
             candidates.append(({"device": PFET, "w": MIN_W, "l": length}, {"device": NFET, "w": CAP[0], "l": CAP[1]}))
-            break
     candidates.append((dict(RESET_STANDARD), dict(CAP_STANDARD)))
     checks = [(name, kit.corner(name).section, kit.corner(name).temp) for name in profile["corners"]]
     checks.append((f"{fast}_{hot:g}C", fast, hot))
-    jobs = [(f"reset_{reset['device']}_{name}", off_deck(runner, section, temp, reset, supply), ["ioff"])
+    jobs = [(f"reset_{reset['device']}_{reset['l']:g}_{name}", off_deck(runner, section, temp, reset, supply), ["ioff"])
             for reset, _ in candidates for name, section, temp in checks]
     found = iter(result["ioff"] for result in runner.many(jobs))
     worst = [max(next(found) for _ in checks) for _ in candidates]
@@ -409,7 +409,7 @@ def step_reset(profile, sizes, runner, say):
         f"reset {reset['device']} {reset['w']:g} x {reset['l']:g} um, refractory capacitor {cap['device']} "
         f"{cap['w']:g} x {cap['l']:g} um, refractory source {SOURCE[0]:g} x {SOURCE[1]:g} um at "
         f"{profile['choices']['refractory_na']:g} nA")
-    return {"reset_off_pa": {reset["device"]: value for (reset, _), value in zip(candidates, worst)}}
+    return {"reset_off_pa": {f"{reset['device']} L {reset['l']:g}": value for (reset, _), value in zip(candidates, worst)}}
 
 
 # predictions

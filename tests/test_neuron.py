@@ -183,7 +183,8 @@ def bench_devices(name):
     return re.findall(r"^X(\w+) (\S+) (\S+) (\S+) \S+ sky130_fd_pr__(\w+) W=(\S+) L=(\S+)$", text, re.M)
 
 
-@pytest.mark.parametrize("bench", ["rate.sp", "transfer.sp", "quiescent.sp", "spike_energy.sp", "spike_width.sp"])
+@pytest.mark.parametrize("bench", ["rate.sp", "transfer.sp", "quiescent.sp", "spike_energy.sp", "spike_width.sp",
+                                   "parts_reset.sp", "parts_spike_width.sp"])
 def test_bias_diodes_copy_the_cell(bench):
     sizes = schematic.load_sizes()
     devices = {name: (model, float(w), float(l)) for name, _, _, _, model, w, l in bench_devices(bench)}
@@ -208,3 +209,22 @@ def test_transfer_levels_hold_three_intervals():
     assert levels == ["100p", "200p", "500p", "1n", "2n", "5n", "10n"]
     assert len(re.findall(r"^let tstop = 8e-12 / ", text, re.M)) == 7
     assert len(re.findall(r"rise=4$", text, re.M)) == 7
+
+
+# the parts benches wire the five parts as the top cell does
+
+def part_instances(text, ground):
+    found = re.findall(r"^x(\w+) ((?:\S+ )+)(lif_mirror|lif_membrane|lif_leak|spike_generator|reset_refractory)\s*$",
+                       text, re.M | re.I)
+    return sorted((cell, tuple(ground.get(net, net) for net in nets.split())) for _, nets, cell in found)
+
+
+@pytest.mark.parametrize("bench", ["parts_reset.sp", "parts_spike_width.sp"])
+def test_parts_benches_match_the_top_cell(bench):
+    assert (NETLISTS / "lif_neuron.spice").is_file(), "no netlist of lif_neuron: run make cells"
+    netlist = (NETLISTS / "lif_neuron.spice").read_text()
+    top = netlist[netlist.index(".subckt lif_neuron "):]
+    top = top[:top.index(".ends")]
+    expected = part_instances(top, {"vss": "0"})
+    assert len(expected) == 5
+    assert part_instances((BENCHES / bench).read_text(), {}) == expected

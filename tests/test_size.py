@@ -211,3 +211,43 @@ def test_both_files_or_neither(tmp_path):
 def test_round_to_the_grid_in_both_directions():
     assert size.round_up(3.901) == 3.95 and size.round_up(3.95) == 3.95
     assert size.round_down(4.337) == 4.3 and size.round_down(4.35) == 4.35
+
+
+# the reset's choice between the lvt and the standard-threshold device
+
+def reset_choice(tmp_path, budget):
+    profile = size.load_profile("sensor-hub")
+    profile["budgets"]["reset_off_pa"] = budget
+    sizes, printed = {}, []
+    runner = size.Runner(tmp_path, profile)
+    found = size.step_reset(profile, sizes, runner, lambda *lines: printed.append(lines))
+    return sizes, found["reset_off_pa"]
+
+
+def test_reset_choice_keeps_the_lvt_device_under_a_loose_budget(tmp_path):
+    # an lvt reset of L 6 um leaks 129 pA at ff and 85 C, and L 8 um less, so 200 pA keeps L 6 um
+    sizes, worst = reset_choice(tmp_path, 200.0)
+    assert sizes["reset"] == {"device": "pfet_01v8_lvt", "w": 0.42, "l": 6.0}
+    assert sizes["refractory_cap"]["device"] == "nfet_01v8_lvt"
+    assert worst["pfet_01v8_lvt L 4"] > 200 > worst["pfet_01v8_lvt L 6"] > 100
+
+
+def test_reset_choice_takes_the_standard_device_under_the_profile_budget(tmp_path):
+    sizes, worst = reset_choice(tmp_path, 20.0)
+    assert sizes["reset"] == size.RESET_STANDARD
+    assert sizes["refractory_cap"] == size.CAP_STANDARD
+    assert min(value for name, value in worst.items() if "lvt" in name) > 20 > worst["pfet_01v8 L 1.2"]
+
+
+def test_reset_choice_refuses_a_budget_that_neither_meets(tmp_path):
+    with pytest.raises(size.SizeError, match="every reset leaks more than 0.01 pA"):
+        reset_choice(tmp_path, 0.01)
+
+
+def test_reset_off_current_run_against_the_table(tmp_path):
+    # the step's own run of the lvt reset at tt_hot against the committed off-current table
+    profile = size.load_profile("sensor-hub")
+    runner = size.Runner(tmp_path, profile)
+    entry = {"device": "pfet_01v8_lvt", "w": 0.42, "l": 6.0}
+    found = runner.run("hot", size.off_deck(runner, "tt_hot", 85.0, entry, 1.2), ["ioff"])["ioff"]
+    assert found == pytest.approx(size.off_current("pfet_01v8_lvt", "tt_hot", 0.42, 6.0) * 1e12, rel=0.1)
