@@ -54,12 +54,14 @@ LI_LICON_END_ENCLOSURE = 80       # li.5
 MCON = 170                        # ct.1
 MET1_MCON_ENCLOSURE = 30          # met1.4
 MET1_MCON_END_ENCLOSURE = 60      # met1.5
+MET1_SPACE = 140                  # m1.2
 VIA = 150                         # via.1a
 MET_VIA_ENCLOSURE = 55            # via.4a, met2.4
 MET_VIA_END_ENCLOSURE = 85        # via.5a, met2.5
 IMPLANT_ENCLOSURE = 125           # nsd/psd.5a
 LVTN_GATE_ENCLOSURE = 180         # lvtn.4b
 NWELL_ENCLOSURE = 180             # diff/tap.8, diff/tap.10
+PTAP_NWELL_SPACE = 130            # diff/tap.11
 
 # Derived device pitches
 SD_END = LICON_GATE_SPACE + LICON + DIFF_LICON_ENCLOSURE
@@ -131,16 +133,29 @@ def draw_mos(params):
     # gate fingers and their contact heads
     head_bottom = top + head_space
     head_licons = []
+    narrow = length - 2 * GATE_PAD_INSET < LICON + 2 * LI_LICON_END_ENCLOSURE
+    if narrow and (fingers > 1 or length - 2 * GATE_PAD_INSET < LICON):
+        raise ValueError(f"no gate contact head drawn for {fingers} fingers of {length} nm")
     for finger in range(fingers):
         left = SD_END + finger * pitch
         elements[f"poly{finger}"] = rect("poly", left, -POLY_ENDCAP, left + length, head_top)
-        xs = cut_row(left + GATE_PAD_INSET, left + length - GATE_PAD_INSET, margin=LI_LICON_END_ENCLOSURE)
+        if narrow:
+            xs = [snap(left + (length - LICON) / 2)]
+        else:
+            xs = cut_row(left + GATE_PAD_INSET, left + length - GATE_PAD_INSET, margin=LI_LICON_END_ENCLOSURE)
         for index, x in enumerate(xs):
             elements[f"g{finger}_licon{index}"] = rect("licon1", x, head_bottom,
                                                        x + LICON, head_bottom + LICON)
         head_licons += xs
-    gate = rect("li1", head_licons[0] - LI_LICON_END_ENCLOSURE, head_bottom,
-                head_licons[-1] + LICON + LI_LICON_END_ENCLOSURE, head_bottom + LICON)
+
+    # A gate too short for the li1 end margin beside its contact gets the margin above and below,
+    # with the bar as wide as the spacing to the S/D stripes allows.
+    if narrow:
+        gate = rect("li1", SD_END + GATE_PAD_INSET, head_bottom - LI_LICON_END_ENCLOSURE,
+                    SD_END + length - GATE_PAD_INSET, head_bottom + LICON + LI_LICON_END_ENCLOSURE)
+    else:
+        gate = rect("li1", head_licons[0] - LI_LICON_END_ENCLOSURE, head_bottom,
+                    head_licons[-1] + LICON + LI_LICON_END_ENCLOSURE, head_bottom + LICON)
     elements["gate"] = gate
     pins["gate"] = Pin(xy=gate.xy, layer=["li1", "pin"], netname="gate")
     elements["npc"] = rect("npc", head_licons[0] - NPC_LICON_ENCLOSURE, head_bottom - NPC_LICON_ENCLOSURE,
@@ -157,7 +172,19 @@ def draw_mos(params):
     if kind == "p":
         elements["nwell"] = rect("nwell", -NWELL_ENCLOSURE, -NWELL_ENCLOSURE,
                                  right + NWELL_ENCLOSURE, top + NWELL_ENCLOSURE)
+    if params.get("flip", False):
+        elements = {name: flipped(shape, top) for name, shape in elements.items()}
+        pins = {name: flipped(pin, top) for name, pin in pins.items()}
     return elements, pins, np.array([right, top])
+
+
+def flipped(shape, top):
+    """The shape mirrored about the middle of a device's diffusion, so its gate heads point down."""
+    (x0, y0), (x1, y1) = np.sort(shape.xy, axis=0)
+    xy = [[x0, top - y1], [x1, top - y0]]
+    if isinstance(shape, Pin):
+        return Pin(xy=xy, layer=shape.layer, netname=shape.netname)
+    return Rect(xy=xy, layer=shape.layer)
 
 
 TAP_FOR = {"n": "p", "p": "n"}
@@ -186,6 +213,47 @@ def draw_tap(params):
     pins = {"tap": Pin(xy=elements["li"].xy, layer=["li1", "pin"], netname="tap")}
     size = [TAP_WIDTH, length] if vertical else [length, TAP_WIDTH]
     return elements, pins, np.array(size)
+
+
+def draw_ring(params):
+    """A closed, contacted tap ring around a hole of width x height, with an li1 loop over it.
+
+    The four sides overlap at the corners, so the tap has exactly one hole. The origin is the outer
+    lower left corner of the tap. A well ring (n) stands in an n-well that fills the ring.
+    """
+    kind, width, height = params["kind"], params["width"], params["height"]
+    outer_width, outer_height = width + 2 * TAP_WIDTH, height + 2 * TAP_WIDTH
+    across = (TAP_WIDTH - LICON) // 2
+    sides = {"bottom": (0, 0, outer_width, TAP_WIDTH),
+             "top": (0, outer_height - TAP_WIDTH, outer_width, outer_height),
+             "left": (0, 0, TAP_WIDTH, outer_height),
+             "right": (outer_width - TAP_WIDTH, 0, outer_width, outer_height)}
+    implant = "psdm" if kind == "p" else "nsdm"
+    elements, pins = {}, {}
+    for side, (x0, y0, x1, y1) in sides.items():
+        elements[f"{side}_tap"] = rect("tap", x0, y0, x1, y1)
+        elements[f"{side}_{implant}"] = rect(implant, x0 - IMPLANT_ENCLOSURE, y0 - IMPLANT_ENCLOSURE,
+                                             x1 + IMPLANT_ENCLOSURE, y1 + IMPLANT_ENCLOSURE)
+        stripe = rect("li1", x0 + across, y0 + across, x1 - across, y1 - across)
+        elements[f"{side}_li"] = stripe
+        pins[side] = Pin(xy=stripe.xy, layer=["li1", "pin"], netname=side)
+
+    # Contacts along the horizontal sides keep the li.5 end margin inside the li1 loop's corners;
+    # those of the vertical sides keep the contact spacing from them.
+    margin = across + LI_LICON_END_ENCLOSURE
+    for side in ("bottom", "top"):
+        x0, y0, x1, _ = sides[side]
+        for index, x in enumerate(cut_row(x0, x1, margin=margin)):
+            elements[f"{side}_licon{index}"] = rect("licon1", x, y0 + across, x + LICON, y0 + across + LICON)
+    for side in ("left", "right"):
+        x0, y0, _, y1 = sides[side]
+        for index, y in enumerate(cut_row(y0 + TAP_WIDTH, y1 - TAP_WIDTH, margin=LICON_SPACE - across)):
+            elements[f"{side}_licon{index}"] = rect("licon1", x0 + across, y, x0 + across + LICON, y + LICON)
+
+    if kind == "n":
+        elements["nwell"] = rect("nwell", -NWELL_ENCLOSURE, -NWELL_ENCLOSURE,
+                                 outer_width + NWELL_ENCLOSURE, outer_height + NWELL_ENCLOSURE)
+    return elements, pins, np.array([outer_width, outer_height])
 
 
 def draw_via(cut, size, lower, lower_pad, upper, upper_pad):
@@ -224,6 +292,7 @@ def load_templates():
     library = laygo2.object.database.TemplateLibrary(name=LIBRARY)
     library.append(template("mos", draw_mos))
     library.append(template("tap", draw_tap))
+    library.append(template("ring", draw_ring))
     # via pads are long along the horizontal met1 wire, where the enclosure rule wants its end margin
     library.append(template("mcon", draw_via("mcon", MCON, "li1", (MCON, MCON),
                                               "met1", (2 * MET1_WIRE_END, MET1_WIRE))))
@@ -292,6 +361,19 @@ def cover(design, layer, instances, margin):
     boxes = np.array([np.sort(instance.bbox, axis=0) for instance in instances])
     lower, upper = boxes[:, 0].min(axis=0) - margin, boxes[:, 1].max(axis=0) + margin
     design.append(rect(layer, *lower, *upper))
+
+
+def element_box(instance, name):
+    """Corners (x0, y0, x1, y1) of one of a placed instance's drawn rectangles."""
+    (x0, y0), (x1, y1) = np.sort(instance.native_elements[name].xy, axis=0) + instance.xy
+    return int(x0), int(y0), int(x1), int(y1)
+
+
+def cover_elements(design, layer, instances, name, margin=0):
+    """One rectangle over the named rectangle of every instance, to merge layers such as NPC."""
+    boxes = np.array([element_box(instance, name) for instance in instances])
+    design.append(rect(layer, boxes[:, 0].min() - margin, boxes[:, 1].min() - margin,
+                       boxes[:, 2].max() + margin, boxes[:, 3].max() + margin))
 
 
 # Command line, sizes and export
