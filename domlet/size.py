@@ -37,8 +37,9 @@ RESET_STANDARD = {"device": "pfet_01v8", "w": 0.42, "l": 1.2}
 CAP_STANDARD = {"device": "pfet_01v8", "w": 2.0, "l": 2.0}
 MAX_STACK = 10
 
-# Drawn areas as the layout generators draw them, fitted to the cells drawn so far: the
-# mirror's row of six devices, and the membrane's rows of four 5 x 4.6 um gates.
+# Drawn areas as the layout generators draw them: the mirror's row of six devices, the
+# membrane's rows of four 5 x 4.6 um gates, and the spike generator and the reset at their
+# sized devices (the reset by its device, since the lvt reset is drawn with an nfet capacitor).
 def mirror_area(width, length):
     return (width + 1.17) * (6 * length + 3.24)
 
@@ -48,8 +49,10 @@ def membrane_area(units):
 
 
 LEAK_AREA_PER_UNIT = 7.62
-# the area budget's allotments for what is not drawn yet: spike generator, reset, wiring
-NOT_DRAWN_UM2 = 400 + 200 + 500
+SPIKE_GENERATOR_UM2 = 58.6
+RESET_UM2 = {"pfet_01v8": 32.7, "pfet_01v8_lvt": 46.2}
+# the area budget's allotment for what is not drawn yet, the top cell's wiring
+NOT_DRAWN_UM2 = 500
 
 PROFILE_KEYS = {
     "": {"supply_v", "corners", "input_a", "rate_at_1na_hz", "budgets", "choices"},
@@ -447,9 +450,10 @@ def predict(profile, sizes, points, gains, leak_figures, mirror):
             "rate_mismatch": mismatch, "energy_pj": 1e12 * energy, "quiescent_na": 1e9 * quiet,
         }
     area = (mirror_area(mirror_entry["w"], mirror_entry["l"]) + membrane_area(units)
-            + LEAK_AREA_PER_UNIT * sizes["leak"]["units"] + NOT_DRAWN_UM2)
+            + LEAK_AREA_PER_UNIT * sizes["leak"]["units"] + SPIKE_GENERATOR_UM2 + RESET_UM2[sizes["reset"]["device"]]
+            + NOT_DRAWN_UM2)
     return {"corners": corners, "area_um2": area, "leak_pa": [min(leak_figures), max(leak_figures)],
-            "assumed": {"dead_time_us": budgets["dead_time_us"], "parts_not_drawn_um2": NOT_DRAWN_UM2}}
+            "assumed": {"dead_time_us": budgets["dead_time_us"], "wiring_not_drawn_um2": NOT_DRAWN_UM2}}
 
 
 # output
