@@ -1,7 +1,6 @@
 """Layout of the lif_neuron reset and its refractory node."""
 
 import numpy as np
-from laygo2.object.physical import Pin
 
 import sky130
 from sky130 import rect
@@ -14,72 +13,8 @@ NDIFF_NWELL_SPACE = 340           # diff/tap.9
 LVTN_SPACE = 380                  # lvtn.2
 MET1_SPACE = 140                  # met1.2
 
-# The template's head bar keeps li1 spacing from the S/D stripes inside the finger, which
-# needs a finger of at least this length. Shorter fingers get the upright bar drawn below.
-SHORTEST_HEAD = sky130.LICON + 2 * (sky130.GATE_PAD_INSET + sky130.LI_LICON_END_ENCLOSURE)
-
-
-def draw_short_gate(params):
-    """One finger too short for the template's head contact.
-
-    The li1 bar over the single head contact stands upright, so it meets the li1 end enclosure
-    above and below the cut and stays clear of the S/D stripes beside the finger.
-    """
-    kind, width, length = params["kind"], params["w"], params["l"]
-    if length < sky130.LICON + 2 * sky130.POLY_LICON_ENCLOSURE:
-        raise SystemExit(f"a {length} nm finger cannot enclose its head contact")
-    right = 2 * sky130.SD_END + length
-    head_space = sky130.POLY_LICON_NDIFF_SPACE if kind == "n" else sky130.POLY_LICON_PDIFF_SPACE
-    head_bottom = width + head_space
-    elements, pins = {"diff0": rect("diff", 0, 0, right, width)}, {}
-
-    # source and drain stripes
-    licon_ys = sky130.cut_row(0, width, margin=sky130.DIFF_LICON_END_ENCLOSURE)
-    for column in (0, 1):
-        center = sky130.SD_CENTER + column * (length + sky130.SD_GAP)
-        name = f"sd{column}_0"
-        for index, y in enumerate(licon_ys):
-            elements[f"{name}_licon{index}"] = rect("licon1", center - sky130.LICON // 2, y,
-                                                    center + sky130.LICON // 2, y + sky130.LICON)
-        stripe = rect("li1", center - sky130.LI_WIDTH // 2, licon_ys[0] - sky130.LI_LICON_END_ENCLOSURE,
-                      center + sky130.LI_WIDTH // 2,
-                      licon_ys[-1] + sky130.LICON + sky130.LI_LICON_END_ENCLOSURE)
-        elements[name] = stripe
-        pins[name] = Pin(xy=stripe.xy, layer=["li1", "pin"], netname=name)
-
-    # gate finger and its head
-    left = sky130.SD_END
-    head_top = head_bottom + sky130.LICON + sky130.POLY_LICON_ENCLOSURE
-    elements["poly0"] = rect("poly", left, -sky130.POLY_ENDCAP, left + length, head_top)
-    x = sky130.snap(left + (length - sky130.LICON) / 2)
-    elements["g0_licon0"] = rect("licon1", x, head_bottom, x + sky130.LICON, head_bottom + sky130.LICON)
-    gate = rect("li1", x, head_bottom - sky130.LI_LICON_END_ENCLOSURE, x + sky130.LICON,
-                head_bottom + sky130.LICON + sky130.LI_LICON_END_ENCLOSURE)
-    elements["gate"] = gate
-    pins["gate"] = Pin(xy=gate.xy, layer=["li1", "pin"], netname="gate")
-    elements["npc"] = rect("npc", x - sky130.NPC_LICON_ENCLOSURE, head_bottom - sky130.NPC_LICON_ENCLOSURE,
-                           x + sky130.LICON + sky130.NPC_LICON_ENCLOSURE,
-                           head_bottom + sky130.LICON + sky130.NPC_LICON_ENCLOSURE)
-
-    # implant, threshold and well
-    implant = "nsdm" if kind == "n" else "psdm"
-    elements[implant] = rect(implant, -sky130.IMPLANT_ENCLOSURE, -sky130.IMPLANT_ENCLOSURE,
-                             right + sky130.IMPLANT_ENCLOSURE, width + sky130.IMPLANT_ENCLOSURE)
-    if params.get("lvt", True):
-        margin = sky130.LVTN_GATE_ENCLOSURE
-        elements["lvtn"] = rect("lvtn", left - margin, -margin, left + length + margin, width + margin)
-    if kind == "p":
-        elements["nwell"] = rect("nwell", -sky130.NWELL_ENCLOSURE, -sky130.NWELL_ENCLOSURE,
-                                 right + sky130.NWELL_ENCLOSURE, width + sky130.NWELL_ENCLOSURE)
-    return elements, pins, np.array([right, width])
-
-
-SHORT_GATE = sky130.template("mos_short_gate", draw_short_gate)
-
-
 def device(name, params):
-    template = SHORT_GATE if params["l"] < SHORTEST_HEAD else sky130.TEMPLATES["mos"]
-    return template.generate(name=name, params=params)
+    return sky130.TEMPLATES["mos"].generate(name=name, params=params)
 
 
 def box(instance):
