@@ -7,11 +7,6 @@ from sky130 import rect
 
 CELL = "reset_refractory"
 
-# Rule values in nm that the shared technology does not carry
-POLY_SPACE = 210                  # poly.2
-NDIFF_NWELL_SPACE = 340           # diff/tap.9
-LVTN_SPACE = 380                  # lvtn.2
-MET1_SPACE = 140                  # met1.2
 
 def device(name, params):
     return sky130.TEMPLATES["mos"].generate(name=name, params=params)
@@ -63,13 +58,13 @@ def main():
     # column carries rn between them. Its gap to the pfets above is the largest of the poly, well
     # and lvtn spacings.
     nfet_head = sky130.POLY_LICON_NDIFF_SPACE + sky130.LICON + sky130.POLY_LICON_ENCLOSURE
-    row_gap = max(nfet_head + POLY_SPACE + sky130.POLY_ENDCAP,
-                  NDIFF_NWELL_SPACE + sky130.NWELL_ENCLOSURE,
-                  2 * sky130.LVTN_GATE_ENCLOSURE + LVTN_SPACE)
+    row_gap = max(nfet_head + sky130.POLY_SPACE + sky130.POLY_ENDCAP,
+                  sky130.NDIFF_NWELL_SPACE + sky130.NWELL_ENCLOSURE,
+                  2 * sky130.LVTN_GATE_ENCLOSURE + sky130.LVTN_SPACE)
     x = int(box(source)[1][0]) - width(setter)
     lower_left = x
     lower_right = x + sum(width(instance) for instance in lower) + sky130.DIFF_SPACE * (len(lower) - 1)
-    reach = sky130.NWELL_ENCLOSURE + NDIFF_NWELL_SPACE
+    reach = sky130.NWELL_ENCLOSURE + sky130.NDIFF_NWELL_SPACE
     above = [instance for instance in upper
              if box(instance)[0][0] < lower_right + reach and box(instance)[1][0] > lower_left - reach]
     lower_top = min(int(box(instance)[0][1]) for instance in above) - row_gap
@@ -88,7 +83,7 @@ def main():
     upper_right = int(box(upper[-1])[1][0])
     well_tap = sky130.TEMPLATES["tap"].generate(name="well_tap", params={"kind": "n", "length": upper_right})
     well_tap_y = max(head_track + sky130.LICON // 2 + sky130.POLY_LICON_NDIFF_SPACE,
-                     head_track + sky130.MET1_WIRE + MET1_SPACE - sky130.TAP_WIDTH // 2)
+                     head_track + sky130.MET1_WIRE + sky130.MET1_SPACE - sky130.TAP_WIDTH // 2)
     place(well_tap, 0, well_tap_y)
     highest_bottom = max(int(box(instance)[0][1]) for instance in upper)
     design.append(rect("nwell", -sky130.NWELL_ENCLOSURE, highest_bottom - sky130.NWELL_ENCLOSURE,

@@ -54,7 +54,7 @@ LI_LICON_END_ENCLOSURE = 80       # li.5
 MCON = 170                        # ct.1
 MET1_MCON_ENCLOSURE = 30          # met1.4
 MET1_MCON_END_ENCLOSURE = 60      # met1.5
-MET1_SPACE = 140                  # m1.2
+MET1_SPACE = 140                  # met1.2
 VIA = 150                         # via.1a
 MET_VIA_ENCLOSURE = 55            # via.4a, met2.4
 MET_VIA_END_ENCLOSURE = 85        # via.5a, met2.5
@@ -62,6 +62,9 @@ IMPLANT_ENCLOSURE = 125           # nsd/psd.5a
 LVTN_GATE_ENCLOSURE = 180         # lvtn.4b
 NWELL_ENCLOSURE = 180             # diff/tap.8, diff/tap.10
 PTAP_NWELL_SPACE = 130            # diff/tap.11
+NDIFF_NWELL_SPACE = 340           # diff/tap.9
+POLY_SPACE = 210                  # poly.2
+LVTN_SPACE = 380                  # lvtn.2
 
 # Derived device pitches
 SD_END = LICON_GATE_SPACE + LICON + DIFF_LICON_ENCLOSURE
