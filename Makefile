@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells schematics venv test check-signed signoff lock clean char bench-char noise match size bench-size
+.PHONY: all cells schematics venv test check-signed check-guard signoff lock clean char bench-char noise match size bench-size
 .DELETE_ON_ERROR:
 
 all: cells
@@ -70,6 +70,10 @@ test:
 # Checks that read the sign-off's figures, so they run after it
 check-signed:
 	$(PY) -m pytest -q tests/after_signoff
+
+# Guard rings of the spike generator
+check-guard: build/gds/spike_generator.gds
+	$(PY) layout/check_guard.py build/gds/spike_generator.gds
 
 # Regenerates the committed device tables, plots and summaries under data/char
 char:
