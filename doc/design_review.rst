@@ -407,3 +407,43 @@ there.
      - Views are staged and replaced together after the sign-off and the
        Verilog-A check, each stamped with the hash of ``sizes.toml``.
      - Pending: ``domlet build`` (``domlet:build``).
+
+Third round
+-----------
+
+The findings of the third round of "Design review of the plan" that the spike
+generator and the reset answer, numbered as there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 21
+     - serious
+     - A standard-threshold reset turns off once ``rn`` passes vdd - |VT|,
+       and at the lvt reset's size leaves ``vmem`` at 0.56 V to 0.75 V.
+     - The standard reset is shortened to 0.42 x 1.2 um, the hold is fed by
+       1 nA, the capacitor on ``rn`` is a 2 x 2 um pfet on ``vdd``, and the
+       leak's reference rises to 48 pA. Both designs were run at the five
+       corners and both crossings, and the standard reset is kept because it
+       alone fires at 100 pA at ff and 85 C.
+     - The reset_level row and its two crossing rows on the parts_reset bench
+       (1208 mV to 1216 mV on the extracted parts in the sign-off run at
+       c5801f4, at least 1170 mV), and both designs' figures and reset levels
+       in "First-cut sizing of the neuron", section Choice of the reset
+       device.
+   * - 24
+     - minor
+     - The guard-ring check asked for an n+ ring outside its well, which the
+       kit's rules forbid.
+     - The n+ ring is one closed loop of n+ tap inside the n-well, which
+       encloses it by at least 0.18 um, and the ring encloses every pfet.
+     - ``make check-guard`` on the drawn spike generator (n+ ring closed,
+       4 of 4 pfets inside, well enclosure 0.180 um, tied to vdd) and its DRC
+       in ``signoff run``, both run in CI; the guard_ring_removed fault must
+       fail the check.

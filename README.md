@@ -1,6 +1,6 @@
 # domlet
 
-domlet sizes SKY130 neuromorphic cells from characterised device data and proves them on drawn cells. The first cell is a current-mode leaky integrate-and-fire neuron (`lif_neuron`). Its three core cells are drawn and signed off as layouts: the input mirror (`lif_mirror`), the membrane capacitor (`lif_membrane`) and the leak (`lif_leak`). The spike generator (`spike_generator`), the reset with its refractory node (`reset_refractory`) and the top cell that places all five are drawn at schematic level, where the neuron's benches hold every binding row at the five corners. Each cell goes from an xschem schematic through a layout generator, DRC, LVS and extraction to benches on the extracted netlist once its layout exists.
+domlet sizes SKY130 neuromorphic cells from characterised device data and proves them on drawn cells. The first cell is a current-mode leaky integrate-and-fire neuron (`lif_neuron`). Its five parts are drawn as layouts and pass DRC, LVS, extraction and LEF in the sign-off: the input mirror (`lif_mirror`), the membrane capacitor (`lif_membrane`), the leak (`lif_leak`), the spike generator in its guard rings (`spike_generator`) and the reset with its refractory node (`reset_refractory`). The top cell that places all five is drawn at schematic level, where the neuron's benches hold every binding row at the five corners, and benches of the five extracted parts wired as the top cell hold the reset level and the spike width at the crossings. Each cell goes from an xschem schematic through a layout generator, DRC, LVS and extraction to benches on the extracted netlist once its layout exists.
 
 ## Set-up on a fresh machine
 
@@ -12,7 +12,7 @@ The tests:
 
     make venv && make test
 
-CI runs both through `.ci/run`, which also installs what it needs, runs `make check-signed` (the checks that read the sign-off's figures) after the sign-off, and prints the open items in `signoff/pending`.
+CI runs both through `.ci/run`, which also installs what it needs, runs `make check-guard` (the project's own KLayout check of the spike generator's guard rings, `layout/check_guard.py`) after the layouts are built, runs `make check-signed` (the checks that read the sign-off's figures) after the sign-off, and prints the open items in `signoff/pending`.
 
 ## Tools
 
@@ -40,7 +40,7 @@ Python packages (from `pyproject.toml`): numpy, scipy, pandas, spicelib, jinja2 
 
 ## Layout
 
-The layout generators in `layout/` are built on laygo2, on our own sky130 technology for it (`layout/sky130.py`): MOSFET, tap and via templates, a 5 nm placement grid, and routing grids on li1, met1 and met2. laygo2 places the devices, routes them and writes the GDS. No kit layout cell or kit device generator is used.
+The layout generators in `layout/` are built on laygo2, on our own sky130 technology for it (`layout/sky130.py`): MOSFET, tap, guard ring and via templates, a 5 nm placement grid, and routing grids on li1, met1 and met2. laygo2 places the devices, routes them and writes the GDS. No kit layout cell or kit device generator is used.
 
 klayout.db stands in where laygo2 0.6.9 can't serve:
 

@@ -1,6 +1,6 @@
 # First-cut sizing of the neuron
 
-Every device of the neuron was first sized in these notes, from the kit's constants, the characterisation tables and a few ngspice runs. `domlet size neuron --use sensor-hub` now repeats that reasoning from the characterisation data and writes `designs/lif_neuron/sizes.toml`, which the schematics and the layout generators read; the command's steps are described at the end. The sections below keep the reasoning and the runs that first set each size. The input mirror, the membrane and the leak are drawn and signed off as cells; the spike generator, the reset with its refractory node, and the top cell that places all five are drawn at schematic level.
+Every device of the neuron was first sized in these notes, from the kit's constants, the characterisation tables and a few ngspice runs. `domlet size neuron --use sensor-hub` now repeats that reasoning from the characterisation data and writes `designs/lif_neuron/sizes.toml`, which the schematics and the layout generators read; the command's steps are described at the end. The sections below keep the reasoning and the runs that first set each size. The five parts (input mirror, membrane, leak, spike generator, and the reset with its refractory node) are drawn and pass DRC, LVS, extraction and LEF in the sign-off. The top cell that places them is drawn at schematic level.
 
 | cell | device | unit W x L (um) | units | why |
 |---|---|---|---|---|
@@ -8,7 +8,7 @@ Every device of the neuron was first sized in these notes, from the kit's consta
 | lif_membrane | nfet_01v8_lvt | 5 x 4.6 | 8, in 4 columns | 1.1 pC from the switching point to 1.2 V, for 1 kHz at 1 nA |
 | lif_leak | pfet_01v8_lvt | 0.42 x 8 | 6, in series | 30 pA to 60 pA at every corner |
 | spike_generator | pfet_01v8_lvt and nfet_01v8_lvt | see below | 9 devices | starved first inverter at 5 nA, gated feedback, two buffers |
-| reset_refractory | pfet_01v8_lvt and nfet_01v8_lvt | see below | 4 devices | reset of at most 20 pA off at tt_hot, about 10 us of refractory hold |
+| reset_refractory | pfet_01v8 (reset and capacitor), pfet_01v8_lvt and nfet_01v8_lvt | see below | 4 devices | reset of at most 20 pA off at every corner and at ff and 85 C, `vmem` back to `vdd` at every corner |
 
 ## Input mirror
 
@@ -50,15 +50,37 @@ Most of the energy per spike is the first inverter's current on the way down. On
 
 ## Reset and refractory
 
-When the spike rises, an nfet (0.42 x 0.5 um) pulls `rn` to ground. A low `rn` turns on the reset pfet, which restores `vmem` to `vdd`, and turns off the gating nfet, so the reset never fights the feedback. `rn` then climbs back through a pfet whose gate is `vrf` (0.42 x 4 um, copied by a bias diode fed by 2 nA) into its own capacitance and a 1 x 1 um MOS capacitor, and the reset stays on until `rn` passes the reset pfet's threshold. Since `rn` is not the input of any inverter, its slow climb draws no crossing current.
+When the spike rises, an nfet (0.42 x 0.5 um) pulls `rn` to ground. A low `rn` turns on the reset pfet, which restores `vmem` to `vdd`, and turns off the gating nfet, so the reset never fights the feedback. `rn` then climbs back through a pfet whose gate is `vrf` (0.42 x 4 um, copied by a bias diode fed by 1 nA) into its own capacitance and a 2 x 2 um pfet_01v8 capacitor (gate on `rn`, source, drain and body at `vdd`), and the reset stays on until `rn` passes vdd - |VT| of the reset pfet. Since `rn` is not the input of any inverter, its slow climb draws no crossing current.
 
-The reset pfet is 0.42 x 6 um. The characterisation's off-current table gives 23.4 pA at L 4 um and 14.5 pA at L 6 um at tt_hot for W 0.42 um, so 6 um is the shortest listed length that keeps the 20 pA budget. Its on-current restores the eight-unit membrane within the hold, and the dead time at 10 nA is about 8 us, inside the 10 us budget: the transfer bench's period there is 107.2 us at tt, against 98.8 us for the membrane's 1.10 pC over the 11.13 nA of net current that the cell draws with `vmem` held at mid-swing (a DC run of the rate bench with `vmem` held, as `tests/test_neuron.py` does).
+The reset pfet is a standard-threshold pfet_01v8 of 0.42 x 1.2 um. The next section gives the choice and both designs' figures. With the slower hold of 1 nA the dead time at 10 nA is about 10.5 us at tt, just over the 10 us budget: the transfer bench's period there is 109.3 us (9147 Hz), against 98.8 us for the membrane's 1.10 pC over the 11.13 nA of net current at mid-swing. The span row is met with room (118 to 145 against 100).
 
-The spike ends when the reset lifts `vmem` back over the switching point, so it is short. It lasts 147 ns to 268 ns into 50 fF over the five corners at 100 pA and 10 nA, and the rows spike_width_min and spike_width_max hold it to 137 ns to 274 ns, the maximum twice the minimum. The margin is thin at both ends, because the width follows the reset's drive and the delays of the buffers, which move by 1.8 times from tt_cold to tt_hot. The bench integrates with a tighter truncation error (`trtol=1`), since at the default the edges of a 200 ns pulse on a millisecond ramp came out up to 30% off: runs at 20 ns steps read 139 ns to 264 ns, and the first sign-off of the neuron, at default tolerances, read 139 ns to 254 ns.
+The spike ends when the reset lifts `vmem` back over the switching point, so it is short. On the schematic it lasts 171 ns to 228 ns into 50 fF over the five corners at 100 pA and 10 nA, and the rows spike_width_min and spike_width_max hold it to 137 ns to 274 ns, the maximum twice the minimum. The width follows the reset's drive and the fall of the starved node `a`, which the input nfet discharges with only tens of nA just over the switching point, so it moves with temperature and with every fF on `a` (see the extracted parts below). The bench integrates with a tighter truncation error (`trtol=1`), since at the default the edges of a 200 ns pulse on a millisecond ramp came out up to 30% off: runs at 20 ns steps read 139 ns to 264 ns for the lvt reset, and the first sign-off of the neuron, at default tolerances, read 139 ns to 254 ns.
+
+## Choice of the reset device
+
+The lvt reset of 0.42 x 6 um keeps the 20 pA budget at the five corners (14.5 pA at tt_hot), but at ff and 85 C it leaks 129 pA into `vmem`, and with the leak's 51 pA that is more than the 120 pA that a 100 pA input gives through the mirror, so the 100 pA level never fires at that crossing. A standard-threshold pfet_01v8 leaks at most 1.2 pA there. It conducts only while `rn` is below vdd - |VT|, though, and at the lvt reset's size it turns off a few microseconds after the spike and leaves `vmem` at 0.56 V to 0.75 V, short of `vdd`. We made it work with three changes together. The reset is shortened to 0.42 x 1.2 um for more drive. The hold is fed by 1 nA instead of 2 nA, so `rn` stays low for longer. And the 1 x 1 um nfet capacitor on `rn` becomes a 2 x 2 um pfet capacitor on `vdd`, because an nfet gate capacitor is depleted when `rn` is near ground, where the pfet's channel stays inverted. The lvt reset's leak had also added about 14 pA up into `vmem` at tt_hot, which the rest margin lost with it, so the leak's reference rises from 40 pA to 48 pA (the leak then reads 47.8 pA to 58.6 pA, inside its window at the five corners and both crossings).
+
+The row reset_level holds `vmem`'s highest point between the second and third spikes at 1 nA to at least 1170 mV at every corner and at both crossings (a membrane left 30 mV short of `vdd` loses about 4% of the charge of a spike). It runs on parts_reset, a bench of the five parts wired as the top cell, so it runs on the extracted parts. The spike width crossing rows spike_width_fast_hot and spike_width_slow_cold run on parts_spike_width, the same wiring. Both designs on the schematic, from `signoff sim signoff/lif_neuron.toml BENCH --schematic` at the five corners and `--at temp=-40,85` (standard reset at commit e6e906d; lvt reset at the same commit with its sizes and bias currents put back in a copy):
+
+| figure | lvt 0.42 x 6 um, 2 nA, 40 pA | pfet_01v8 0.42 x 1.2 um, 1 nA, 48 pA | row |
+|---|---|---|---|
+| reset level, five corners (mV) | 1210.7 to 1213.2 | 1210.6 to 1216.5 | at least 1170 |
+| reset level, ss at -40 C and ff at 85 C (mV) | 1206.7, 1210.3 | 1212.1, 1210.6 | at least 1170 |
+| spike width, five corners (ns) | 147 to 268 | 171 to 228 | 137 to 274 |
+| spike width at ss, -40 C (ns) | 171, 199 | 201, 239 | 137 to 274 |
+| spike width at ff, 85 C (ns) | the 100 pA level does not fire | 158, 159 | 137 to 274 |
+| net current at the raised start (pA) | 26.5 (tt_hot) to 42.8 | 21.1 (tt_hot) to 47.6 | at least 20 |
+| quiescent supply current (nA) | 0.008 to 1.04 | 0.008 to 1.06 | at most 100 |
+| energy per spike at 1 kHz (pJ) | 3.92 to 7.57 | 3.92 to 7.53 | at most 20 |
+| rate span | 130.9 to 137.3 | 118.5 to 145.0 | at least 100 |
+| rate at 1 nA (Hz) | 935 to 1048 | 940 to 1040 | 707 to 1414 (stretch) |
+| rate mismatch, 30 samples a corner (%) | 3.6 to 5.2 | 3.6 to 6.3 | at most 15 |
+
+The standard reset meets every row, where the lvt reset misses the fast and hot crossing, so we keep the standard reset. Its rest margin at tt_hot is thin (21.1 pA against 20 pA), and over 30 mismatch samples at tt_hot the net current spreads from 14.8 pA to 27.4 pA, although no sample fires in 50 ms. The rate mismatch at tt_cold rises from 5.2% to 6.3%, since the dead time after the longer hold is a larger share of the period. `domlet size` makes the same choice: it takes each lvt length that the off-current table keeps under the budget at the five corners, runs each at the five corners and at ff and 85 C, adds the standard reset, and keeps the first that stays under 20 pA everywhere.
 
 ## Leak
 
-The leak is a long pfet_01v8_lvt from vdd to vmem, biased by vlk. A bias generator makes vlk from a diode-connected copy of the leak fed by a reference current, so the leak is a 1:1 mirror copy that tracks the corner. The reference is 40 pA.
+The leak is a long pfet_01v8_lvt from vdd to vmem, biased by vlk. A bias generator makes vlk from a diode-connected copy of the leak fed by a reference current, so the leak is a 1:1 mirror copy that tracks the corner. The reference was 40 pA while the reset was an lvt device and is 48 pA with the standard reset (see the choice of the reset device). The figures of this section are those of the 40 pA reference.
 
 The first cut was a single 1 x 8 um device. It gave 40 pA to 51 pA over the five corners, but at the fast and hot crossing (ff at 85 C) it carried 159 pA. There the device leaks 136 pA at VGS = 0, more than the 40 pA reference, so the bias diode sits at a VSG of 8 mV with the same 8 mV across it, far out of saturation, and the copy in saturation carries four times the reference. The diode must carry its reference well above its own off-current at every corner, so the stack is made weak. Six devices of 0.42 x 8 um in series act as one device of W/L = 1/114, about a fourteenth of the first cut. The leak then tracks within 39.6 pA to 41.1 pA over the five corners and reads 51 pA at ff and 85 C. A stack of three gave 64 pA there. L = 8 um a device also keeps the drain-induced gain small, so the leak changes by only 0.5 pA between vmem at 0.9 V and at 0.6 V.
 
@@ -89,30 +111,31 @@ Each bench was run once on the extracted cells at the two crossings that the cor
 
 ## The whole neuron on the schematic
 
-The sign-off run at commit 9ac1f1d (`signoff run signoff/lif_neuron.toml`) holds every binding row's schematic item at the five corners. The extracted items wait for the neuron's layout.
+With the standard reset, `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner tt,ss,ff,tt_cold,tt_hot` at commit e6e906d holds every binding row's schematic item at the five corners. The extracted items wait for the top cell's layout.
 
 | figure | tt | ss | ff | tt_cold | tt_hot | limit |
 |---|---|---|---|---|---|---|
-| quiescent supply current (nA) | 0.036 | 0.011 | 0.383 | 0.008 | 1.03 | at most 100 |
-| energy per spike at 1 kHz (pJ) | 5.43 | 4.17 | 6.99 | 3.92 | 7.52 | at most 20 |
-| rate span, 100 pA to 10 nA | 131.0 | 132.0 | 137.2 | 132.1 | 132.1 | at least 100 |
-| rate at 1 nA (Hz) | 984 | 1010 | 956 | 1047 | 935 | 707 to 1414 (stretch) |
-| net current at the raised start (pA) | 39.2 | 39.2 | 42.8 | 39.5 | 26.9 | at least 20 |
-| spike width, narrower and wider (ns) | 187, 212 | 189, 219 | 200, 213 | 139, 153 | 204, 254 | 130 to 260 |
+| quiescent supply current (nA) | 0.036 | 0.011 | 0.383 | 0.008 | 1.06 | at most 100 |
+| energy per spike at 1 kHz (pJ) | 5.51 | 4.23 | 7.08 | 3.92 | 7.53 | at most 20 |
+| rate span, 100 pA to 10 nA | 141.4 | 142.3 | 140.5 | 145.0 | 118.5 | at least 100 |
+| rate at 1 nA (Hz) | 982 | 1014 | 953 | 1040 | 940 | 707 to 1414 (stretch) |
+| rate mismatch at 1 nA, 30 samples (%) | 4.2 | 4.2 | 4.1 | 6.3 | 3.6 | at most 15 |
+| net current at the raised start (pA) | 46.9 | 47.2 | 46.0 | 47.6 | 21.1 | at least 20 |
+| spike width, narrower and wider (ns) | 185, 197 | 171, 187 | 215, 219 | 203, 228 | 186, 189 | 137 to 274 |
 
-Every transfer curve rises at each step, no spike comes in 50 ms at rest at any corner or in any of the 30 mismatch samples at tt, and the rate mismatch at 1 nA is 4.2% over 30 samples at tt against the 15% row. The mirror's 3.8% is most of it.
+Every transfer curve rises at each step, and no spike comes in 50 ms at rest at any corner or in any of the 30 mismatch samples at tt. The mirror's 3.8% is most of the rate mismatch. With the mirror at a sixteenth of its area (the fault mirror_sixteenth_area) the same row reads 13.8%, 13.8%, 13.7%, 17.8% and 11.6% at the five corners, over the limit at tt_cold, so the sign-off catches that fault on the schematic item (sign-off run at c5801f4).
 
-The shortest benches were run once at the two crossings (`signoff sim signoff/lif_neuron.toml BENCH --schematic --corner ss --at temp=-40`, and the same at ff and `temp=85`):
+The shortest benches were run once at the two crossings (`signoff sim signoff/lif_neuron.toml BENCH --schematic --corner ss --at temp=-40`, and the same at ff and `temp=85`, at commit d188f1d):
 
 | figure | ss, -40 C | ff, 85 C |
 |---|---|---|
-| rate at 1 nA (Hz) | 1087 | 823 |
-| energy per spike at 1 kHz (pJ) | 2.73 | 13.6 |
-| quiescent supply current (nA) | 0.008 | 6.28 |
-| net current at the raised start (pA) | 39.3 | 127 |
-| spike width at 100 pA and 10 nA (ns) | 166, 190 | the 100 pA level does not fire |
+| rate at 1 nA (Hz) | 1073 | 914 |
+| energy per spike at 1 kHz (pJ) | 2.77 | 13.5 |
+| quiescent supply current (nA) | 0.008 | 7.47 |
+| net current at the raised start (pA) | 47.3 | 8.0 |
+| spike width at 100 pA and 10 nA (ns) | 201, 239 | 158, 159 |
 
-At ff and 85 C the lvt reset pfet leaks about 125 pA into `vmem` and the leak 51 pA, more than the 120 pA that a 100 pA input becomes in the mirror, so the 100 pA level never fires there. A standard-threshold pfet_01v8 of 0.42 x 1 um would leak 18 fA there with about the same on-current, but it would also take the lvt reset's 14 pA out of the rest margin at tt_hot, which would then fall under the 20 pA row. The miss is listed in `signoff/pending` (domlet:crossing:ff_hot_100p); the five corners of the specification are met.
+At ff and 85 C the rest margin is only 8 pA, because the mirror's and the spike generator's off-currents grow there, but no spike comes in 50 ms. The spike width at both crossings and the reset level are rows on the benches of the parts.
 
 ## `domlet size`
 
@@ -123,25 +146,25 @@ At ff and 85 C the lvt reset pfet leaks about 125 pA into `vmem` and the leak 51
 | mirror | A_VT of the summary's match section (8.39 mV um), n at tt, gm/gds at gm/ID 25 | L where the longest table's gm/gds, scaled with L, reaches 200, to the nearest 0.5 um; W L for 90% of the 6% share at the coldest corner; at most the mirror's 150 um^2 as drawn | 2 units of 4.3 x 4 um a side (the share asks for 4.85 um, the allotment stops it at 4.3), 5.72% at tt_cold |
 | spike generator | DC sweep of the first inverter at its 5 nA starving current, every corner | input pair at the minimum width and the shortest pfet length allowed held off across the supply | 0.42 x 1 um, switching point 286 mV to 406 mV |
 | membrane | mirror's output at 1 nA with `vmem` at mid-swing (a run a corner); the C(V) table of nfet_01v8_lvt at L 2 um | units of 5 x 4.6 um for the rate at 1 nA, in whole rows of four | 8 units |
-| leak | the stack's own off-current at the fast and hot crossing, then the stack's current at every corner and that crossing (runs) | the shortest stack of 0.42 x 8 um whose off-current is at most half the reference, held to the 30 pA to 60 pA window | 6 units, 39.8 pA to 51.4 pA |
-| reset and refractory | off-current table of pfet_01v8_lvt at W 0.42 um | the shortest listed L under 20 pA at every corner | 0.42 x 6 um |
+| leak | the stack's own off-current at the fast and hot crossing, then the stack's current at every corner and that crossing (runs) | from the shortest stack of 0.42 x 8 um whose off-current is at most half the reference, the first held to the 30 pA to 60 pA window | 6 units, 47.8 pA to 58.6 pA at 48 pA |
+| reset and refractory | off-current table of pfet_01v8_lvt at W 0.42 um, then a run of each candidate at every corner and at ff and 85 C | the first lvt length, else the standard reset, under 20 pA everywhere | pfet_01v8 0.42 x 1.2 um with a 2 x 2 um pfet capacitor |
 
 The logic devices (buffer, driver, feedback and gating devices, the refractory set device and capacitor, the current sources) keep the structure of the sections above. The hand sizes differ from the command's in one place: the mirror's units are 4.3 um, where the notes took 4.2 um. The cells are built from the generated file, and the fault patches of the mirror follow it.
 
-The command also writes `designs/lif_neuron/sizing.json`, with the predicted switching point, charge per spike, mirror gain, rate at each transfer level, span, rate mismatch, energy per spike and quiescent current at every corner, and the area. The rates take the dead time as its 10 us budget, the mismatch is the mirror's alone, and the energy is Q VDD plus the starving current over the time the ramp spends between the input pfet's threshold and the switching point. Against the figures of the sign-off run at commit 05334b2 at tt (`signoff run signoff/lif_neuron.toml`, schematic items unless named):
+The command also writes `designs/lif_neuron/sizing.json`, with the predicted switching point, charge per spike, mirror gain, rate at each transfer level, span, rate mismatch, energy per spike and quiescent current at every corner, and the area. The rates take the dead time as its 10 us budget, the mismatch is the mirror's alone, and the energy is Q VDD plus the starving current over the time the ramp spends between the input pfet's threshold and the switching point. Against the schematic runs at commit e6e906d at tt (`signoff sim signoff/lif_neuron.toml BENCH --schematic`), and the membrane's charge from the sign-off run at c5801f4:
 
 | figure | predicted (sizing.json) | simulated | ratio |
 |---|---|---|---|
-| switching point (mV) | 341 | 341, quiescent bench | 1.00 |
+| switching point (mV) | 341 | 341, quiescent and switching_point benches | 1.00 |
 | charge per spike (pC) | 1.056 | 1.111, membrane bench on the extracted membrane from 0.34 V | 0.95 |
-| rate at 100 pA (Hz) | 70.2 | 71.2, transfer bench | 0.99 |
-| rate at 1 nA (Hz) | 1033 | 984, rate bench | 1.05 |
-| rate at 10 nA (Hz) | 9726 | 9323, transfer bench | 1.04 |
-| span | 138.5 | 130.9 | 1.06 |
-| rate mismatch at 1 nA | 4.4% (the mirror alone) | 4.2% over 30 samples | 1.05 |
-| energy per spike at 1 kHz (pJ) | 3.78 | 5.44 | 0.69 |
+| rate at 100 pA (Hz) | 62.6 | 64.7, transfer bench | 0.97 |
+| rate at 1 nA (Hz) | 1025 | 982, rate bench | 1.04 |
+| rate at 10 nA (Hz) | 9720 | 9147, transfer bench | 1.06 |
+| span | 155.2 | 141.4 | 1.10 |
+| rate mismatch at 1 nA | 4.4% (the mirror alone) | 4.2% over 30 samples | 1.06 |
+| energy per spike at 1 kHz (pJ) | 3.79 | 5.51 | 0.69 |
 | quiescent current (nA) | 0.017 | 0.036 | 0.47 |
-| area (um^2) | 1525, of which 1100 the allotments of the parts not drawn | 425 for the three drawn cells; the rest is not drawn | |
+| area (um^2) | 1017, of which 500 the wiring allotment | 516.6 for the five drawn parts (sign-off run at c5801f4); the top cell is not drawn | |
 
 The energy is 31% low: the crossing current does not stop at the switching point but goes on while the feedback and the reset act, and the buffers draw their own. The quiescent current is the off-current sum of the tables, 17 pA at tt. The sign-off keeps ngspice's default gmin, which adds about 9 pA of its 36 pA (the quiescent bench run alone with gmin at 1e-15 S reads 27 pA), and the junctions and devices that the sum leaves out make up the rest. `tests/test_size.py` holds the rate at 1 nA and the charge per spike to 30% of a run of the rate bench and of a ramp of the membrane from the predicted switching point, and the switching point to 1% of the quiescent bench's sweep. After the sign-off, `make check-signed` (in CI too) holds the same two figures to 30% of the sign-off's own `spec/values.csv`.
 
