@@ -55,14 +55,25 @@ def test_reset_refractory_connections():
     assert nets["MR"] == {"d": "vmem", "g": "rn", "s": "vdd", "b": "vdd"}
     assert nets["MRF"] == {"d": "rn", "g": "vrf", "s": "vdd", "b": "vdd"}
     assert nets["MSET"] == {"d": "rn", "g": "spike", "s": "vss", "b": "vss"}
-    assert nets["MCR"]["g"] == "rn" and {nets["MCR"][key] for key in "dsb"} == {"vss"}
+    # a pfet capacitor sits on vdd, an nfet capacitor on vss
+    rail = "vdd" if schematic.load_sizes()["refractory_cap"]["device"].startswith("pfet") else "vss"
+    assert nets["MCR"]["g"] == "rn" and {nets["MCR"][key] for key in "dsb"} == {rail}
+
+
+def test_reset_refractory_draws_the_devices_of_the_sizes_file():
+    sizes = schematic.load_sizes()
+    lines = device_lines(schematic.render("reset_refractory", sizes))
+    for name, block in (("MR", "reset"), ("MCR", "refractory_cap")):
+        line = next(line for line in lines if f"name={name} " in line)
+        assert f"{sizes[block]['device']}.sym" in line and f"model={sizes[block]['device']}" in line, name
 
 
 def test_pfets_held_off_across_the_supply_are_1um_or_longer():
-    # off-current of a shorter pfet_01v8_lvt runs to tens of nA at ff and 85 C
+    # off-current of a shorter pfet_01v8_lvt runs to tens of nA at ff and 85 C; the standard
+    # reset leaks far less, and domlet size holds it to the off-current budget
     sizes = schematic.load_sizes()
     for block in ("starve", "spike_input_p", "buffer_p", "driver_p", "reset", "refractory_source"):
-        assert sizes[block]["device"] == "pfet_01v8_lvt" and sizes[block]["l"] >= 1.0, block
+        assert sizes[block]["device"] in ("pfet_01v8_lvt", "pfet_01v8") and sizes[block]["l"] >= 1.0, block
 
 
 def device_lines(text):
