@@ -15,7 +15,7 @@ def read_devices(sizes_path):
         if device["kind"] != ("p" if name in PFETS else "n"):
             raise SystemExit(f"[{section}] must be a {'pfet' if name in PFETS else 'nfet'} here")
         devices[name] = device
-    # The inverters stand in columns, nfet under pfet, joined by straight met2 verticals.
+    # The inverters stand in columns, nfet under pfet, so that their gate heads line up.
     for upper, lower in (("mp1", "mn1"), ("mp2", "mn2")):
         if devices[upper]["l"] != devices[lower]["l"]:
             raise SystemExit(f"{PFETS[upper]} and {NFETS[lower]} must have the same length to stack")
@@ -35,23 +35,29 @@ def draw(sizes_path):
     def shared(name):
         return right(name) - 2 * sky130.SD_CENTER
 
-    # Columns: MS and MP1 share their ns column, MF and MG their nf column and MG and MN1 their vss
-    # column. MN1 and MN2 stand under MP1 and MP2, drain under drain, and MN3 under MP3 with the
-    # spike columns in line.
-    x = {"ms": 0}
-    x["mp1"] = x["ms"] + shared("ms")
-    x["mp2"] = x["mp1"] + right("mp1") + sky130.DIFF_SPACE
-    x["mp3"] = x["mp2"] + right("mp2") + sky130.DIFF_SPACE
-    x["mn1"] = x["mp1"]
-    x["mg"] = x["mn1"] - shared("mg")
-    x["mf"] = x["mg"] - shared("mf")
-    x["mn2"] = x["mp2"]
-    x["mn3"] = x["mp3"] + right("mp3") - right("mn3")
-    if x["mn3"] < x["mn2"] + right("mn2") + sky130.DIFF_SPACE:
-        raise SystemExit("driver_n is too long to sit under driver_p beside buffer_n")
+    # Columns: MN1, MN2, MF with MG, and MN3 stand in a row, and MP1 and MP2 stand over MN1 and MN2
+    # drain over drain. MS shares its ns column with MP1, and MP3 stands over MN3 with the spike
+    # columns in line.
+    x = {"mn1": 0}
+    x["mn2"] = x["mn1"] + right("mn1") + sky130.DIFF_SPACE
+    x["mf"] = x["mn2"] + right("mn2") + sky130.DIFF_SPACE
+    x["mg"] = x["mf"] + shared("mf")
+    x["mn3"] = x["mg"] + right("mg") + sky130.DIFF_SPACE
+    x["mp1"] = x["mn1"]
+    x["ms"] = x["mp1"] - shared("ms")
+    x["mp2"] = x["mn2"]
+    x["mp3"] = x["mn3"] + right("mn3") - right("mp3")
+    if x["mp3"] < x["mp2"] + right("mp2") + sky130.DIFF_SPACE:
+        raise SystemExit("driver_p is too long to sit over driver_n beside buffer_p")
     left = min(x.values())
     x = {name: value - left for name, value in x.items()}
     row_width = max(x[name] + right(name) for name in mos)
+
+    # The vmem wire from MF's drain to MN1's gate runs under the nfets, 0.3 um below the poly ends.
+    # We keep it out of the channel, because every fF between the starved node a and vmem widens
+    # the spike.
+    vmem_y = -(sky130.POLY_ENDCAP + 300 + sky130.VIA1_WIRE // 2)
+    vss_y = vmem_y - sky130.VIA1_WIRE // 2 - sky130.MET1_SPACE - sky130.MET1_WIRE // 2
 
     # Rows: nfet heads face up and pfet heads down, towards the channel between the rings. Each ring
     # keeps the diffusion spacing from the devices and the poly contact spacing from the heads.
@@ -60,9 +66,10 @@ def draw(sizes_path):
         return space + sky130.LICON
 
     ring_space = sky130.DIFF_SPACE
+    ring_bottom = vss_y + sky130.TAP_WIDTH // 2
     n_head = max(devices[name]["w"] + reach(name) for name in NFETS)
     p_head = max(reach(name) for name in PFETS)
-    p_ring_hole = (-ring_space, -ring_space, row_width + ring_space,
+    p_ring_hole = (-ring_space, ring_bottom, row_width + ring_space,
                    n_head + sky130.POLY_LICON_PDIFF_SPACE)
     n_ring_bottom = p_ring_hole[3] + sky130.TAP_WIDTH + sky130.PTAP_NWELL_SPACE + sky130.NWELL_ENCLOSURE
     p_row = n_ring_bottom + sky130.TAP_WIDTH + sky130.POLY_LICON_NDIFF_SPACE + p_head
@@ -71,7 +78,7 @@ def draw(sizes_path):
 
     # Everything moves up and right so that the cell starts at the origin.
     shift_x = ring_space + sky130.TAP_WIDTH + sky130.NWELL_ENCLOSURE
-    shift_y = ring_space + sky130.TAP_WIDTH + sky130.IMPLANT_ENCLOSURE
+    shift_y = sky130.TAP_WIDTH + sky130.IMPLANT_ENCLOSURE - ring_bottom
 
     def moved(box):
         return (box[0] + shift_x, box[1] + shift_y, box[2] + shift_x, box[3] + shift_y)
@@ -80,6 +87,7 @@ def draw(sizes_path):
         y = p_row if name in PFETS else 0
         design.place(mos[name], placement, mn=placement.mn([x[name] + shift_x, y + shift_y]))
     p_ring_hole, n_ring_hole = moved(p_ring_hole), moved(n_ring_hole)
+    vmem_y += shift_y
     nfets, pfets = [mos[name] for name in NFETS], [mos[name] for name in PFETS]
 
     # implants, threshold and poly contact layers merged over each row
@@ -111,65 +119,88 @@ def draw(sizes_path):
     def gate(name):
         return mos[name].pins["gate"]
 
+    def box(pin):
+        (x0, y0), (x1, y1) = pin.xy.astype(int)
+        return min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
+
+    def first_head(name):
+        """Centre of a device's first gate contact."""
+        return sky130.snap(sky130.element_box(mos[name], "g0_licon0")[0] + sky130.LICON / 2)
+
     def on(pin, x=None):
         """A contact on an S/D stripe or a gate bar, at its centre unless x is given."""
         return (sky130.center_x(pin) if x is None else x, sky130.center_y(pin), True)
 
+    # Head lines: a and b run on li1 along the rows of gate heads, over the S/D columns that they
+    # pass, so that a crosses the channel only once and nowhere runs beside b or vmem.
+    n_line, p_line = box(gate("mn2")), box(gate("mp2"))
+
+    def head_line(line, x0, x1):
+        design.append(sky130.rect("li1", x0, line[1], x1, line[3]))
+
+    def stub(pin, line):
+        _, y0, _, y1 = box(pin)
+        x = sky130.center_x(pin)
+        design.append(sky130.rect("li1", x - sky130.LI_WIDTH // 2, min(y0, line[1]),
+                                  x + sky130.LI_WIDTH // 2, max(y1, line[3])))
+        return x
+
+    a_nfets = stub(sd("mn1", 1), n_line)
+    head_line(n_line, a_nfets - sky130.LI_WIDTH // 2, box(gate("mf"))[2])
+    a_pfets = stub(sd("mp1", 1), p_line)
+    head_line(p_line, a_pfets - sky130.LI_WIDTH // 2, box(gate("mp2"))[2])
+    b_pfets = stub(sd("mp2", 1), p_line)
+    head_line(p_line, b_pfets - sky130.LI_WIDTH // 2, box(gate("mp3"))[2])
+
     # MN3's bar is stretched left under MP3's first head contact, which keeps the b vertical
     # clear of the spike vertical beside it.
-    mp3_left, mn3_right = int(gate("mp3").xy[0][0]), int(gate("mn3").xy[1][0])
-    b_x = mp3_left + sky130.LI_LICON_END_ENCLOSURE + sky130.LICON // 2
+    mn3_bar = box(gate("mn3"))
+    b_x = first_head("mp3")
     mn3_head = sky130.center_y(gate("mn3"))
-    design.append(sky130.rect("li1", mp3_left, mn3_head - sky130.LICON // 2,
-                              mn3_right, mn3_head + sky130.LICON // 2))
+    design.append(sky130.rect("li1", box(gate("mp3"))[0], mn3_head - sky130.LICON // 2,
+                              mn3_bar[2], mn3_head + sky130.LICON // 2))
 
-    # Each vertical joins its terminals on met2, and its net's channel track if it has one. The
-    # vmem vertical lands without a contact on the met1 wire from MF's drain.
-    vmem_x, mf_drain = sky130.center_x(gate("mn1")), sd("mf", 0)
+    # Each vertical joins its terminals on met2. The b vertical leaves MN2's drain under the a head
+    # line, and vmem reaches down to its wire under the nfets.
+    a_x, vmem_x, mf_drain = first_head("mn2"), first_head("mn1"), sd("mf", 0)
     verticals = [
-        ("a", [on(gate("mf"))]),
-        ("vmem", [(vmem_x, sky130.center_y(mf_drain), False), on(gate("mn1")), on(gate("mp1"), vmem_x)]),
-        ("a", [on(sd("mn1", 1)), on(sd("mp1", 1))]),
-        ("b", [on(sd("mn2", 0)), on(sd("mp2", 0))]),
-        ("a", [on(gate("mn2")), on(gate("mp2"), sky130.center_x(gate("mn2")))]),
+        ("vmem", [(vmem_x, vmem_y, False), on(gate("mn1"), vmem_x), on(gate("mp1"), vmem_x)]),
+        ("a", [on(gate("mn2"), a_x), on(gate("mp2"), a_x)]),
+        ("b", [on(sd("mn2", 1)), on(gate("mp2"), sky130.center_x(sd("mp2", 1)))]),
         ("b", [on(gate("mn3"), b_x), on(gate("mp3"), b_x)]),
         ("spike", [on(sd("mn3", 1)), on(sd("mp3", 1))]),
     ]
 
-    # two channel tracks between the rows, over the facing sides of the two rings
-    n_top = max(sky130.center_y(gate(name)) for name in NFETS)
-    p_bottom = min(sky130.center_y(gate(name)) for name in PFETS)
-    middle = sky130.snap((n_top + p_bottom) / 2)
     pitch = sky130.VIA1_WIRE + sky130.MET1_SPACE
-    tracks = {"a": middle - pitch // 2, "b": middle + pitch // 2}
-    tracks["spike"] = tracks["a"]
-    if min(tracks["a"] - n_top, p_bottom - tracks["b"]) < pitch:
-        raise SystemExit("no room for the channel tracks between the rows")
-
     vertical_xs = sorted(terminals[0][0] for _, terminals in verticals)
     if min(b - a for a, b in zip(vertical_xs, vertical_xs[1:])) < pitch:
         raise SystemExit("two met2 verticals come too close for these sizes")
 
-    # vss and vdd columns run on li1 to the rings
-    vss_columns = [sd("mg", 1), sd("mn2", 1), sd("mn3", 0)]
-    vdd_columns = [sd("ms", 0), sd("mp2", 1), sd("mp3", 0)]
+    # spike's pin is a met1 stretch in the channel, out to the right side of the rings
+    n_top = max(sky130.center_y(gate(name)) for name in NFETS)
+    p_bottom = min(sky130.center_y(gate(name)) for name in PFETS)
+    spike_y = sky130.snap((n_top + p_bottom) / 2)
+    spike_x = sky130.center_x(sd("mn3", 1))
 
-    # rn and vsp are drawn over their gate bars, spike on a stretch of the a track past its end
+    # vss and vdd columns run on li1 to the rings
+    vss_columns = [sd("mn1", 0), sd("mn2", 0), sd("mg", 1), sd("mn3", 0)]
+    vdd_columns = [sd("ms", 0), sd("mp2", 0), sd("mp3", 0)]
+
+    # rn and vsp are drawn over their gate bars
     def bar_ends(pin):
         (x0, _), (x1, _) = pin.xy.astype(int)
         return [x0 + sky130.MET1_WIRE_END, x1 - sky130.MET1_WIRE_END]
 
     bars = {"rn": ("mg", bar_ends(gate("mg"))), "vsp": ("ms", bar_ends(gate("ms")))}
-    spike_start = sky130.center_x(sd("mp2", 1))
 
     # grids
     points = [point for _, terminals in verticals for point in terminals]
     xs = [x for x, _, _ in points] + [sky130.center_x(pin) for pin in vss_columns + vdd_columns]
     xs += [x for _, ends in bars.values() for x in ends] + rail_ends
-    xs += [spike_start, sky130.center_x(mf_drain)]
+    xs += [sky130.center_x(mf_drain)]
     ys = [y for _, y, _ in points] + [sky130.center_y(pin) for pin in vss_columns + vdd_columns]
     ys += [sky130.center_y(gate(name)) for name, _ in bars.values()]
-    ys += list(tracks.values()) + [vss_rail, vdd_rail]
+    ys += [spike_y, vmem_y, vss_rail, vdd_rail]
     local = sky130.routing_grid("li1_met1", "li1", "met1", xs, ys)
     upper = sky130.routing_grid("met2_met1", "met2", "met1", xs, ys)
 
@@ -188,7 +219,6 @@ def draw(sizes_path):
         ports[net] = (local, ends)
 
     # verticals
-    on_track = {net: [] for net in tracks}
     for net, terminals in verticals:
         x = terminals[0][0]
         ys_of = [y for _, y, _ in terminals]
@@ -196,24 +226,19 @@ def draw(sizes_path):
             if contact:
                 design.via(local, mn(local, x, y))
             design.via(upper, mn(upper, x, y))
-        if net in tracks:
-            design.via(upper, mn(upper, x, tracks[net]))
-            on_track[net].append(x)
-            ys_of.append(tracks[net])
         design.route(upper, [mn(upper, x, min(ys_of)), mn(upper, x, max(ys_of))])
 
-    # channel tracks, with spike's stretch as its pin
-    on_track["spike"].append(spike_start)
-    for net, track_xs in on_track.items():
-        ends = [mn(upper, min(track_xs), tracks[net]), mn(upper, max(track_xs), tracks[net])]
-        design.route(upper, ends)
-        if net == "spike":
-            ports[net] = (upper, ends)
+    # spike
+    spike_ends = [mn(upper, spike_x, spike_y), mn(upper, rail_ends[1], spike_y)]
+    design.via(upper, spike_ends[0])
+    design.route(upper, spike_ends)
+    ports["spike"] = (upper, spike_ends)
 
-    # vmem on met1 from MF's drain to its vertical
-    vmem_ends = [mn(local, sky130.center_x(mf_drain), sky130.center_y(mf_drain)),
-                 mn(local, vmem_x, sky130.center_y(mf_drain))]
-    design.via(local, vmem_ends[0])
+    # vmem on met1 from MF's drain, down its stripe, to its vertical
+    mf_x = sky130.center_x(mf_drain)
+    design.route(local, [mn(local, mf_x, sky130.center_y(mf_drain)), mn(local, mf_x, vmem_y)])
+    vmem_ends = [mn(local, vmem_x, vmem_y), mn(local, mf_x, vmem_y)]
+    design.via(local, vmem_ends[1])
     design.route(local, vmem_ends)
     ports["vmem"] = (local, vmem_ends)
 
