@@ -33,7 +33,7 @@ SOURCE = (0.42, 4.0)
 BUFFER = (0.42, 2.0)
 DRIVER_P, DRIVER_N = (1.0, 1.0), (0.42, 0.5)
 SET, CAP = (0.42, 0.5), (1.0, 1.0)
-RESET_STANDARD = {"device": "pfet_01v8", "w": 0.42, "l": 1.2}
+RESET_STANDARD = {"device": "pfet_01v8", "w": 0.42, "l": 1.05}
 CAP_STANDARD = {"device": "pfet_01v8", "w": 2.0, "l": 2.0}
 MAX_STACK = 10
 
@@ -49,8 +49,8 @@ def membrane_area(units):
 
 
 LEAK_AREA_PER_UNIT = 7.62
-SPIKE_GENERATOR_UM2 = 58.6
-RESET_UM2 = {"pfet_01v8": 32.7, "pfet_01v8_lvt": 46.2}
+SPIKE_GENERATOR_UM2 = 78.9
+RESET_UM2 = {"pfet_01v8": 32.2, "pfet_01v8_lvt": 46.2}
 # the area budget's allotment for what is not drawn yet, the top cell's wiring
 NOT_DRAWN_UM2 = 500
 

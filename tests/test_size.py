@@ -236,7 +236,7 @@ def test_reset_choice_takes_the_standard_device_under_the_profile_budget(tmp_pat
     sizes, worst = reset_choice(tmp_path, 20.0)
     assert sizes["reset"] == size.RESET_STANDARD
     assert sizes["refractory_cap"] == size.CAP_STANDARD
-    assert min(value for name, value in worst.items() if "lvt" in name) > 20 > worst["pfet_01v8 L 1.2"]
+    assert min(value for name, value in worst.items() if "lvt" in name) > 20 > worst[f"pfet_01v8 L {size.RESET_STANDARD['l']:g}"]
 
 
 def test_reset_choice_refuses_a_budget_that_neither_meets(tmp_path):
