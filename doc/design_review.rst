@@ -427,14 +427,14 @@ generator and the reset answer, numbered as there.
      - serious
      - A standard-threshold reset turns off once ``rn`` passes vdd - |VT|,
        and at the lvt reset's size leaves ``vmem`` at 0.56 V to 0.75 V.
-     - The standard reset is shortened to 0.42 x 1.2 um, the hold is fed by
+     - The standard reset is shortened to 0.42 x 1.05 um, the hold is fed by
        1 nA, the capacitor on ``rn`` is a 2 x 2 um pfet on ``vdd``, and the
        leak's reference rises to 48 pA. Both designs were run at the five
        corners and both crossings, and the standard reset is kept because it
        alone fires at 100 pA at ff and 85 C.
      - The reset_level row and its two crossing rows on the parts_reset bench
-       (1208 mV to 1216 mV on the extracted parts in the sign-off run at
-       c5801f4, at least 1170 mV), and both designs' figures and reset levels
+       (1210.0 mV to 1214.8 mV on the extracted parts in the sign-off run at
+       774b9ef, at least 1170 mV), and both designs' figures and reset levels
        in "First-cut sizing of the neuron", section Choice of the reset
        device.
    * - 24

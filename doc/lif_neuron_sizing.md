@@ -52,31 +52,40 @@ Most of the energy per spike is the first inverter's current on the way down. On
 
 When the spike rises, an nfet (0.42 x 0.5 um) pulls `rn` to ground. A low `rn` turns on the reset pfet, which restores `vmem` to `vdd`, and turns off the gating nfet, so the reset never fights the feedback. `rn` then climbs back through a pfet whose gate is `vrf` (0.42 x 4 um, copied by a bias diode fed by 1 nA) into its own capacitance and a 2 x 2 um pfet_01v8 capacitor (gate on `rn`, source, drain and body at `vdd`), and the reset stays on until `rn` passes vdd - |VT| of the reset pfet. Since `rn` is not the input of any inverter, its slow climb draws no crossing current.
 
-The reset pfet is a standard-threshold pfet_01v8 of 0.42 x 1.2 um. The next section gives the choice and both designs' figures. With the slower hold of 1 nA the dead time at 10 nA is about 10.5 us at tt, just over the 10 us budget: the transfer bench's period there is 109.3 us (9147 Hz), against 98.8 us for the membrane's 1.10 pC over the 11.13 nA of net current at mid-swing. The span row is met with room (118 to 145 against 100).
+The reset pfet is a standard-threshold pfet_01v8 of 0.42 x 1.05 um. The next section gives the choice and both designs' figures. With the slower hold of 1 nA the dead time at 10 nA is about 10.4 us at tt, just over the 10 us budget: the transfer bench's period there is 109.2 us (9157 Hz), against 98.8 us for the membrane's 1.10 pC over the 11.13 nA of net current at mid-swing. The span row is met with room (118.6 to 144.9 against 100).
 
-The spike ends when the reset lifts `vmem` back over the switching point, so it is short. On the schematic it lasts 171 ns to 228 ns into 50 fF over the five corners at 100 pA and 10 nA, and the rows spike_width_min and spike_width_max hold it to 137 ns to 274 ns, the maximum twice the minimum. The width follows the reset's drive and the fall of the starved node `a`, which the input nfet discharges with only tens of nA just over the switching point, so it moves with temperature and with every fF on `a` (see the extracted parts below). The bench integrates with a tighter truncation error (`trtol=1`), since at the default the edges of a 200 ns pulse on a millisecond ramp came out up to 30% off: runs at 20 ns steps read 139 ns to 264 ns for the lvt reset, and the first sign-off of the neuron, at default tolerances, read 139 ns to 254 ns.
+The spike ends when the reset lifts `vmem` back over the switching point, so it is short. On the schematic it lasts 156 ns to 210 ns into 50 fF over the five corners at 100 pA and 10 nA, and the rows spike_width_min and spike_width_max hold it to 137 ns to 274 ns, the maximum twice the minimum. The width follows the reset's drive and the fall of the starved node `a`, which the input nfet discharges with only tens of nA just over the switching point, so it moves with temperature and with every fF on `a` (see the extracted parts below). The bench integrates with a tighter truncation error (`trtol=1`), since at the default the edges of a 200 ns pulse on a millisecond ramp came out up to 30% off: runs at 20 ns steps read 139 ns to 264 ns for the lvt reset, and the first sign-off of the neuron, at default tolerances, read 139 ns to 254 ns.
 
 ## Choice of the reset device
 
-The lvt reset of 0.42 x 6 um keeps the 20 pA budget at the five corners (14.5 pA at tt_hot), but at ff and 85 C it leaks 129 pA into `vmem`, and with the leak's 51 pA that is more than the 120 pA that a 100 pA input gives through the mirror, so the 100 pA level never fires at that crossing. A standard-threshold pfet_01v8 leaks at most 1.2 pA there. It conducts only while `rn` is below vdd - |VT|, though, and at the lvt reset's size it turns off a few microseconds after the spike and leaves `vmem` at 0.56 V to 0.75 V, short of `vdd`. We made it work with three changes together. The reset is shortened to 0.42 x 1.2 um for more drive. The hold is fed by 1 nA instead of 2 nA, so `rn` stays low for longer. And the 1 x 1 um nfet capacitor on `rn` becomes a 2 x 2 um pfet capacitor on `vdd`, because an nfet gate capacitor is depleted when `rn` is near ground, where the pfet's channel stays inverted. The lvt reset's leak had also added about 14 pA up into `vmem` at tt_hot, which the rest margin lost with it, so the leak's reference rises from 40 pA to 48 pA (the leak then reads 47.8 pA to 58.6 pA, inside its window at the five corners and both crossings).
+The lvt reset of 0.42 x 6 um keeps the 20 pA budget at the five corners (14.5 pA at tt_hot), but at ff and 85 C it leaks 129 pA into `vmem`, and with the leak's 51 pA that is more than the 120 pA that a 100 pA input gives through the mirror, so the 100 pA level never fires at that crossing. A standard-threshold pfet_01v8 leaks at most 1.2 pA there. It conducts only while `rn` is below vdd - |VT|, though, and at the lvt reset's size it turns off a few microseconds after the spike and leaves `vmem` at 0.56 V to 0.75 V, short of `vdd`. We made it work with three changes together. The reset is shortened for more drive, first to 0.42 x 1.2 um and then, once the extracted parts showed a wider spike at cold (see the layouts below), to 0.42 x 1.05 um. The hold is fed by 1 nA instead of 2 nA, so `rn` stays low for longer. And the 1 x 1 um nfet capacitor on `rn` becomes a 2 x 2 um pfet capacitor on `vdd`, because an nfet gate capacitor is depleted when `rn` is near ground, where the pfet's channel stays inverted. The lvt reset's leak had also added about 14 pA up into `vmem` at tt_hot, which the rest margin lost with it, so the leak's reference rises from 40 pA to 48 pA (the leak then reads 47.8 pA to 58.6 pA, inside its window at the five corners and both crossings).
 
-The row reset_level holds `vmem`'s highest point between the second and third spikes at 1 nA to at least 1170 mV at every corner and at both crossings (a membrane left 30 mV short of `vdd` loses about 4% of the charge of a spike). It runs on parts_reset, a bench of the five parts wired as the top cell, so it runs on the extracted parts. The spike width crossing rows spike_width_fast_hot and spike_width_slow_cold run on parts_spike_width, the same wiring. Both designs on the schematic, from `signoff sim signoff/lif_neuron.toml BENCH --schematic` at the five corners and `--at temp=-40,85` (standard reset at commit e6e906d; lvt reset at the same commit with its sizes and bias currents put back in a copy):
+The row reset_level holds `vmem`'s highest point between the second and third spikes at 1 nA to at least 1170 mV at every corner and at both crossings (a membrane left 30 mV short of `vdd` loses about 4% of the charge of a spike). It runs on parts_reset, a bench of the five parts wired as the top cell, so it runs on the extracted parts. The spike width rows spike_width_parts at the five corners and spike_width_fast_hot and spike_width_slow_cold at the crossings run on parts_spike_width, the same wiring. Both designs on the schematic, from `signoff sim signoff/lif_neuron.toml BENCH --schematic` at the five corners and `--at temp=-40,85` (standard reset at commit 774b9ef; lvt reset at commit e6e906d with its sizes and bias currents put back in a copy):
 
-| figure | lvt 0.42 x 6 um, 2 nA, 40 pA | pfet_01v8 0.42 x 1.2 um, 1 nA, 48 pA | row |
+| figure | lvt 0.42 x 6 um, 2 nA, 40 pA | pfet_01v8 0.42 x 1.05 um, 1 nA, 48 pA | row |
 |---|---|---|---|
-| reset level, five corners (mV) | 1210.7 to 1213.2 | 1210.6 to 1216.5 | at least 1170 |
-| reset level, ss at -40 C and ff at 85 C (mV) | 1206.7, 1210.3 | 1212.1, 1210.6 | at least 1170 |
-| spike width, five corners (ns) | 147 to 268 | 171 to 228 | 137 to 274 |
-| spike width at ss, -40 C (ns) | 171, 199 | 201, 239 | 137 to 274 |
-| spike width at ff, 85 C (ns) | the 100 pA level does not fire | 158, 159 | 137 to 274 |
+| reset level, five corners (mV) | 1210.7 to 1213.2 | 1210.3 to 1217.6 | at least 1170 |
+| reset level, ss at -40 C and ff at 85 C (mV) | 1206.7, 1210.3 | 1211.5, 1210.0 | at least 1170 |
+| spike width, five corners (ns) | 147 to 268 | 156 to 210 | 137 to 274 |
+| spike width at ss, -40 C (ns) | 171, 199 | 192, 226 | 137 to 274 |
+| spike width at ff, 85 C (ns) | the 100 pA level does not fire | 137, 139 | 137 to 274 |
 | net current at the raised start (pA) | 26.5 (tt_hot) to 42.8 | 21.1 (tt_hot) to 47.6 | at least 20 |
 | quiescent supply current (nA) | 0.008 to 1.04 | 0.008 to 1.06 | at most 100 |
-| energy per spike at 1 kHz (pJ) | 3.92 to 7.57 | 3.92 to 7.53 | at most 20 |
-| rate span | 130.9 to 137.3 | 118.5 to 145.0 | at least 100 |
-| rate at 1 nA (Hz) | 935 to 1048 | 940 to 1040 | 707 to 1414 (stretch) |
-| rate mismatch, 30 samples a corner (%) | 3.6 to 5.2 | 3.6 to 6.3 | at most 15 |
+| energy per spike at 1 kHz (pJ) | 3.92 to 7.57 | 3.91 to 7.53 | at most 20 |
+| rate span | 130.9 to 137.3 | 118.6 to 144.9 | at least 100 |
+| rate at 1 nA (Hz) | 935 to 1048 | 940 to 1043 | 707 to 1414 (stretch) |
+| rate mismatch, 30 samples a corner (%) | 3.6 to 5.2 | 3.6 to 5.4 | at most 15 |
 
-The standard reset meets every row, where the lvt reset misses the fast and hot crossing, so we keep the standard reset. Its rest margin at tt_hot is thin (21.1 pA against 20 pA), and over 30 mismatch samples at tt_hot the net current spreads from 14.8 pA to 27.4 pA, although no sample fires in 50 ms. The rate mismatch at tt_cold rises from 5.2% to 6.3%, since the dead time after the longer hold is a larger share of the period. `domlet size` makes the same choice: it takes each lvt length that the off-current table keeps under the budget at the five corners, runs each at the five corners and at ff and 85 C, adds the standard reset, and keeps the first that stays under 20 pA everywhere.
+The standard reset meets every row, where the lvt reset misses the fast and hot crossing, so we keep the standard reset. Its rest margin at tt_hot is thin (21.1 pA against 20 pA), and over 30 mismatch samples at tt_hot the net current spreads from 14.8 pA to 27.4 pA, although no sample fires in 50 ms. The reset lengths tried on the extracted parts, with the spike widths at ff and 85 C and at ss and -40 C (ns, 100 pA and 10 nA, from the parts_spike_width decks of `signoff sim` with the reset's L changed in the extracted netlist, on the reworked spike generator):
+
+| reset L (um) | ff, 85 C | ss, -40 C |
+|---|---|---|
+| 1.2 | 165, 167 | 238, 285 |
+| 1.1 | 152, 153 | 230, 274.2 |
+| 1.05 | 145, 146 | 227, 269 |
+| 1.0 | 138, 139 | 223, 266 |
+
+`domlet size` makes the same choice: it takes each lvt length that the off-current table keeps under the budget at the five corners, runs each at the five corners and at ff and 85 C, adds the standard reset, and keeps the first that stays under 20 pA everywhere.
 
 ## Leak
 
@@ -111,31 +120,58 @@ Each bench was run once on the extracted cells at the two crossings that the cor
 
 ## The whole neuron on the schematic
 
-With the standard reset, `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner tt,ss,ff,tt_cold,tt_hot` at commit e6e906d holds every binding row's schematic item at the five corners. The extracted items wait for the top cell's layout.
+With the standard reset, `signoff sim signoff/lif_neuron.toml BENCH --schematic --corner tt,ss,ff,tt_cold,tt_hot` at commit 774b9ef holds every binding row's schematic item at the five corners. The extracted items wait for the top cell's layout.
 
 | figure | tt | ss | ff | tt_cold | tt_hot | limit |
 |---|---|---|---|---|---|---|
 | quiescent supply current (nA) | 0.036 | 0.011 | 0.383 | 0.008 | 1.06 | at most 100 |
-| energy per spike at 1 kHz (pJ) | 5.51 | 4.23 | 7.08 | 3.92 | 7.53 | at most 20 |
-| rate span, 100 pA to 10 nA | 141.4 | 142.3 | 140.5 | 145.0 | 118.5 | at least 100 |
-| rate at 1 nA (Hz) | 982 | 1014 | 953 | 1040 | 940 | 707 to 1414 (stretch) |
-| rate mismatch at 1 nA, 30 samples (%) | 4.2 | 4.2 | 4.1 | 6.3 | 3.6 | at most 15 |
+| energy per spike at 1 kHz (pJ) | 5.49 | 4.23 | 7.02 | 3.91 | 7.53 | at most 20 |
+| rate span, 100 pA to 10 nA | 141.6 | 142.6 | 140.3 | 144.9 | 118.6 | at least 100 |
+| rate at 1 nA (Hz) | 983 | 1014 | 953 | 1043 | 940 | 707 to 1414 (stretch) |
+| rate mismatch at 1 nA, 30 samples (%) | 4.2 | 4.2 | 4.2 | 5.4 | 3.6 | at most 15 |
 | net current at the raised start (pA) | 46.9 | 47.2 | 46.0 | 47.6 | 21.1 | at least 20 |
-| spike width, narrower and wider (ns) | 185, 197 | 171, 187 | 215, 219 | 203, 228 | 186, 189 | 137 to 274 |
+| spike width, narrower and wider (ns) | 165, 175 | 156, 170 | 188, 191 | 187, 210 | 163, 166 | 137 to 274 |
 
-Every transfer curve rises at each step, and no spike comes in 50 ms at rest at any corner or in any of the 30 mismatch samples at tt. The mirror's 3.8% is most of the rate mismatch. With the mirror at a sixteenth of its area (the fault mirror_sixteenth_area) the same row reads 13.8%, 13.8%, 13.7%, 17.8% and 11.6% at the five corners, over the limit at tt_cold, so the sign-off catches that fault on the schematic item (sign-off run at c5801f4).
+Every transfer curve rises at each step, and no spike comes in 50 ms at rest at any corner or in any of the 30 mismatch samples at tt. The mirror's 3.8% is most of the rate mismatch. With the mirror at a sixteenth of its area (the fault mirror_sixteenth_area) the same row reads 13.8%, 13.8%, 13.7%, 17.8% and 11.6% at the five corners, over the limit at tt_cold, so the sign-off catches that fault on the schematic item (sign-off run at 774b9ef).
 
-The shortest benches were run once at the two crossings (`signoff sim signoff/lif_neuron.toml BENCH --schematic --corner ss --at temp=-40`, and the same at ff and `temp=85`, at commit d188f1d):
+The shortest benches were run once at the two crossings (`signoff sim signoff/lif_neuron.toml BENCH --schematic --corner ss --at temp=-40`, and the same at ff and `temp=85`, at commit 774b9ef):
 
 | figure | ss, -40 C | ff, 85 C |
 |---|---|---|
-| rate at 1 nA (Hz) | 1073 | 914 |
+| rate at 1 nA (Hz) | 1071 | 914 |
 | energy per spike at 1 kHz (pJ) | 2.77 | 13.5 |
 | quiescent supply current (nA) | 0.008 | 7.47 |
 | net current at the raised start (pA) | 47.3 | 8.0 |
-| spike width at 100 pA and 10 nA (ns) | 201, 239 | 158, 159 |
+| spike width at 100 pA and 10 nA (ns) | 192, 226 | 137, 139 |
 
-At ff and 85 C the rest margin is only 8 pA, because the mirror's and the spike generator's off-currents grow there, but no spike comes in 50 ms. The spike width at both crossings and the reset level are rows on the benches of the parts.
+At ff and 85 C the rest margin is only 8 pA, because the mirror's and the spike generator's off-currents grow there, but no spike comes in 50 ms. The spike width at both crossings and the reset level are rows on the benches of the parts, on the extracted cells.
+
+## Layouts of the spike generator and the reset
+
+Both parts are drawn by laygo2 generators on our sky130 templates (`layout/spike_generator.py`, `layout/reset_refractory.py`) from `sizes.toml`, and pass DRC, LVS, extraction and LEF in the sign-off.
+
+| cell | size (um) | area (um^2) | allotment (um^2) |
+|---|---|---|---|
+| spike_generator | 14.47 x 5.455 | 78.9 | 400, with the rings |
+| reset_refractory | 9.54 x 3.37 | 32.2 | 200 |
+
+The spike generator's pfets stand in a top row inside one closed n+ tap ring, drawn inside their n-well with 0.18 um of well around the tap and tied to `vdd` on met1. The nfets stand in a bottom row inside one closed p+ substrate ring tied to `vss`. Each inverter's nfet sits under its pfet. `make check-guard` (`layout/check_guard.py`, KLayout Python) reads the GDS and prints what it measured: both rings closed, 92 contacts each, 5 of 5 nfets and 4 of 4 pfets inside, a least enclosure of 0.270 um for both rings, 0.180 um of well around the n+ ring, each ring tied to its rail. The reset cell holds the refractory source, the reset and the pfet capacitor in one n-well with an n+ tap on `vdd`, over the set nfet with its p+ tap on `vss`.
+
+The first drawing of the spike generator carried 4.05 fF of wiring on the starved node `a`, 0.93 fF of it to `b`, and the spike on the extracted parts came out 30% wider than on the schematic at cold (267 ns and 302 ns at tt_cold against 203 ns and 228 ns, with the reset at 0.42 x 1.2 um). The reason is the way the spike ends. The second inverter trips while `a` is still near 0.5 V, so the feedback never latches hard, and at the end of the spike the input nfet discharges `a` with only tens of nA while the reset lifts `vmem` over the switching point. Every fF on `a` costs tens of ns there, and the coupling to `b` costs twice, because `b` swings the other way. Removing the spike generator's wiring capacitors from the extracted netlist brought the width back to 209 ns and 234 ns. We redrew the cell so that `a` runs on li1 lines at the gate heads and crosses between the rows only once, and `vmem` runs under the nfets. That cut `a` to 2.52 fF (0.20 fF to `b`, 0.29 fF to `vmem`) and the width at tt_cold to 239 ns and 269 ns. The slow and cold crossing still read 285 ns, so the reset was shortened to 1.05 um (table above).
+
+The post-layout check of the parts runs the spike width bench on the five parts wired as the top cell (parts_spike_width), on the extracted cells of the sign-off and on their schematics (`signoff sim signoff/lif_neuron.toml parts_spike_width --corner tt,ss,ff,tt_cold,tt_hot`, with and without `--schematic`, at commit 774b9ef). The switching point is the DC sweep of the switching_point bench on the spike generator alone.
+
+| corner | schematic width (ns) | extracted width (ns) | switching point, schematic and extracted (mV) |
+|---|---|---|---|
+| tt | 165, 175 | 194, 205 | 341, 341 |
+| ss | 156, 170 | 184, 199 | 370, 370 |
+| ff | 188, 191 | 204, 205 | 311, 311 |
+| tt_cold | 187, 210 | 219, 247 | 406, 406 |
+| tt_hot | 163, 166 | 177, 180 | 286, 286 |
+| ss, -40 C | 192, 226 | 227, 269 | 433, 433 |
+| ff, 85 C | 137, 139 | 145, 146.5 | 255, 255 |
+
+The extracted parts add 5% to 19% to the width, most at cold. The switching point is a DC figure and does not move with the wiring. The widest figure, 269 ns at the slow and cold crossing, leaves 5 ns to the 274 ns row, and the narrowest, 145 ns at the fast and hot crossing, 8 ns to the 137 ns row. The top cell will add the wiring between the parts, mostly on `vmem`, which slows the reset's lift a little more.
 
 ## `domlet size`
 
@@ -151,20 +187,20 @@ At ff and 85 C the rest margin is only 8 pA, because the mirror's and the spike 
 
 The logic devices (buffer, driver, feedback and gating devices, the refractory set device and capacitor, the current sources) keep the structure of the sections above. The hand sizes differ from the command's in one place: the mirror's units are 4.3 um, where the notes took 4.2 um. The cells are built from the generated file, and the fault patches of the mirror follow it.
 
-The command also writes `designs/lif_neuron/sizing.json`, with the predicted switching point, charge per spike, mirror gain, rate at each transfer level, span, rate mismatch, energy per spike and quiescent current at every corner, and the area. The rates take the dead time as its 10 us budget, the mismatch is the mirror's alone, and the energy is Q VDD plus the starving current over the time the ramp spends between the input pfet's threshold and the switching point. Against the schematic runs at commit e6e906d at tt (`signoff sim signoff/lif_neuron.toml BENCH --schematic`), and the membrane's charge from the sign-off run at c5801f4:
+The command also writes `designs/lif_neuron/sizing.json`, with the predicted switching point, charge per spike, mirror gain, rate at each transfer level, span, rate mismatch, energy per spike and quiescent current at every corner, and the area. The rates take the dead time as its 10 us budget, the mismatch is the mirror's alone, and the energy is Q VDD plus the starving current over the time the ramp spends between the input pfet's threshold and the switching point. Against the schematic runs at commit 774b9ef at tt (`signoff sim signoff/lif_neuron.toml BENCH --schematic`), and the membrane's charge from the sign-off run at the same commit:
 
 | figure | predicted (sizing.json) | simulated | ratio |
 |---|---|---|---|
 | switching point (mV) | 341 | 341, quiescent and switching_point benches | 1.00 |
 | charge per spike (pC) | 1.056 | 1.111, membrane bench on the extracted membrane from 0.34 V | 0.95 |
 | rate at 100 pA (Hz) | 62.6 | 64.7, transfer bench | 0.97 |
-| rate at 1 nA (Hz) | 1025 | 982, rate bench | 1.04 |
-| rate at 10 nA (Hz) | 9720 | 9147, transfer bench | 1.06 |
-| span | 155.2 | 141.4 | 1.10 |
+| rate at 1 nA (Hz) | 1025 | 983, rate bench | 1.04 |
+| rate at 10 nA (Hz) | 9720 | 9157, transfer bench | 1.06 |
+| span | 155.2 | 141.6 | 1.10 |
 | rate mismatch at 1 nA | 4.4% (the mirror alone) | 4.2% over 30 samples | 1.06 |
-| energy per spike at 1 kHz (pJ) | 3.79 | 5.51 | 0.69 |
+| energy per spike at 1 kHz (pJ) | 3.79 | 5.49 | 0.69 |
 | quiescent current (nA) | 0.017 | 0.036 | 0.47 |
-| area (um^2) | 1017, of which 500 the wiring allotment | 516.6 for the five drawn parts (sign-off run at c5801f4); the top cell is not drawn | |
+| area (um^2) | 1036, of which 500 the wiring allotment | 536.5 for the five drawn parts (sign-off run at 774b9ef); the top cell is not drawn | |
 
 The energy is 31% low: the crossing current does not stop at the switching point but goes on while the feedback and the reset act, and the buffers draw their own. The quiescent current is the off-current sum of the tables, 17 pA at tt. The sign-off keeps ngspice's default gmin, which adds about 9 pA of its 36 pA (the quiescent bench run alone with gmin at 1e-15 S reads 27 pA), and the junctions and devices that the sum leaves out make up the rest. `tests/test_size.py` holds the rate at 1 nA and the charge per spike to 30% of a run of the rate bench and of a ramp of the membrane from the predicted switching point, and the switching point to 1% of the quiescent bench's sweep. After the sign-off, `make check-signed` (in CI too) holds the same two figures to 30% of the sign-off's own `spec/values.csv`.
 
