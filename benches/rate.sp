@@ -24,14 +24,16 @@ Xlk5 k5 vlk k4 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Xlk6 vlk vlk k5 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Ilk vlk 0 dc 48p
 
-* the membrane starts at rest, charged to vdd, with the refractory node released
+* The membrane starts at rest, charged to vdd, with the refractory node released. The runs
+* solve an operating point from it (no uic), because under wire resistance .ic reaches the
+* other pieces of vmem only that way.
 .ic v(xdut.vmem)={vdd} v(xdut.rn)={vdd}
 * gear integration keeps the fast spike edges on a slow ramp from ringing
 .option method=gear
 
 .control
 set num_threads=1
-tran 1u 6m uic
+tran 1u 6m
 meas tran t1 when v(spike)=v(half) rise=1
 meas tran t4 when v(spike)=v(half) rise=4
 let rate_hz = 3 / (t4 - t1)

@@ -25,10 +25,9 @@ Xlk5 k5 vlk k4 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Xlk6 vlk vlk k5 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Ilk vlk 0 dc 48p
 
-* the membrane starts at rest, charged to vdd, with the refractory node released
-.ic v(xdut.vmem)={vdd} v(xdut.rn)={vdd}
-
-* the membrane starts at rest, charged to vdd, with the refractory node released
+* The membrane starts at rest, charged to vdd, with the refractory node released. The runs
+* solve an operating point from it (no uic), because under wire resistance .ic reaches the
+* other pieces of vmem only that way.
 .ic v(xdut.vmem)={vdd} v(xdut.rn)={vdd}
 * gear integration keeps the fast spike edges on a slow ramp from ringing
 .option method=gear
@@ -42,7 +41,7 @@ set drive = "$&drive"
 repeat 4
   alterparam iin = $drive
   reset
-  tran 1u 6m uic
+  tran 1u 6m
   meas tran t1 when v(spike)=v(half) rise=1
   meas tran t4 when v(spike)=v(half) rise=4
   let next = $drive * 1000 * (t4 - t1) / 3
@@ -52,7 +51,7 @@ end
 * energy from the first to the eleventh spike, ten periods in all
 alterparam iin = $drive
 reset
-tran 1u 14m uic
+tran 1u 14m
 meas tran t1 when v(spike)=v(half) rise=1
 meas tran t11 when v(spike)=v(half) rise=11
 meas tran charge integ i(vdd) from=t1 to=t11

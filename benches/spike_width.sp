@@ -25,8 +25,9 @@ Xlk5 k5 vlk k4 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Xlk6 vlk vlk k5 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Ilk vlk 0 dc 48p
 
-* the membrane starts at 0.5 V, above the switching point at every corner, to reach the
-* first spike sooner
+* The membrane starts at 0.5 V, above the switching point at every corner, to reach the
+* first spike sooner. The runs solve an operating point from it (no uic), because under wire
+* resistance .ic reaches the other pieces of vmem only that way.
 .ic v(xdut.vmem)=0.5 v(xdut.rn)={vdd}
 * Gear integration keeps the fast spike edges on a slow ramp from ringing, and the tighter
 * truncation error places the edges of a 200 ns pulse to within about 4% of a run at 20 ns
@@ -35,7 +36,7 @@ Ilk vlk 0 dc 48p
 
 .control
 set num_threads=1
-tran 1u 6m uic
+tran 1u 6m
 meas tran up when v(spike)=v(half) rise=1
 meas tran down when v(spike)=v(half) fall=1
 let low = 1e9 * (down - up)
@@ -43,7 +44,7 @@ set low = "$&low"
 
 alterparam iin = 10n
 reset
-tran 0.2u 0.2m uic
+tran 0.2u 0.2m
 meas tran up when v(spike)=v(half) rise=1
 meas tran down when v(spike)=v(half) fall=1
 let high = 1e9 * (down - up)

@@ -25,10 +25,9 @@ Xlk5 k5 vlk k4 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Xlk6 vlk vlk k5 vbias sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 Ilk vlk 0 dc 48p
 
-* the membrane starts at rest, charged to vdd, with the refractory node released
-.ic v(xdut.vmem)={vdd} v(xdut.rn)={vdd}
-
-* the membrane starts at rest, charged to vdd, with the refractory node released
+* The membrane starts at rest, charged to vdd, with the refractory node released. The runs
+* solve an operating point from it (no uic), because under wire resistance .ic reaches the
+* other pieces of vmem only that way.
 .ic v(xdut.vmem)={vdd} v(xdut.rn)={vdd}
 * gear integration keeps the fast spike edges on a slow ramp from ringing
 .option method=gear
@@ -41,7 +40,7 @@ set num_threads=1
 alterparam iin = 100p
 reset
 let tstop = 8e-12 / 100p
-tran 1u $&tstop uic
+tran 1u $&tstop
 meas tran t1 when v(spike)=v(half) rise=1
 meas tran t4 when v(spike)=v(half) rise=4
 let rate = 3 / (t4 - t1)
@@ -49,7 +48,7 @@ set rate_100p = "$&rate"
 alterparam iin = 200p
 reset
 let tstop = 8e-12 / 200p
-tran 1u $&tstop uic
+tran 1u $&tstop
 meas tran t1 when v(spike)=v(half) rise=1
 meas tran t4 when v(spike)=v(half) rise=4
 let rate = 3 / (t4 - t1)
@@ -57,7 +56,7 @@ set rate_200p = "$&rate"
 alterparam iin = 500p
 reset
 let tstop = 8e-12 / 500p
-tran 1u $&tstop uic
+tran 1u $&tstop
 meas tran t1 when v(spike)=v(half) rise=1
 meas tran t4 when v(spike)=v(half) rise=4
 let rate = 3 / (t4 - t1)
@@ -65,7 +64,7 @@ set rate_500p = "$&rate"
 alterparam iin = 1n
 reset
 let tstop = 8e-12 / 1n
-tran 1u $&tstop uic
+tran 1u $&tstop
 meas tran t1 when v(spike)=v(half) rise=1
 meas tran t4 when v(spike)=v(half) rise=4
 let rate = 3 / (t4 - t1)
@@ -73,7 +72,7 @@ set rate_1n = "$&rate"
 alterparam iin = 2n
 reset
 let tstop = 8e-12 / 2n
-tran 1u $&tstop uic
+tran 1u $&tstop
 meas tran t1 when v(spike)=v(half) rise=1
 meas tran t4 when v(spike)=v(half) rise=4
 let rate = 3 / (t4 - t1)
@@ -81,7 +80,7 @@ set rate_2n = "$&rate"
 alterparam iin = 5n
 reset
 let tstop = 8e-12 / 5n
-tran 1u $&tstop uic
+tran 1u $&tstop
 meas tran t1 when v(spike)=v(half) rise=1
 meas tran t4 when v(spike)=v(half) rise=4
 let rate = 3 / (t4 - t1)
@@ -89,7 +88,7 @@ set rate_5n = "$&rate"
 alterparam iin = 10n
 reset
 let tstop = 8e-12 / 10n
-tran 1u $&tstop uic
+tran 1u $&tstop
 meas tran t1 when v(spike)=v(half) rise=1
 meas tran t4 when v(spike)=v(half) rise=4
 let rate = 3 / (t4 - t1)

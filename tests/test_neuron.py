@@ -56,8 +56,8 @@ def dc_neuron(tmp, vsw, folder):
     """Supply current of the neuron against a held vmem, and the net current down at mid-swing, at 1 nA."""
     middle = (vsw + VDD) / 2
     changes = [("Iin 0 iin dc 1n", "Iin 0 iin dc 1n\nVhold xdut.vmem 0 dc 1.2"),
-               ("tran 1u 6m uic", f"dc Vhold {vsw:.4f} 1.2 0.002\nwrdata supply.txt i(vdd)\n"
-                                  f"alter Vhold dc = {middle:.4f}\nop"),
+               ("tran 1u 6m\n", f"dc Vhold {vsw:.4f} 1.2 0.002\nwrdata supply.txt i(vdd)\n"
+                                  f"alter Vhold dc = {middle:.4f}\nop\n"),
                ("meas tran t1 when v(spike)=v(half) rise=1\n", ""),
                ("meas tran t4 when v(spike)=v(half) rise=4\n", ""),
                ("let rate_hz = 3 / (t4 - t1)\nprint rate_hz", "let down_pa = -1e12 * i(vhold)\nprint down_pa")]
