@@ -5,9 +5,8 @@ import sky130
 CELL = "lif_leak"
 
 
-def main():
-    args = sky130.arguments(CELL)
-    sizes = sky130.read_sizes(args.sizes, "leak")
+def draw(sizes_path):
+    sizes = sky130.read_sizes(sizes_path, "leak")
     units, unit = sizes.get("units", 1), sizes["device"]
     library, design = sky130.new_design(CELL)
     templates, placement = sky130.TEMPLATES, sky130.placement_grid()
@@ -59,6 +58,12 @@ def main():
     design.pin("vlk", grid, vlk_ends, netname="vlk")
     design.pin("vmem", grid, vmem_ends, netname="vmem")
 
+    return library, design
+
+
+def main():
+    args = sky130.arguments(CELL)
+    library, _ = draw(args.sizes)
     box = sky130.export(library, CELL, args.gds)
     print(f"{CELL}: {box.width():.3f} x {box.height():.3f} um, {box.area():.1f} um^2")
 

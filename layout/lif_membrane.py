@@ -5,9 +5,8 @@ import sky130
 CELL = "lif_membrane"
 
 
-def main():
-    args = sky130.arguments(CELL)
-    sizes = sky130.read_sizes(args.sizes, "membrane")
+def draw(sizes_path):
+    sizes = sky130.read_sizes(sizes_path, "membrane")
     columns, unit = sizes["columns"], sizes["device"]
     rows, leftover = divmod(sizes["units"], columns)
     if leftover:
@@ -53,6 +52,12 @@ def main():
     design.pin("vmem", grid, vmem_ends, netname="vmem")
     design.pin("vss", grid, [mn(tap_pins[0], straps[0]), mn(tap_pins[1], straps[0])], netname="vss")
 
+    return library, design
+
+
+def main():
+    args = sky130.arguments(CELL)
+    library, _ = draw(args.sizes)
     box = sky130.export(library, CELL, args.gds)
     print(f"{CELL}: {box.width():.3f} x {box.height():.3f} um, {box.area():.1f} um^2")
 

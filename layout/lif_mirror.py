@@ -5,9 +5,8 @@ import sky130
 CELL = "lif_mirror"
 
 
-def main():
-    args = sky130.arguments(CELL)
-    sizes = sky130.read_sizes(args.sizes, "mirror")
+def draw(sizes_path):
+    sizes = sky130.read_sizes(sizes_path, "mirror")
     units, unit = sizes["units"], sizes["device"]
     if units % 2:
         raise SystemExit("the ABBA row needs an even number of units per side")
@@ -76,6 +75,12 @@ def main():
     vss_ends = [mn(dummy_columns[0], tap_track), mn(dummy_columns[-1], tap_track)]
     design.pin("vss", grid, vss_ends, netname="vss")
 
+    return library, design
+
+
+def main():
+    args = sky130.arguments(CELL)
+    library, _ = draw(args.sizes)
     box = sky130.export(library, CELL, args.gds)
     print(f"{CELL}: {box.width():.3f} x {box.height():.3f} um, {box.area():.1f} um^2")
 

@@ -24,9 +24,8 @@ def bridge(design, layer, left, right, margin):
                        right_left, min(left_top, right_top) + margin))
 
 
-def main():
-    args = sky130.arguments(CELL)
-    sizes = {section: sky130.read_sizes(args.sizes, section)["device"]
+def draw(sizes_path):
+    sizes = {section: sky130.read_sizes(sizes_path, section)["device"]
              for section in ("reset", "refractory_source", "refractory_set", "refractory_cap")}
     kinds = {section: params["kind"] for section, params in sizes.items()}
     if (kinds["reset"], kinds["refractory_source"], kinds["refractory_set"]) != ("p", "p", "n"):
@@ -177,6 +176,12 @@ def main():
     design.pin("spike", grid, spike_ends, netname="spike")
     design.pin("rn", grid, rn_ends, netname="rn")
 
+    return library, design
+
+
+def main():
+    args = sky130.arguments(CELL)
+    library, _ = draw(args.sizes)
     box_um = sky130.export(library, CELL, args.gds)
     print(f"{CELL}: {box_um.width():.3f} x {box_um.height():.3f} um, {box_um.area():.1f} um^2")
 

@@ -12,6 +12,7 @@ import numpy as np
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
+from laygo2.util import transform
 
 LIBRARY = "domlet"
 
@@ -291,6 +292,44 @@ def template(template_name, draw):
     return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=template_name)
 
 
+def flatten(design):
+    """Every rectangle of a design as its GDS holds it, with instances resolved and wire ends applied."""
+    if design.instances or design.paths:
+        raise ValueError(f"{design.name} holds shapes that only its own GDS export resolves")
+    shapes = []
+
+    def add(shape, origin=(0, 0), orientation="R0"):
+        ends = np.array([[-shape.hextension, -shape.vextension], [shape.hextension, shape.vextension]])
+        xy = np.asarray(origin) + np.dot(np.sort(shape.xy, axis=0) + ends, transform.Mt(orientation).T)
+        shapes.append(Rect(xy=np.sort(xy, axis=0), layer=shape.layer))
+
+    for shape in design.rects.values():
+        add(shape)
+    for instance in design.virtual_instances.values():
+        if instance.shape is not None:
+            raise ValueError(f"{design.name}: arrayed instance {instance.name} is not resolved here")
+        for element in instance.native_elements.values():
+            if isinstance(element, Rect):
+                add(element, instance.xy, instance.transform)
+    return shapes
+
+
+def part_template(design):
+    """A part's drawing as one template, with its origin at the part's lower left corner.
+
+    The part's pins become the instance's pins, but they are not drawn, so the part's own pin
+    shapes and labels stay out of any cell that places it.
+    """
+    shapes = flatten(design)
+    boxes = np.array([shape.xy for shape in shapes])
+    lower, upper = boxes[:, 0].min(axis=0), boxes[:, 1].max(axis=0)
+    elements = {f"{shape.layer[0]}_{index}": Rect(xy=shape.xy - lower, layer=shape.layer)
+                for index, shape in enumerate(shapes)}
+    pins = {name: Pin(xy=np.sort(pin.xy, axis=0) - lower, layer=pin.layer, netname=pin.netname)
+            for name, pin in design.pins.items()}
+    return template(design.name, lambda params: (elements, pins, upper - lower)), lower
+
+
 def load_templates():
     library = laygo2.object.database.TemplateLibrary(name=LIBRARY)
     library.append(template("mos", draw_mos))
@@ -408,12 +447,13 @@ def new_design(cell):
     return library, design
 
 
-def export(library, cell, path):
+def export(library, cell, path, labels=()):
     """Write the GDS through laygo2, then fix units and labels with klayout.db.
 
     laygo2's gdspy export writes its integer coordinates as um and puts pin text on layer 0,
     so we scale by 1/1000 (our coordinates are nm) and move each pin's text to the label
-    purpose of its layer, where Magic and the sign-off read it. We also draw the boundary over
+    purpose of its layer, where Magic and the sign-off read it. Labels of inner nets, given as
+    (net, layer, x, y), get text only and no pin shape. We also draw the boundary over
     everything drawn, since Magic leaves NPC out of the LEF size unless a boundary sets it.
     """
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
@@ -438,5 +478,7 @@ def export(library, cell, path):
         box = kdb.DBox(*(np.sort(pin.xy, axis=0).flatten() / 1000))
         label = layout.layer(*LAYERS[layer]["label"])
         top.shapes(label).insert(kdb.DText(pin.netname, box.center().x, box.center().y))
+    for net, layer, x, y in labels:
+        top.shapes(layout.layer(*LAYERS[layer]["label"])).insert(kdb.DText(net, x / 1000, y / 1000))
     layout.write(path)
     return top.dbbox()

@@ -227,6 +227,7 @@ def draw(sizes_path):
                 design.via(local, mn(local, x, y))
             design.via(upper, mn(upper, x, y))
         design.route(upper, [mn(upper, x, min(ys_of)), mn(upper, x, max(ys_of))])
+        geometry.setdefault("verticals", []).append((net, x, min(ys_of), max(ys_of)))
 
     # spike
     spike_ends = [mn(upper, spike_x, spike_y), mn(upper, rail_ends[1], spike_y)]
