@@ -1,8 +1,6 @@
 # domlet build: schematics, netlists, layouts and LEF of the drawn cells, tests and sign-off
 
-CELLS   := lif_mirror lif_membrane lif_leak spike_generator reset_refractory
-# drawn at schematic level only, until its layout exists
-SCHEMATIC_CELLS := lif_neuron
+CELLS   := lif_mirror lif_membrane lif_leak spike_generator reset_refractory lif_neuron
 PARTS   := lif_mirror lif_membrane lif_leak spike_generator reset_refractory
 VENV    ?= .venv
 # the project's venv where there is one, else the python on PATH (planted-fault copies have no venv)
@@ -11,7 +9,7 @@ SIZES   := designs/lif_neuron/sizes.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
@@ -32,7 +30,7 @@ cells: $(NETLISTS) $(LAYOUTS) $(LEFS)
 
 # The .sch files are committed as generated; a change of sizes, templates or their generator
 # rewrites them before their netlists are written, also under make -j.
-SCHEMATICS := $(CELLS:%=cells/%.sch) $(SCHEMATIC_CELLS:%=cells/%.sch)
+SCHEMATICS := $(CELLS:%=cells/%.sch)
 SYMBOLS := $(PARTS:%=cells/%.sym)
 schematics: $(SCHEMATICS)
 
@@ -57,6 +55,9 @@ build/netlist/%.spice: cells/%.sch
 build/gds/%.gds: layout/%.py layout/sky130.py $(SIZES)
 	@mkdir -p build/gds
 	$(PY) layout/$*.py --sizes $(SIZES) --gds $@
+
+# the top cell's layout draws every part through the part's own generator
+build/gds/lif_neuron.gds: $(PARTS:%=layout/%.py)
 
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	@mkdir -p build/lef

@@ -1,6 +1,6 @@
 # domlet
 
-domlet sizes SKY130 neuromorphic cells from characterised device data and proves them on drawn cells. The first cell is a current-mode leaky integrate-and-fire neuron (`lif_neuron`). Its five parts are drawn as layouts and pass DRC, LVS, extraction and LEF in the sign-off: the input mirror (`lif_mirror`), the membrane capacitor (`lif_membrane`), the leak (`lif_leak`), the spike generator in its guard rings (`spike_generator`) and the reset with its refractory node (`reset_refractory`). The top cell that places all five is drawn at schematic level, where the neuron's benches hold every binding row at the five corners, and benches of the five extracted parts wired as the top cell hold the reset level and the spike width at the crossings. Each cell goes from an xschem schematic through a layout generator, DRC, LVS and extraction to benches on the extracted netlist once its layout exists.
+domlet sizes SKY130 neuromorphic cells from characterised device data and proves them on drawn cells. The first cell is a current-mode leaky integrate-and-fire neuron (`lif_neuron`). Its five parts are drawn as layouts and pass DRC, LVS, extraction and LEF in the sign-off: the input mirror (`lif_mirror`), the membrane capacitor (`lif_membrane`), the leak (`lif_leak`), the spike generator in its guard rings (`spike_generator`) and the reset with its refractory node (`reset_refractory`). The top cell places all five and passes the same checks. At schematic level the neuron's benches hold every binding row at the five corners, and benches of the five extracted parts wired as the top cell hold the reset level and the spike width at the crossings. Each cell goes from an xschem schematic through a layout generator, DRC, LVS and extraction to benches on the extracted netlist once its layout exists.
 
 ## Set-up on a fresh machine
 
@@ -49,8 +49,11 @@ klayout.db stands in where laygo2 0.6.9 can't serve:
 | GDS units | its GDS export ignores the scale arguments and writes the integer grid coordinates as um | klayout.db rescales the file by 1/1000 |
 | port labels | pin text lands on layer 0/0, and Text objects are not exported | klayout.db moves the text to met1 label (68/5) over the met1 pin shape (68/16) |
 | cell boundary | none | klayout.db draws a 235/4 boundary over the whole cell, because Magic otherwise leaves the NPC out of the LEF size |
+| labels of inner nets | Text objects are not exported, and a pin would make the net a port | klayout.db writes the top cell's vmem, rn and xspike_a labels as text on their metal's label layer, with no pin shape |
 
 Vias are drawn as our own templates too, because laygo2 exports a plain instance as a reference to a cell that is not in the file. Magic writes the LEF views (`layout/lef.tcl`).
+
+The top cell (`layout/lif_neuron.py`) takes each part from its generator's `draw()` and places the part's shapes as one instance of a template built from them (`sky130.part_template`), so every part is drawn in it exactly as in its own GDS. The membrane is at the bottom with the leak beside it, the mirror spans both, and the spike generator and the reset stand on top with their vdd rails in line. One met2 vertical carries vmem from the membrane's strap through the mirror's strap up to the spike generator's own vmem vertical, and the leak and the reset join the membrane's and the mirror's straps. The top cell labels the inner nets that the benches probe: vmem, rn and the spike generator's starved node, which the extracted netlist calls xspike_a.
 
 ## Files
 
