@@ -47,9 +47,14 @@ def draw(sizes_path):
 
     # The spike generator's own vmem vertical continues down through the mirror to the membrane,
     # so the spike generator stands where that vertical meets the mirror's vmem strap.
+    # The trunk lands on the mirror's and the membrane's vmem straps, so a mirror whose strap
+    # starts left of the membrane's moves right until the two overlap.
     spike_vmem_x = next(x for net, x, _, _ in spike_geometry["verticals"] if net == "vmem")
     spike_vmem_x -= int(origins["spike"][0])
-    trunk_x = pin_box("mirror", "vmem")[0] + sky130.VIA1_WIRE_END
+    mirror_x = max(0, pin_box("membrane", "vmem")[0] - pin_box("mirror", "vmem")[0])
+    trunk_x = pin_box("mirror", "vmem")[0] + mirror_x + sky130.VIA1_WIRE_END
+    if trunk_x + sky130.VIA1_WIRE_END > min(pin_box("mirror", "vmem")[2] + mirror_x, pin_box("membrane", "vmem")[2]):
+        raise SystemExit("the mirror's and the membrane's vmem straps do not overlap for these sizes")
 
     # The leak stands beside the membrane and the mirror over both. The spike generator and the
     # reset stand on top with their vdd rails in line, and the leak's vmem strap is level with
@@ -57,7 +62,7 @@ def draw(sizes_path):
     xy = {"membrane": (0, 0)}
     xy["leak"] = (size("membrane")[0] + IMPLANT_SPACE, at("membrane", "vmem")[1] - at("leak", "vmem")[1])
     mirror_y = max(size("membrane")[1], xy["leak"][1] + size("leak")[1]) + ROW_SPACE
-    xy["mirror"] = (0, mirror_y)
+    xy["mirror"] = (mirror_x, mirror_y)
     spike_x = trunk_x - spike_vmem_x
     xy["spike"] = (spike_x, mirror_y + size("mirror")[1] + ROW_SPACE)
     xy["reset"] = (spike_x + size("spike")[0] + ROW_SPACE,
@@ -83,9 +88,13 @@ def draw(sizes_path):
     membrane_vmem, mirror_vmem, leak_vmem = at("membrane", "vmem"), at("mirror", "vmem"), at("leak", "vmem")
     reset_vmem = at("reset", "vmem")
     spike_vmem_y = at("spike", "vmem")[1]
-    trunk_x += xy["mirror"][0]
     reset_drop = reset_vmem[0]
-    vss_x = pin_box("spike", "vss")[0] + sky130.VIA1_WIRE_END
+    # the vss trunk lands where the spike generator's, the mirror's and the membrane's vss straps overlap
+    vss_left = max(pin_box(name, "vss")[0] for name in ("spike", "mirror", "membrane"))
+    vss_right = min(pin_box(name, "vss")[2] for name in ("spike", "mirror", "membrane"))
+    vss_x = vss_left + sky130.VIA1_WIRE_END
+    if vss_x + sky130.VIA1_WIRE_END > vss_right:
+        raise SystemExit("the vss straps of the spike generator, the mirror and the membrane do not overlap")
     vdd_x = pin_box("reset", "vdd")[2] - 2 * sky130.VIA1_WIRE_END
     spike_rn = at("spike", "rn")
     reset_rn = (pin_box("reset", "rn")[0], at("reset", "rn")[1])
