@@ -61,7 +61,9 @@ let inet = 1e12 * i(vhold)
 set net = "$&inet"
 
 * released from there, it must climb back to vdd without a spike
-tran 2u 50m
+* vmem climbs slowly at rest, and 10 us steps read the same count, rise and current as 2 us
+* steps on the extracted neuron, in a third of the time
+tran 10u 50m
 let above = v(spike) gt v(half)
 let points = length(above)
 let rises = above[1,points-1] - above[0,points-2]

@@ -33,7 +33,9 @@ Ilk vlk 0 dc 48p
 
 .control
 set num_threads=1
-tran 1u 6m
+* The step bounds ngspice's largest step. 2 us gives the rate within 0.01% of a run at 1 us
+* on the extracted neuron, in two thirds of the time.
+tran 2u 6m
 meas tran t1 when v(spike)=v(half) rise=1
 meas tran t4 when v(spike)=v(half) rise=4
 let rate_hz = 3 / (t4 - t1)

@@ -56,7 +56,7 @@ def dc_neuron(tmp, vsw, folder):
     """Supply current of the neuron against a held vmem, and the net current down at mid-swing, at 1 nA."""
     middle = (vsw + VDD) / 2
     changes = [("Iin 0 iin dc 1n", "Iin 0 iin dc 1n\nVhold xdut.vmem 0 dc 1.2"),
-               ("tran 1u 6m\n", f"dc Vhold {vsw:.4f} 1.2 0.002\nwrdata supply.txt i(vdd)\n"
+               ("tran 2u 6m\n", f"dc Vhold {vsw:.4f} 1.2 0.002\nwrdata supply.txt i(vdd)\n"
                                   f"alter Vhold dc = {middle:.4f}\nop\n"),
                ("meas tran t1 when v(spike)=v(half) rise=1\n", ""),
                ("meas tran t4 when v(spike)=v(half) rise=4\n", ""),
@@ -121,7 +121,7 @@ def test_energy_against_charge_and_first_inverter_current(tt):
 
 def quiescent_case(tmp, folder, leak, input_current="0"):
     changes = [("Ilk vlk 0 dc 48p", f"Ilk vlk 0 dc {leak}"), ("Iin 0 iin dc 0", f"Iin 0 iin dc {input_current}"),
-               ("tran 2u 50m\n", "tran 2u 50m\nwrdata spikes.txt v(spike)\n")]
+               ("tran 10u 50m\n", "tran 10u 50m\nwrdata spikes.txt v(spike)\n")]
     names = ["net_current_pa", "spike_count", "vmem_rise_mv"]
     return run("quiescent.sp", tmp, names, changes, folder), Path(tmp) / folder / "spikes.txt"
 

@@ -1,6 +1,6 @@
 # domlet
 
-domlet sizes SKY130 neuromorphic cells from characterised device data and proves them on drawn cells. The first cell is a current-mode leaky integrate-and-fire neuron (`lif_neuron`). Its five parts are drawn as layouts and pass DRC, LVS, extraction and LEF in the sign-off: the input mirror (`lif_mirror`), the membrane capacitor (`lif_membrane`), the leak (`lif_leak`), the spike generator in its guard rings (`spike_generator`) and the reset with its refractory node (`reset_refractory`). The top cell places all five and passes the same checks. At schematic level the neuron's benches hold every binding row at the five corners, and benches of the five extracted parts wired as the top cell hold the reset level and the spike width at the crossings. Each cell goes from an xschem schematic through a layout generator, DRC, LVS and extraction to benches on the extracted netlist once its layout exists.
+domlet sizes SKY130 neuromorphic cells from characterised device data and proves them on drawn cells. The first cell is a current-mode leaky integrate-and-fire neuron (`lif_neuron`). Its five parts are drawn as layouts and pass DRC, LVS, extraction and LEF in the sign-off: the input mirror (`lif_mirror`), the membrane capacitor (`lif_membrane`), the leak (`lif_leak`), the spike generator in its guard rings (`spike_generator`) and the reset with its refractory node (`reset_refractory`). The top cell places all five and passes the same checks, and the neuron's benches hold every binding row on its extracted netlist, with wire resistance, at the five corners. Benches of the five extracted parts wired as the top cell hold the reset level and the spike width at the crossings. Each cell goes from an xschem schematic through a layout generator, DRC, LVS and extraction to benches on the extracted netlist once its layout exists.
 
 ## Set-up on a fresh machine
 
