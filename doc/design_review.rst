@@ -30,8 +30,13 @@ Findings
        its expected miss is listed with this arithmetic. A second entry
        expects lvs to fail, because a layout-only change breaks the size
        match. No standing current is added to catch the fault.
-     - Pending: the assembled neuron's layout
-       (``domlet:fault:leak_l_halved``).
+     - The entry leak_l_halved is missed and listed
+       (``lif_neuron:faults:leak_l_halved``): with the leak's L halved in
+       its layout the extracted neuron's quiescent current reads 0.008 nA
+       to 0.98 nA, against 0.008 nA to 1.07 nA as drawn, while its rest
+       margin grows from 20.1 pA to 60.6 pA at tt_hot (``signoff sim`` on a
+       patched copy of 1d3c0e4). The entry leak_l_halved_lvs catches the
+       patch.
    * - 2
      - serious
      - The 1 nA rate bench. Starved at 5 nA, an inverter with a starved
@@ -65,10 +70,11 @@ Findings
        than 4 um at W 0.42 um, where 4 um still gives up to 22 pA.
      - The off-current table of "Device characterisation" (``make char``):
        at W 0.42 um the pfet leaks 23.4 pA at L 4 um and 14.5 pA at L 6 um at
-       tt_hot, so L 4 um misses the 20 pA budget. Pending: the reset and
-       refractory cell (``domlet:cell:reset_refractory``), an off-current test
-       on its sized pfet, and spec:rate_span and spec:rate_monotonic at every
-       corner on the assembled neuron.
+       tt_hot, so L 4 um misses the 20 pA budget. The drawn reset is a
+       standard-threshold pfet_01v8 (finding 21), which ``domlet size`` runs
+       at every corner and at ff and 85 C against the same budget, and
+       spec:rate_span and spec:rate_monotonic are met at every corner on the
+       extracted neuron (sign-off run at c7d7f94).
    * - 4
      - serious
      - The transfer bench at tt with 1 pC per spike, 20 us of dead time and no
@@ -90,11 +96,11 @@ Findings
        to 60 pA with ``vmem`` at 0.9 V and 0.6 V, every corner). The leak is
        a stack of six 0.42 x 8 um pfets, weak enough that its bias diode
        stays in saturation at ff and 85 C, where a single 1 x 8 um device
-       carried 159 pA from a 40 pA reference. On the schematic neuron,
-       spec:rate_span reads 131 to 137 at the five corners, and the
+       carried 159 pA from a 40 pA reference. On the extracted neuron
+       spec:rate_span reads 119.6 to 143.3 at the five corners, and the
        quiescent rows hold the spike count at 0 and the net current at
-       26.9 pA or more. Pending: the extracted items, and the span
-       calculation in ``domlet size``.
+       20.1 pA or more (sign-off run at c7d7f94). ``domlet size`` predicts
+       the span at every corner in ``sizing.json``.
    * - 5
      - serious
      - ``domlet noise --device pfet_01v8_lvt --w 4 --l 2 --id 1n``. The corner
@@ -125,13 +131,13 @@ Findings
      - The starving current is held to 15 nA or less with a long-L input
        device sized from the characterisation tables. The feedback stops once
        the spike latches.
-     - The starving current is 5 nA, and spec:energy_per_spike reads 3.9 pJ
-       to 7.5 pJ on the schematic at the five corners. The first inverter's
+     - The starving current is 5 nA, and spec:energy_per_spike reads 4.0 pJ
+       to 7.7 pJ on the extracted neuron at the five corners (sign-off run at
+       c7d7f94). The first inverter's
        conduction on the way down takes about 4 pJ of the 5.4 pJ at tt, which
        ``tests/test_neuron.py`` estimates from the held supply current and
        the membrane's C(V) to within 30%; Q VDD with the rest current alone
-       gives 1.4 pJ and is a listed miss of the same file. Pending: the
-       extracted items.
+       gives 1.4 pJ and is a listed miss of the same file.
    * - 7
      - serious
      - A pfet_01v8_lvt of W 0.42 um and L 0.35 um held off across 1.2 V in
@@ -145,9 +151,10 @@ Findings
        and 85 C.
      - The off-current tables in ``data/char/`` for L from the shortest bin
        to 8 um at tt, ss, ff, tt_cold and tt_hot (``make char``), which read
-       46.9 nA at L 0.35 um and 107 pA at L 1 um at ff. Pending: the refusal
-       test (``domlet:size``), and spec:quiescent_current and
-       spec:energy_per_spike at ff and tt_hot.
+       46.9 nA at L 0.35 um and 107 pA at L 1 um at ff. ``tests/test_size.py``
+       holds the refusal, and spec:quiescent_current and
+       spec:energy_per_spike are met at ff and tt_hot on the extracted neuron
+       (sign-off run at c7d7f94).
    * - 8
      - serious
      - The sigma-against-W L patch (sigma fitted against 1/(W L) in place of

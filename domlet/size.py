@@ -51,8 +51,8 @@ def membrane_area(units):
 LEAK_AREA_PER_UNIT = 7.62
 SPIKE_GENERATOR_UM2 = 78.9
 RESET_UM2 = {"pfet_01v8": 32.2, "pfet_01v8_lvt": 46.2}
-# the area budget's allotment for what is not drawn yet, the top cell's wiring
-NOT_DRAWN_UM2 = 500
+# the top cell's wiring and the spacing between the parts, as drawn
+TOP_WIRING_UM2 = 162.0
 
 PROFILE_KEYS = {
     "": {"supply_v", "corners", "input_a", "rate_at_1na_hz", "budgets", "choices"},
@@ -451,9 +451,9 @@ def predict(profile, sizes, points, gains, leak_figures, mirror):
         }
     area = (mirror_area(mirror_entry["w"], mirror_entry["l"]) + membrane_area(units)
             + LEAK_AREA_PER_UNIT * sizes["leak"]["units"] + SPIKE_GENERATOR_UM2 + RESET_UM2[sizes["reset"]["device"]]
-            + NOT_DRAWN_UM2)
+            + TOP_WIRING_UM2)
     return {"corners": corners, "area_um2": area, "leak_pa": [min(leak_figures), max(leak_figures)],
-            "assumed": {"dead_time_us": budgets["dead_time_us"], "wiring_not_drawn_um2": NOT_DRAWN_UM2}}
+            "assumed": {"dead_time_us": budgets["dead_time_us"], "top_wiring_um2": TOP_WIRING_UM2}}
 
 
 # output

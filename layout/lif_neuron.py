@@ -95,7 +95,10 @@ def draw(sizes_path):
     vss_x = vss_left + sky130.VIA1_WIRE_END
     if vss_x + sky130.VIA1_WIRE_END > vss_right:
         raise SystemExit("the vss straps of the spike generator, the mirror and the membrane do not overlap")
-    vdd_x = pin_box("reset", "vdd")[2] - 2 * sky130.VIA1_WIRE_END
+    # the vdd vertical drops from the rail on top to the leak's tap where both reach
+    vdd_x = min(pin_box("reset", "vdd")[2], pin_box("leak", "vdd")[2]) - 2 * sky130.VIA1_WIRE_END
+    if vdd_x - sky130.VIA1_WIRE_END < max(pin_box("spike", "vdd")[0], pin_box("leak", "vdd")[0]):
+        raise SystemExit("the leak's tap lies outside the vdd rail for these sizes")
     spike_rn = at("spike", "rn")
     reset_rn = (pin_box("reset", "rn")[0], at("reset", "rn")[1])
     rn_y = reset_rn[1]

@@ -150,8 +150,9 @@ def test_device_without_data(monkeypatch, capsys, kept, tmp_path):
 
 
 def test_area_budget_under_what_the_cell_needs(capsys, kept, tmp_path):
-    profile = write_profile(tmp_path / "p.toml", ("area_um2 = 2000.0", "area_um2 = 1000.0"))
-    refused(capsys, kept, tmp_path, profile, "budget area_um2: the cell needs about")
+    # the sensor hub needs about 698 um^2 as drawn
+    profile = write_profile(tmp_path / "p.toml", ("area_um2 = 2000.0", "area_um2 = 690.0"))
+    refused(capsys, kept, tmp_path, profile, "budget area_um2: the cell needs about 698 um^2")
 
 
 def test_mirror_allotment_under_its_share(capsys, kept, tmp_path):

@@ -173,6 +173,117 @@ The post-layout check of the parts runs the spike width bench on the five parts 
 
 The extracted parts add 5% to 19% to the width, most at cold. The switching point is a DC figure and does not move with the wiring. The widest figure, 269 ns at the slow and cold crossing, leaves 5 ns to the 274 ns row, and the narrowest, 145 ns at the fast and hot crossing, 8 ns to the 137 ns row. The top cell will add the wiring between the parts, mostly on `vmem`, which slows the reset's lift a little more.
 
+## The neuron laid out whole
+
+The top cell (`layout/lif_neuron.py`) places the five parts as their own generators draw them and is extracted with wire resistance. It measures 30.41 x 22.97 um, 698.5 um^2 against the 2000 um^2 row and our goal of 1000 um^2.
+
+| part | area (um^2) |
+|---|---|
+| membrane | 230.6 |
+| mirror with its dummies | 149.0 |
+| spike generator in its rings | 78.9 |
+| leak | 45.7 |
+| reset and refractory | 32.2 |
+| wiring and spacing between the parts | 162.0 |
+
+The membrane sits at the bottom with the leak beside it, the mirror spans both, and the spike generator and the reset stand on top. Every binding row and every row of our own is met on the extracted neuron at every corner. The table gives each row's figure on the schematic (`signoff sim signoff/lif_neuron.toml BENCH --schematic --corner tt,ss,ff,tt_cold,tt_hot`) and on the extracted top cell (`signoff run signoff/lif_neuron.toml`), both at commit c7d7f94. Commit e1329ff then coarsened the benches' largest time step, which moved single runs at tt on the extracted neuron by at most 0.3%.
+
+| row | unit | corner | schematic | extracted | extracted / schematic |
+|---|---|---|---|---|---|
+| quiescent_current | nA | tt | 0.0359 | 0.0358 | 0.998 |
+| quiescent_current | nA | ss | 0.0108 | 0.0108 | 0.993 |
+| quiescent_current | nA | ff | 0.3830 | 0.3829 | 1.000 |
+| quiescent_current | nA | tt_cold | 0.0084 | 0.0084 | 0.991 |
+| quiescent_current | nA | tt_hot | 1.06 | 1.07 | 1.010 |
+| energy_per_spike | pJ | tt | 5.48 | 5.59 | 1.020 |
+| energy_per_spike | pJ | ss | 4.22 | 4.30 | 1.020 |
+| energy_per_spike | pJ | ff | 7.01 | 7.25 | 1.034 |
+| energy_per_spike | pJ | tt_cold | 3.91 | 3.99 | 1.021 |
+| energy_per_spike | pJ | tt_hot | 7.52 | 7.66 | 1.019 |
+| rate_span |  | tt | 141.5 | 139.5 | 0.986 |
+| rate_span |  | ss | 142.2 | 140.2 | 0.986 |
+| rate_span |  | ff | 140.4 | 138.6 | 0.987 |
+| rate_span |  | tt_cold | 144.8 | 143.3 | 0.990 |
+| rate_span |  | tt_hot | 118.5 | 119.6 | 1.009 |
+| rate_monotonic |  | tt | 1.00 | 1.00 | 1.000 |
+| rate_monotonic |  | ss | 1.00 | 1.00 | 1.000 |
+| rate_monotonic |  | ff | 1.00 | 1.00 | 1.000 |
+| rate_monotonic |  | tt_cold | 1.00 | 1.00 | 1.000 |
+| rate_monotonic |  | tt_hot | 1.00 | 1.00 | 1.000 |
+| rate_mismatch |  | tt | 4.18% | 4.86% | 1.163 |
+| rate_mismatch |  | ss | 4.19% | 4.86% | 1.161 |
+| rate_mismatch |  | ff | 4.15% | 4.86% | 1.170 |
+| rate_mismatch |  | tt_cold | 5.86% | 7.18% | 1.225 |
+| rate_mismatch |  | tt_hot | 5.80% | 4.10% | 0.707 |
+| mirror_noise | % | tt | 0.3644 | 0.3649 | 1.001 |
+| mirror_noise | % | ss | 0.3652 | 0.3657 | 1.001 |
+| mirror_noise | % | ff | 0.3635 | 0.3640 | 1.001 |
+| mirror_noise | % | tt_cold | 0.3528 | 0.3532 | 1.001 |
+| mirror_noise | % | tt_hot | 0.3689 | 0.3691 | 1.000 |
+| cell_area | um^2 | the bounding box of lif_neuron | not drawn | 698.5 | |
+| rate_corner_low | Hz | tt | 982.3 | 962.1 | 0.980 |
+| rate_corner_low | Hz | ss | 1013.9 | 992.8 | 0.979 |
+| rate_corner_low | Hz | ff | 952.9 | 933.1 | 0.979 |
+| rate_corner_low | Hz | tt_cold | 1043.9 | 1025.7 | 0.983 |
+| rate_corner_low | Hz | tt_hot | 940.2 | 917.6 | 0.976 |
+| quiescent_spike_count |  | tt | 0.0000 | 0.0000 | equal |
+| quiescent_spike_count |  | ss | 0.0000 | 0.0000 | equal |
+| quiescent_spike_count |  | ff | 0.0000 | 0.0000 | equal |
+| quiescent_spike_count |  | tt_cold | 0.0000 | 0.0000 | equal |
+| quiescent_spike_count |  | tt_hot | 0.0000 | 0.0000 | equal |
+| quiescent_vmem_rise | mV | tt | 755.2 | 755.2 | 1.000 |
+| quiescent_vmem_rise | mV | ss | 726.7 | 726.8 | 1.000 |
+| quiescent_vmem_rise | mV | ff | 783.8 | 783.9 | 1.000 |
+| quiescent_vmem_rise | mV | tt_cold | 691.2 | 691.3 | 1.000 |
+| quiescent_vmem_rise | mV | tt_hot | 669.5 | 633.5 | 0.946 |
+| quiescent_net_current | pA | tt | 46.91 | 46.96 | 1.001 |
+| quiescent_net_current | pA | ss | 47.23 | 47.20 | 0.999 |
+| quiescent_net_current | pA | ff | 46.00 | 45.99 | 1.000 |
+| quiescent_net_current | pA | tt_cold | 47.55 | 47.63 | 1.002 |
+| quiescent_net_current | pA | tt_hot | 21.11 | 20.13 | 0.954 |
+| spike_width_min | ns | tt | 165.0 | 195.0 | 1.182 |
+| spike_width_min | ns | ss | 157.0 | 184.0 | 1.172 |
+| spike_width_min | ns | ff | 188.0 | 205.0 | 1.090 |
+| spike_width_min | ns | tt_cold | 188.0 | 221.0 | 1.176 |
+| spike_width_min | ns | tt_hot | 163.0 | 178.0 | 1.092 |
+| spike_width_max | ns | tt | 175.0 | 207.4 | 1.185 |
+| spike_width_max | ns | ss | 170.7 | 201.4 | 1.180 |
+| spike_width_max | ns | ff | 192.8 | 207.6 | 1.077 |
+| spike_width_max | ns | tt_cold | 210.1 | 249.1 | 1.185 |
+| spike_width_max | ns | tt_hot | 166.3 | 182.0 | 1.094 |
+| reset_level | mV | tt | 1210.3 | 1213.7 | 1.003 |
+| reset_level | mV | ss | 1211.1 | 1211.4 | 1.000 |
+| reset_level | mV | ff | 1210.3 | 1210.0 | 1.000 |
+| reset_level | mV | tt_cold | 1217.6 | 1214.8 | 0.998 |
+| reset_level | mV | tt_hot | 1212.7 | 1212.6 | 1.000 |
+| reset_level_slow_cold | mV | ss temp=-40 | 1211.5 | 1210.2 | 0.999 |
+| reset_level_fast_hot | mV | ff temp=85 | 1210.0 | 1213.6 | 1.003 |
+| spike_width_parts_min | ns | tt | 165.0 | 194.0 | 1.176 |
+| spike_width_parts_min | ns | ss | 156.0 | 184.0 | 1.179 |
+| spike_width_parts_min | ns | ff | 188.0 | 204.0 | 1.085 |
+| spike_width_parts_min | ns | tt_cold | 187.0 | 219.0 | 1.171 |
+| spike_width_parts_min | ns | tt_hot | 163.0 | 177.0 | 1.086 |
+| spike_width_parts_max | ns | tt | 174.8 | 205.1 | 1.173 |
+| spike_width_parts_max | ns | ss | 169.9 | 198.9 | 1.171 |
+| spike_width_parts_max | ns | ff | 190.5 | 205.1 | 1.077 |
+| spike_width_parts_max | ns | tt_cold | 209.7 | 246.6 | 1.176 |
+| spike_width_parts_max | ns | tt_hot | 165.6 | 179.6 | 1.085 |
+| spike_width_fast_hot_min | ns | ff temp=85 | 137.0 | 145.0 | 1.058 |
+| spike_width_fast_hot_max | ns | ff temp=85 | 139.3 | 146.5 | 1.052 |
+| spike_width_slow_cold_min | ns | ss temp=-40 | 192.0 | 227.0 | 1.182 |
+| spike_width_slow_cold_max | ns | ss temp=-40 | 226.0 | 269.0 | 1.190 |
+
+The extracted neuron is a little slower than its schematic (2% lower rate), because the top cell adds about 3.4 fF of wiring to `vmem`, and the spike is 10% to 18% wider, mostly from the wiring on the starved node. The rate mismatch reads 4.1% to 7.2% over 30 samples a corner, the worst at tt_cold. The thinnest rows are the rest margin at tt_hot (20.1 pA against 20 pA, where the schematic reads 21.1 pA) and the wider spike at tt_cold (249 ns against 274 ns). With the mirror at a sixteenth of its area the extracted rate mismatch reads 11.9%, 11.9%, 11.9%, 15.5% and 10.0% at the five corners, over the limit at tt_cold, so the fault is caught there (sign-off run at c7d7f94).
+
+The wiring capacitance of `vmem` and of the starved node is read from the extracted netlist of the sign-off (`domlet.wiring.net_ff`, every capacitor between a piece of the net and another net) and worked out by hand from the drawn shapes of the net in the GDS (`domlet.wiring.drawn_net_ff`, the area and edge of each layer's wires times the kit's constants to the substrate, from its Magic technology file):
+
+| net | extracted (fF) | from the drawn wires (fF) | ratio |
+|---|---|---|---|
+| vmem | 20.61 | 11.46 (poly 3.42, li1 2.36, met1 4.20, met2 1.47) | 0.56 |
+| xspike_a, the starved node | 2.52 | 1.93 (poly 0.92, li1 0.74, met1 0.10, met2 0.16) | 0.76 |
+
+The hand figure counts each wire to the substrate only. It misses the coupling to neighbouring wires, which on `vmem` is mostly the membrane's met1 straps over its vss li1 stripes (15.8 fF of the 20.6 fF go to vss). `tests/after_signoff/test_wiring_study.py` holds both ratios between 0.45 and 1.0 after every sign-off, so a factor of 2 either way fails.
+
 ## `domlet size`
 
 `domlet size neuron --use sensor-hub` reads the use profile `designs/lif_neuron/uses/sensor-hub.toml` (supply, corners, input range, rate at 1 nA, the budgets of the plan and a few choices such as the starving current and the leak's reference), the characterisation summaries and tables under `data/char/`, and works through five steps. Each prints the budget it sizes for, what it reads and what it chooses. Where the tables lack a figure, it runs a short ngspice deck at each corner of the profile, one thread a run, in `build/size/<profile>/`.
@@ -200,7 +311,7 @@ The command also writes `designs/lif_neuron/sizing.json`, with the predicted swi
 | rate mismatch at 1 nA | 4.4% (the mirror alone) | 4.2% over 30 samples | 1.06 |
 | energy per spike at 1 kHz (pJ) | 3.79 | 5.49 | 0.69 |
 | quiescent current (nA) | 0.017 | 0.036 | 0.47 |
-| area (um^2) | 1036, of which 500 the wiring allotment | 536.5 for the five drawn parts (sign-off run at 774b9ef); the top cell is not drawn | |
+| area (um^2) | 698.4, the five parts and the top cell's wiring as drawn | 698.5, the top cell (sign-off run at c7d7f94) | 1.00 |
 
 The energy is 31% low: the crossing current does not stop at the switching point but goes on while the feedback and the reset act, and the buffers draw their own. The quiescent current is the off-current sum of the tables, 17 pA at tt. The sign-off keeps ngspice's default gmin, which adds about 9 pA of its 36 pA (the quiescent bench run alone with gmin at 1e-15 S reads 27 pA), and the junctions and devices that the sum leaves out make up the rest. `tests/test_size.py` holds the rate at 1 nA and the charge per spike to 30% of a run of the rate bench and of a ramp of the membrane from the predicted switching point, and the switching point to 1% of the quiescent bench's sweep. After the sign-off, `make check-signed` (in CI too) holds the same two figures to 30% of the sign-off's own `spec/values.csv`.
 
