@@ -35,7 +35,7 @@ Findings
        its layout the extracted neuron's quiescent current reads 0.008 nA
        to 0.98 nA, against 0.008 nA to 1.07 nA as drawn, while its rest
        margin grows from 20.1 pA to 60.6 pA at tt_hot (``signoff sim`` on a
-       patched copy of 1d3c0e4). The entry leak_l_halved_lvs catches the
+       patched copy of 2884f42). The entry leak_l_halved_lvs catches the
        patch.
    * - 2
      - serious
