@@ -1,13 +1,13 @@
 # CI time
 
-CI runs `.ci/run` on a clean clone: it installs the venv, builds every schematic netlist and the five parts' layouts and LEF from source (`make cells`), checks the spike generator's guard rings (`make check-guard`), runs the tests (`make test`), signs the neuron off with `signoff run signoff/lif_neuron.toml` and runs `make check-signed`. The figures below were measured at commit 13db30c, with the five parts drawn, the top cell at schematic level and eleven benches in the sign-off.
+CI runs `.ci/run` on a clean clone: it installs the venv, builds every schematic netlist and the layouts and LEF of the five parts and the top cell from source (`make cells`), checks the spike generator's guard rings (`make check-guard`), runs the tests (`make test`), signs the neuron off with `signoff run signoff/lif_neuron.toml` and runs `make check-signed`. The figures below were measured at commit 6297f44, with the neuron laid out whole and its benches on the extracted top cell with wire resistance.
 
 | what | command | wall time |
 |---|---|---|
-| one whole CI run on 8 cores | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) bash -c 'time bash .ci/run'` | 405.9 s, of which 378 s after the venv install (tests 64 s, spec 91 s, faults 217 s) |
-| the same CI run on two cores | as above, started under `taskset -c 0,1` | 736.3 s, of which 706 s after the venv install (tests 87 s, spec 369 s, faults 240 s) |
+| one whole CI run on 8 cores | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) bash -c 'time bash .ci/run'` | 1003.7 s, of which 974 s after the venv install (tests 53 s, spec 250 s, faults 665 s) |
+| the same CI run on two cores | as above, started under `taskset -c 0,1` | TWO_CORES |
 
-The sign-off made 1,256 ngspice runs, counted as the `run.sp` files under `build/signoff/lif_neuron/`: 656 in the spec check and 600 in the planted-fault check. The spec check's runs are:
+The sign-off made 1,261 ngspice runs, counted as the `run.sp` files under `build/signoff/lif_neuron/`: 656 in the spec check and 605 in the planted-fault check. The spec check's runs are:
 
 | bench | runs | why |
 |---|---|---|
@@ -23,8 +23,8 @@ The sign-off made 1,256 ngspice runs, counted as the `run.sp` files under `build
 | parts_reset | 7 | one a corner and the two crossings, on the extracted parts |
 | parts_spike_width | 7 | one a corner and the two crossings, on the extracted parts |
 
-The transfer runs are the longest of the spec check, seven transients in one ngspice process each. The fault check repeats the mirror's mismatch rows under two patches (150 and 300 runs) and the neuron's rate mismatch row under the sixteenth-area mirror (150 runs, 30 samples at each corner), runs `pytest` on three patched copies of the project, and runs `make check-guard` on the spike generator drawn without its rings.
+On the extracted top cell, with its 888 wire resistors, a run costs several times its schematic run. In the sign-off at c7d7f94 the quiescent runs took 36 s each, the transfer runs 97 s and the rate runs 5 s. Commit e1329ff bounded the largest time step by the bench (2 us for the rate and the energy, 10 us for the 50 ms at rest, an 8,000th of each transfer level), which cut the spec check from 366 s to 250 s on 8 cores. The fault check takes most of the time now. signoff runs each entry's samples one at a time, so the 150 rate runs of the sixteenth-area mirror on the extracted neuron run in a row, and that entry alone takes about ten minutes. The check also repeats the mirror's mismatch rows under two patches (150 and 300 operating points), runs the quiescent bench under the halved leak, runs `pytest` on three patched copies of the project, runs LVS under the halved leak, and runs `make check-guard` on the spike generator drawn without its rings.
 
 Every ngspice run in the benches and the tests sets `num_threads` to 1. Before it did, two of the test runs on two cores took each other's cores away, with two threads each, and a quiescent run that takes seven seconds on one thread had not finished after six minutes.
 
-Earlier figures: at commit b8d18e5, with the neuron at schematic level and nine benches, one whole CI run took 281.5 s on 8 cores and 541.3 s on two cores, with 1,002 ngspice runs. At commit 0017b10, with the three core cells alone, it took 102.7 s on 8 cores and 162.5 s on two cores, with 887 ngspice runs.
+Earlier figures: at commit 13db30c, with the five parts drawn and the top cell at schematic level, one whole CI run took 405.9 s on 8 cores and 736.3 s on two cores, with 1,256 ngspice runs. At commit b8d18e5, with the neuron at schematic level and nine benches, it took 281.5 s on 8 cores and 541.3 s on two cores, with 1,002 ngspice runs. At commit 0017b10, with the three core cells alone, it took 102.7 s on 8 cores and 162.5 s on two cores, with 887 ngspice runs.

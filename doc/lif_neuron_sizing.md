@@ -186,7 +186,7 @@ The top cell (`layout/lif_neuron.py`) places the five parts as their own generat
 | reset and refractory | 32.2 |
 | wiring and spacing between the parts | 162.0 |
 
-The membrane sits at the bottom with the leak beside it, the mirror spans both, and the spike generator and the reset stand on top. Every binding row and every row of our own is met on the extracted neuron at every corner. The table gives each row's figure on the schematic (`signoff sim signoff/lif_neuron.toml BENCH --schematic --corner tt,ss,ff,tt_cold,tt_hot`) and on the extracted top cell (`signoff run signoff/lif_neuron.toml`), both at commit c7d7f94. Commit e1329ff then coarsened the benches' largest time step, which moved single runs at tt on the extracted neuron by at most 0.3%.
+The membrane sits at the bottom with the leak beside it, the mirror spans both, and the spike generator and the reset stand on top. Every binding row and every row of our own is met on the extracted neuron at every corner. The table gives each row's figure on the schematic (`signoff sim signoff/lif_neuron.toml BENCH --schematic --corner tt,ss,ff,tt_cold,tt_hot`) and on the extracted top cell (`signoff run signoff/lif_neuron.toml`), both at commit c7d7f94. Commit e1329ff then coarsened the benches' largest time step, which moved single runs at tt on the extracted neuron by at most 0.3%. In the CI run at 6297f44 the rate mismatch over 30 samples reads 4.1% to 6.5% (7.2% at tt_cold before), and every other row moved by less than 1%.
 
 | row | unit | corner | schematic | extracted | extracted / schematic |
 |---|---|---|---|---|---|
