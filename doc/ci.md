@@ -5,7 +5,7 @@ CI runs `.ci/run` on a clean clone: it installs the venv, builds every schematic
 | what | command | wall time |
 |---|---|---|
 | one whole CI run on 8 cores | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) bash -c 'time bash .ci/run'` | 1003.7 s, of which 974 s after the venv install (tests 53 s, spec 250 s, faults 665 s) |
-| the same CI run on two cores | as above, started under `taskset -c 0,1` | TWO_CORES |
+| the same CI run on two cores | as above, started under `taskset -c 0,1` | 1716.2 s, of which 1688 s after the venv install (tests 72 s, spec 918 s, faults 688 s) |
 
 The sign-off made 1,261 ngspice runs, counted as the `run.sp` files under `build/signoff/lif_neuron/`: 656 in the spec check and 605 in the planted-fault check. The spec check's runs are:
 
