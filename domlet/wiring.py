@@ -1,32 +1,18 @@
-"""Wiring capacitance of a net: read from an extracted netlist, and worked out by hand from drawn wires."""
+"""Wiring capacitance of a net: read from an extracted netlist, and worked out from its drawn wires."""
 
 from pathlib import Path
 
 # aF per um^2 of wire and aF per um of its edge to the substrate, the defaultareacap and
-# defaultperimeter of each routing layer in the kit's Magic technology file
-TO_SUBSTRATE = {"li1": (36.99, 40.70), "met1": (25.78, 40.57), "met2": (17.5, 37.76)}
+# defaultperimeter of each layer in the kit's Magic technology file (poly over field, where it
+# is wiring rather than a gate)
+TO_SUBSTRATE = {"poly": (106.13, 55.27), "li1": (36.99, 40.70), "met1": (25.78, 40.57), "met2": (17.5, 37.76)}
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44), "li1": (67, 20),
+          "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20)}
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 
 
 class WiringError(ValueError):
     pass
-
-
-def wire_ff(layer, length_um, width_um):
-    """Capacitance of one straight wire to the substrate, in fF."""
-    if layer not in TO_SUBSTRATE:
-        raise WiringError(f"no capacitance per um for layer {layer!r}")
-    if not (length_um > 0 and width_um > 0):
-        raise WiringError(f"a {layer} wire of {length_um} x {width_um} um has no area")
-    area, edge = TO_SUBSTRATE[layer]
-    return (area * length_um * width_um + edge * 2 * (length_um + width_um)) / 1000
-
-
-def wires_ff(wires):
-    """Sum over (layer, length_um, width_um) wires, in fF."""
-    wires = list(wires)
-    if not wires:
-        raise WiringError("no wires to sum")
-    return sum(wire_ff(*wire) for wire in wires)
 
 
 def net_ff(netlist, net):
@@ -57,15 +43,6 @@ def net_ff(netlist, net):
     if not found:
         raise WiringError(f"{path}: no wiring capacitor on net {net}")
     return total * 1e15
-
-
-# poly over field as wiring, beside the routing layers
-POLY_TO_SUBSTRATE = (106.13, 55.27)
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44), "li1": (67, 20),
-          "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20)}
-
-
-LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 
 
 def drawn_net_ff(gds, cell, label):
@@ -114,11 +91,10 @@ def drawn_net_ff(gds, cell, label):
     if net is None:
         raise WiringError(f"the label {label!r} of {cell} stands on no {layer} shape")
 
-    constants = {"poly": (field_poly, POLY_TO_SUBSTRATE)}
-    constants.update({name: (drawn[name], TO_SUBSTRATE[name]) for name in TO_SUBSTRATE})
+    regions = {"poly": field_poly, "li1": drawn["li1"], "met1": drawn["met1"], "met2": drawn["met2"]}
+    dbu = layout.dbu
     found = {}
-    for name, (region, (area, edge)) in constants.items():
-        shapes = extractor.shapes_of_net(net, region, True).merged()
-        dbu = layout.dbu
+    for name, (area, edge) in TO_SUBSTRATE.items():
+        shapes = extractor.shapes_of_net(net, regions[name], True).merged()
         found[name] = (area * shapes.area() * dbu * dbu + edge * shapes.perimeter() * dbu) / 1000
     return found, sum(found.values())

@@ -8,10 +8,6 @@ from sky130 import rect
 CELL = "reset_refractory"
 
 
-def device(name, params):
-    return sky130.TEMPLATES["mos"].generate(name=name, params=params)
-
-
 def box(instance):
     return np.sort(instance.bbox, axis=0)
 
@@ -33,10 +29,11 @@ def draw(sizes_path):
     library, design = sky130.new_design(CELL)
     placement = sky130.placement_grid()
 
-    source = device("source", sizes["refractory_source"])
-    reset = device("reset", sizes["reset"])
-    setter = device("set", sizes["refractory_set"])
-    capacitor = device("capacitor", sizes["refractory_cap"])
+    mos = sky130.TEMPLATES["mos"]
+    source = mos.generate(name="source", params=sizes["refractory_source"])
+    reset = mos.generate(name="reset", params=sizes["reset"])
+    setter = mos.generate(name="set", params=sizes["refractory_set"])
+    capacitor = mos.generate(name="capacitor", params=sizes["refractory_cap"])
     pfet_capacitor = kinds["refractory_cap"] == "p"
     upper = [source, reset] + ([capacitor] if pfet_capacitor else [])
     lower = [setter] + ([] if pfet_capacitor else [capacitor])

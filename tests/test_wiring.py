@@ -4,21 +4,13 @@ import pytest
 from domlet import wiring
 
 
-def test_wire_against_the_constants_by_hand():
-    # 10 um of met1, 0.23 um wide: 25.78 aF/um^2 x 2.3 um^2 and 40.57 aF/um x 20.46 um of edge
-    assert wiring.wire_ff("met1", 10, 0.23) == pytest.approx((25.78 * 2.3 + 40.57 * 20.46) / 1000)
-    assert wiring.wires_ff([("met1", 10, 0.23), ("met1", 10, 0.23)]) == pytest.approx(2 * 0.88943, rel=1e-4)
+def wire_ff(area, edge, length_um, width_um):
+    """One straight wire to the substrate by hand, from the constants in aF."""
+    return (area * length_um * width_um + edge * 2 * (length_um + width_um)) / 1000
 
 
-@pytest.mark.parametrize("wire", [("poly2", 1, 1), ("met1", 0, 0.23), ("met2", 1, -0.26)])
-def test_wire_refuses_what_it_cannot_size(wire):
-    with pytest.raises(wiring.WiringError):
-        wiring.wire_ff(*wire)
-
-
-def test_no_wires_is_refused():
-    with pytest.raises(wiring.WiringError, match="no wires"):
-        wiring.wires_ff([])
+MET1 = (25.78, 40.57)
+MET2 = (17.5, 37.76)
 
 
 NETLIST = """* extracted
@@ -81,17 +73,17 @@ def drawn_cell(path, label="vmem", cut=False):
 def test_drawn_net_against_its_wires_by_hand(tmp_path):
     found, total = wiring.drawn_net_ff(drawn_cell(tmp_path / "top.gds"), "top", "vmem")
     # the met2 wire overlaps the met1 wire's end, so its whole outline counts on met2
-    assert found["met1"] == pytest.approx(wiring.wire_ff("met1", 10, 0.23))
-    assert found["met2"] == pytest.approx(wiring.wire_ff("met2", 5, 0.26))
+    assert found["met1"] == pytest.approx(wire_ff(*MET1, 10, 0.23))
+    assert found["met2"] == pytest.approx(wire_ff(*MET2, 5, 0.26))
     assert found["poly"] == 0 and found["li1"] == 0
-    assert total == pytest.approx(wiring.wire_ff("met1", 10, 0.23) + wiring.wire_ff("met2", 5, 0.26))
+    assert total == pytest.approx(wire_ff(*MET1, 10, 0.23) + wire_ff(*MET2, 5, 0.26))
 
 
 def test_drawn_net_stops_where_the_wire_is_cut(tmp_path):
     # the met2 wire starts 70 nm above the via, so only the met1 wire is the net
     found, _ = wiring.drawn_net_ff(drawn_cell(tmp_path / "top.gds", cut=True), "top", "vmem")
     assert found["met2"] == 0
-    assert found["met1"] == pytest.approx(wiring.wire_ff("met1", 10, 0.23))
+    assert found["met1"] == pytest.approx(wire_ff(*MET1, 10, 0.23))
 
 
 def test_drawn_net_refuses_a_missing_or_garbled_gds_and_a_missing_label(tmp_path):
