@@ -157,7 +157,7 @@ Both parts are drawn by laygo2 generators on our sky130 templates (`layout/spike
 
 The spike generator's pfets stand in a top row inside one closed n+ tap ring, drawn inside their n-well with 0.18 um of well around the tap and tied to `vdd` on met1. The nfets stand in a bottom row inside one closed p+ substrate ring tied to `vss`. Each inverter's nfet sits under its pfet. `make check-guard` (`layout/check_guard.py`, KLayout Python) reads the GDS and prints what it measured: both rings closed, 92 contacts each, 5 of 5 nfets and 4 of 4 pfets inside, a least enclosure of 0.270 um for both rings, 0.180 um of well around the n+ ring, each ring tied to its rail. The reset cell holds the refractory source, the reset and the pfet capacitor in one n-well with an n+ tap on `vdd`, over the set nfet with its p+ tap on `vss`.
 
-The first drawing of the spike generator carried 4.05 fF of wiring on the starved node `a`, 0.93 fF of it to `b`, and the spike on the extracted parts came out 30% wider than on the schematic at cold (267 ns and 302 ns at tt_cold against 203 ns and 228 ns, with the reset at 0.42 x 1.2 um, from `signoff sim signoff/lif_neuron.toml parts_spike_width` with and without `--schematic` at c5801f4). The reason is the way the spike ends. The second inverter trips while `a` is still near 0.5 V, so the feedback never latches hard, and at the end of the spike the input nfet discharges `a` with only tens of nA while the reset lifts `vmem` over the switching point. Every fF on `a` costs tens of ns there, and the coupling to `b` costs twice, because `b` swings the other way. Removing the spike generator's wiring capacitors from the extracted netlist of that run's tt_cold deck, and running it again in ngspice, brought the width back to 209 ns and 234 ns. We redrew the cell so that `a` runs on li1 lines at the gate heads and crosses between the rows only once, and `vmem` runs under the nfets. That cut `a` to 2.52 fF (0.20 fF to `b`, 0.29 fF to `vmem`) and the width at tt_cold to 239 ns and 269 ns (parts_spike_width on the extracted parts at c2d40e0). The slow and cold crossing still read 285 ns there, so the reset was shortened to 1.05 um (table above).
+The first drawing of the spike generator carried 4.05 fF of wiring on the starved node `a`, 0.93 fF of it to `b`, and the spike on the extracted parts came out 30% wider than on the schematic at cold (267 ns and 302 ns at tt_cold against 203 ns and 228 ns, with the reset at 0.42 x 1.2 um, from `signoff sim signoff/lif_neuron.toml parts_spike_width` on the first drawing, and the spike width bench on the schematic at e6e906d). The reason is the way the spike ends. The second inverter trips while `a` is still near 0.5 V, so the feedback never latches hard, and at the end of the spike the input nfet discharges `a` with only tens of nA while the reset lifts `vmem` over the switching point. Every fF on `a` costs tens of ns there, and the coupling to `b` costs twice, because `b` swings the other way. Removing the spike generator's wiring capacitors from the extracted netlist of that run's tt_cold deck, and running it again in ngspice, brought the width back to 209 ns and 234 ns. We redrew the cell so that `a` runs on li1 lines at the gate heads and crosses between the rows only once, and `vmem` runs under the nfets. That cut `a` to 2.52 fF (0.20 fF to `b`, 0.29 fF to `vmem`) and the width at tt_cold to 239 ns and 269 ns (parts_spike_width on the extracted parts at c2d40e0). The slow and cold crossing still read 285 ns there, so the reset was shortened to 1.05 um (table above).
 
 The post-layout check of the parts runs the spike width bench on the five parts wired as the top cell (parts_spike_width), on the extracted cells of the sign-off and on their schematics (`signoff sim signoff/lif_neuron.toml parts_spike_width --corner tt,ss,ff,tt_cold,tt_hot`, with and without `--schematic`, at commit 774b9ef). The switching point is the DC sweep of the switching_point bench on the spike generator alone, run the same way at the five corners and at ss and -40 C and ff and 85 C on the first drawing of the spike generator, whose sizes are those of today; a DC sweep does not see the wiring.
 
