@@ -90,7 +90,7 @@ check-guard: build/gds/spike_generator.gds
 
 # Regenerates the committed device tables, plots and summaries under data/char
 char:
-	$(PY) -m domlet.cli char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt
+	$(PY) -m domlet.cli char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,pfet_01v8,pfet_01v8_hvt
 
 # Regenerates the committed noise reports under data/noise: the nominal bench and both sweeps
 NOISE_DEVICES := pfet_01v8_lvt nfet_01v8_lvt
@@ -105,7 +105,7 @@ noise:
 	done
 
 # Regenerates the committed matching reports under data/match
-MATCH_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
+MATCH_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt pfet_01v8 pfet_01v8_hvt
 match:
 	@mkdir -p data/match
 	for device in $(MATCH_DEVICES); do \
