@@ -105,7 +105,7 @@ noise:
 	done
 
 # Regenerates the committed matching reports under data/match
-MATCH_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt pfet_01v8 pfet_01v8_hvt
+MATCH_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
 match:
 	@mkdir -p data/match
 	for device in $(MATCH_DEVICES); do \
