@@ -60,12 +60,13 @@ DEVICES = {
         lengths=(0.5, 1.0, 2.0), vgs_start=0.0,
         off_lengths=(0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0),
         mismatch="sw_mm_vth0_sky130_fd_pr__pfet_01v8"),
-    # The kit's ss card of the hvt pfet gives a negative pclm at W 0.42 um from L 7.99 um up,
-    # and ngspice stops on it, so the off-current list ends at L 6 um.
+    # The kit's ss cards of the hvt pfet give a negative pclm at W 0.42 um for L of 0.45 um
+    # to 0.6 um and from 7.99 um up, and ngspice stops on it. The off-current list leaves
+    # those lengths out.
     "pfet_01v8_hvt": Device(
         name="pfet_01v8_hvt", polarity="p",
         lengths=(0.5, 1.0, 2.0, 4.0), vgs_start=0.0,
-        off_lengths=(0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0),
+        off_lengths=(0.15, 0.25, 0.35, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0),
         mismatch="sw_mm_vth0_sky130_fd_pr__pfet_01v8_hvt"),
     # The native device's threshold lies near -0.2 V, so its sweep starts at -0.6 V to
     # reach weak inversion, and its bins end at L 0.908 um.
