@@ -123,20 +123,24 @@ def committed_off(name):
     return {(corner, width, length): current for corner, width, length, current in rows}
 
 
-@pytest.mark.parametrize("name", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def longest_off(name):
+    return max(kit.DEVICES[name].off_lengths)
+
+
+@pytest.mark.parametrize("name", ["nfet_01v8_lvt", "pfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt"])
 def test_cold_off_current_lies_under_the_default_gmin_floor(name):
     # with ngspice's default gmin a device held off across 1.2 V reads at least 1.2 pA
-    assert committed_off(name)[("tt_cold", 0.42, 8.0)] < 0.1e-12
+    assert committed_off(name)[("tt_cold", 0.42, longest_off(name))] < 0.1e-12
 
 
 @pytest.mark.parametrize("name", [
     pytest.param("nfet_01v8_lvt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
         "listed miss: the case expected more than 1 pA from the nfet of W 0.42 um, L 8 um at "
         "tt_hot; the kit gives 0.84 pA"))),
-    "pfet_01v8_lvt",
+    "pfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt",
 ])
 def test_hot_off_current_lies_above_a_picoamp(name):
-    assert committed_off(name)[("tt_hot", 0.42, 8.0)] > 1e-12
+    assert committed_off(name)[("tt_hot", 0.42, longest_off(name))] > 1e-12
 
 
 def test_slope_factor_from_the_peak_by_hand(tt_run):
@@ -282,6 +286,10 @@ def test_unknown_corner_is_refused(capsys, tmp_path):
     ("nfet_03v3_nvt", 0.909, "L 0.5 um to 0.908 um"),
     ("nfet_03v3_nvt", 0.499, "L 0.5 um to 0.908 um"),
     ("nfet_01v8_lvt", 20.3, "L 0.15 um to 20.2 um"),
+    ("pfet_01v8", 0.149, "L 0.15 um to 20.2 um"),
+    ("pfet_01v8", 20.3, "L 0.15 um to 20.2 um"),
+    ("pfet_01v8_hvt", 0.149, "L 0.15 um to 20.2 um"),
+    ("pfet_01v8_hvt", 20.3, "L 0.15 um to 20.2 um"),
 ])
 def test_size_outside_the_bins_is_refused(name, length, message, capsys, tmp_path):
     assert cli.main(["char", "--device", name, "--l", f"{length:g}", "--out", str(tmp_path)]) == 1
@@ -293,6 +301,7 @@ def test_size_outside_the_bins_is_refused(name, length, message, capsys, tmp_pat
 @pytest.mark.parametrize("name, width, length", [
     ("pfet_01v8_lvt", 5.0, 0.35), ("nfet_03v3_nvt", 5.0, 0.908), ("nfet_03v3_nvt", 5.0, 0.5),
     ("nfet_01v8_lvt", 0.42, 8.0), ("nfet_01v8_lvt", 5.0, 20.2),
+    ("pfet_01v8", 20.0, 0.5), ("pfet_01v8", 0.42, 0.15), ("pfet_01v8_hvt", 1.0, 4.0),
 ])
 def test_size_on_a_bin_edge_is_accepted(name, width, length):
     kit.check_size(name, width, length)

@@ -76,6 +76,17 @@ def test_dvt_from_a_known_delvto(tmp_path):
     assert found["dvt"] == pytest.approx(-0.005, abs=1e-4)
 
 
+# These pfets carry under a femtoamp at VGS 0, so their sweeps begin on ngspice's gmin floor
+@pytest.mark.parametrize("name", ["pfet_01v8", "pfet_01v8_hvt"])
+def test_dvt_from_a_known_delvto_on_a_standard_pfet(name, tmp_path):
+    device = kit.DEVICES[name]
+    load = f".include {kit.write_header('tt', tmp_path / 'models')}"
+    spice.run(match.pair_deck(device, [4.0], load, shifts={"b0": 0.005}), tmp_path, "pairs")
+    vgs, currents = match.read_pairs(tmp_path / "pairs.txt", device, [4.0])
+    found = match.pair_figures(device, [4.0], vgs, currents)[0]
+    assert abs(found["dvt"]) == pytest.approx(0.005, abs=1e-4)
+
+
 def test_threshold_by_hand():
     vgs = np.array([0.3, 0.4, 0.5])
     current = np.array([1e-9, 1e-8, 1e-6])
@@ -95,13 +106,17 @@ def test_beta_by_hand():
 
 # the kit comparison and the reference geometry
 
-def test_kit_pair_constant_is_sqrt2_times_the_device():
-    assert match.kit_pair_constant(kit.DEVICES["nfet_01v8_lvt"]) == pytest.approx(7.716e-3, rel=1e-3)
+@pytest.mark.parametrize("name, constant", [
+    ("nfet_01v8_lvt", 7.716e-3), ("pfet_01v8", 8.282e-3), ("pfet_01v8_hvt", 7.778e-3),
+])
+def test_kit_pair_constant_is_sqrt2_times_the_device(name, constant):
+    assert match.kit_pair_constant(kit.DEVICES[name]) == pytest.approx(constant, rel=1e-3)
 
 
 @pytest.mark.parametrize("name, area, size", [
     ("nfet_01v8_lvt", 4.0, (2.0, 2.0)), ("nfet_03v3_nvt", 1.0, (1.25, 0.8)),
     ("nfet_03v3_nvt", 16.0, (20.0, 0.8)), ("pfet_01v8_lvt", 16.0, (4.0, 4.0)),
+    ("pfet_01v8", 1.0, (1.0, 1.0)), ("pfet_01v8_hvt", 16.0, (4.0, 4.0)),
 ])
 def test_pair_geometry(name, area, size):
     assert match.geometry(kit.DEVICES[name], area) == pytest.approx(size)
