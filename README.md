@@ -29,7 +29,7 @@ The sky130A kit is read from `$PDK_ROOT`. Nothing of the kit is copied into the 
 
 ## Device characterisation
 
-`domlet char` measures the kit's transistors: gm/ID, ID/W, gm/gds and fT tables from a two-dimensional DC sweep, and off-current tables from -40 C to 85 C. `make char` regenerates the committed tables, plots and summaries under `data/char/` for nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, and `make bench-char` times the run against the same runs loaded through `.lib`. The tables are described in "Device characterisation".
+`domlet char` measures the kit's transistors: gm/ID, ID/W, gm/gds and fT tables from a two-dimensional DC sweep, and off-current tables from -40 C to 85 C. `make char` regenerates the committed tables, plots and summaries under `data/char/` for nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, pfet_01v8 and pfet_01v8_hvt (the synapse's two pfets hold ss and ff tables so far, because their matching runs at tt stop), and `make bench-char` times the run against the same runs loaded through `.lib`. The tables are described in "Device characterisation".
 
 `domlet noise` runs one device in a common-source stage with an ideal current load and reports its white level, flicker corner, low-frequency slope, integrated noise and the share of each noise generator, each beside its closed form, with `--sweep bias` and `--sweep size` for the two textbook rules. `make noise` regenerates the committed reports under `data/noise/`, described in "Single-device noise".
 

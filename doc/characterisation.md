@@ -1,10 +1,16 @@
 # Device characterisation
 
-`domlet char` measures the three transistors that the neuron is built from, so that sizing works from the kit's own curves and not from textbook constants. Every table, plot and summary under `data/char/` was made by `make char`, which runs
+`domlet char` measures the three transistors that the neuron is built from and the two pfets that the synapse adds, so that sizing works from the kit's own curves and not from textbook constants. The neuron's tables, plots and summaries under `data/char/` were made by `make char`, which then ran
 
     domlet char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt
 
-at commit 0edd202 on the sky130A kit of open_pdks 1.0.493. Each `summary.json` names that run (command, kit sections, kit file with its date and hash, commit) beside every figure it holds. The kit's files are all stamped 1970-01-01 by its installer, so the hash and the release identify the kit, not the date.
+at commit 0edd202 on the sky130A kit of open_pdks 1.0.493. Each `summary.json` names its run (command, kit sections, kit file with its date and hash, commit) beside every figure it holds. The kit's files are all stamped 1970-01-01 by its installer, so the hash and the release identify the kit, not the date.
+
+The synapse's pfet_01v8 and pfet_01v8_hvt were run on the same kit at commit 310b351 with
+
+    domlet char --device pfet_01v8,pfet_01v8_hvt --corners ss,ff --jobs 2
+
+so their folders hold the ss and ff tables and the off-current at all five corners, but no tt tables, noise points or matching section yet. The same command without `--corners`, and `make char`, which now names all five devices, stop at the matching runs at tt with "the drain current does not rise at every step of the gate sweep". At VGS = 0 these two devices carry less than ngspice's gmin floor (0.11 pA at the pair's VDS of 0.1 V), so the current is flat over the first steps of the pair's gate sweep, and `domlet match` refuses such a sweep. "Pair matching" has more on it.
 
 ## What is run
 
@@ -15,8 +21,10 @@ For each device, corner and L, one ngspice process sweeps a device of W = 5 um o
 | nfet_01v8_lvt | 0.5, 1, 2 | 0 V to 1.2 V | |
 | pfet_01v8_lvt | 0.5, 1, 2 | 0 V to 1.2 V | |
 | nfet_03v3_nvt | 0.5, 0.7, 0.9 | -0.6 V to 1.2 V | its bins end at L 0.908 um, and its threshold lies below 0 V at L 0.5 um |
+| pfet_01v8 | 0.5, 1, 2 | 0 V to 1.2 V | the synapse's output device is W 20 um, L 0.5 um |
+| pfet_01v8_hvt | 0.5, 1, 2, 4 | 0 V to 1.2 V | the synapse's time-constant device is W 1 um, L 4 um |
 
-A second run per device and corner holds devices of W 0.42 um and 5 um off (VGS = 0, VDS = 1.2 V) over a list of L from the device's shortest bin to 8 um, and reads the drain current. Sweeps run at tt, ss and ff at 27 C, and the off-current runs also at tt at -40 C (tt_cold) and 85 C (tt_hot).
+A second run per device and corner holds devices of W 0.42 um and 5 um off (VGS = 0, VDS = 1.2 V) over a list of L from the device's shortest bin to 8 um, and reads the drain current. The list of pfet_01v8 goes on to 16 um. That of pfet_01v8_hvt ends at 6 um and leaves out 0.5 um, because the kit's ss cards of that device give a negative pclm at W 0.42 um for L 0.5 um and for L 8 um and longer, and ngspice stops on them. Sweeps run at tt, ss and ff at 27 C, and the off-current runs also at tt at -40 C (tt_cold) and 85 C (tt_hot).
 
 At tt, each table is then used to set up three noise runs per L, at the currents where gm/ID is 25, 15 and 8, with the common-source bench of "Single-device noise". They give the effective gamma, K_vg and the flicker exponent e that sizing and the noise report use. In all, the three devices take 69 runs.
 
@@ -54,6 +62,10 @@ At gm/ID = 25 an L 2 um pfet carries 0.13 nA per um of width, so a 1 nA device w
 | pfet_01v8_lvt | ff | 1 | 0.350 | 1.45 | 1.26e-7 | 52 | 1.1e8 |
 | nfet_03v3_nvt | tt | 0.5 | -0.188 | 1.53 | 3.17e-6 | 9 | 1.2e10 |
 | nfet_03v3_nvt | tt | 0.9 | 0.036 | 1.14 | 1.53e-6 | 19 | 2.8e9 |
+| pfet_01v8 | ss | 0.5 | 0.997 | 1.27 | 5.13e-7 | 119 | 5.4e8 |
+| pfet_01v8 | ff | 0.5 | 0.969 | 1.27 | 5.41e-7 | 108 | 5.6e8 |
+| pfet_01v8_hvt | ss | 4 | 1.115 | 1.21 | 6.67e-8 | 1085 | 8.3e6 |
+| pfet_01v8_hvt | ff | 4 | 1.075 | 1.21 | 6.97e-8 | 1077 | 8.6e6 |
 
 The greatest gm/ID sits at the first point of the sweep for every device and corner, so n is read from the flat weak-inversion end of the curve. The nfet's n of 1.27 at L 1 um is close to the 1.3 that "First-cut sizing of the neuron" assumed.
 
@@ -62,6 +74,12 @@ The greatest gm/ID sits at the first point of the sweep for every device and cor
 The native device needs care. Its two L bins behave like two different devices: at L 0.5 um the threshold is -0.19 V at tt and -0.23 V at ff, while the 0.6 um to 0.908 um bin puts it near +0.04 V with n = 1.14. At L 0.5 um and ff its gm/ID never reaches 25 within the sweep, which is why the sweep starts at -0.6 V. From 0 V it would have started at a gm/ID near 8.
 
 ![nfet_03v3_nvt at tt](../data/char/nfet_03v3_nvt/tt.png)
+
+The rows of the two synapse pfets are at the synapse's lengths, and their tt rows are still to come. Both have a threshold near 1 V, so within the sweep their gm/ID never falls to 8 at L 1 um and longer, and their curves show a kink near gm/ID 18 that the kit's model gives. The hvt device of L 4 um has 19.3 fF of gate per um of width at gm/ID 15 and 9.6 fF at gm/ID 25.
+
+The synapse's time constant is C UT / (kappa I_tau), where kappa = 1/n of its output device, a pfet_01v8 of L 0.5 um. At that length n is 1.266 at ss and 1.269 at ff (kappa 0.790 and 0.788), both read at VGS = 0. So far the corners barely move it. The tt figure comes with the tt run, and tt_cold and tt_hot have no sweep at all, because the sweeps run at 27 C only.
+
+![pfet_01v8 at ff](../data/char/pfet_01v8/ff.png)
 
 ## Off-current
 
@@ -82,6 +100,18 @@ The L 0.35 um and L 1 um figures at tt and ff agree with the single-device runs 
 
 The nfet_01v8_lvt leaks far less. At W 0.42 um its worst corner is tt_hot, with 4.3 pA at L 1 um and 0.84 pA at L 8 um. The native device is on at VGS = 0 (0.46 uA at L 0.9 um and ff), so its "off-current" is its zero-bias current.
 
+The synapse's pfet_01v8 and pfet_01v8_hvt leak less again. At W 0.42 um, for the lengths that the synapse uses:
+
+| device | L (um) | ff | tt_hot |
+|---|---|---|---|
+| pfet_01v8 | 0.15 | 81.9 pA | 299 pA |
+| pfet_01v8 | 0.5 | 12.7 fA | 49.0 fA |
+| pfet_01v8_hvt | 4 | 13.3 fA | 14.2 fA |
+
+Only the shortest pfet_01v8 leaks in picoamps. From L 2 um on, both devices read 11 fA to 28 fA at every corner, at W 5 um as at W 0.42 um, and tt_cold reads within 1 fA of tt_hot. That is a floor of the simulation that does not follow the temperature, not a leakage that the table resolves, so a figure near it should be taken as an upper bound. The pfet_01v8_lvt of the same size leaks 1.47 nA at L 0.5 um and tt_hot, against 49.0 fA here.
+
+![pfet_01v8 off-current](../data/char/pfet_01v8/offcurrent.png)
+
 ## Checks
 
 `tests/test_char.py` holds the characterisation to a second calculation at one point each:
@@ -97,5 +127,7 @@ The nfet_01v8_lvt leaks far less. At W 0.42 um its worst corner is tt_hot, with 
 | section header | a `.lib` load, one bias per device | 0.1% |
 
 The same ID/W check at VGS 0.5 V is a listed miss. There, near threshold, the bin's width terms still move VT, and W 6 um carries 1.02% less per um than W 5 um.
+
+Two of these tests fail for pfet_01v8 and pfet_01v8_hvt. The section header agrees with the `.lib` load for both, but at the test's bias (VGS 0.6 V, L 1 um, W 5 um) they carry 0.11 nA and 7.1 pA, under the 1 nA that the test asks for to be sure the device conducts. The off-current test at tt_hot asks for more than 1 pA at W 0.42 um and the longest L in the list, where these devices read 12.5 fA (L 16 um) and 13.3 fA (L 6 um).
 
 How long the characterisation takes, against the same runs loaded through `.lib`, is in "Characterisation time".
