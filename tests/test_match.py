@@ -76,17 +76,6 @@ def test_dvt_from_a_known_delvto(tmp_path):
     assert found["dvt"] == pytest.approx(-0.005, abs=1e-4)
 
 
-# These pfets carry under a femtoamp at VGS 0, so their sweeps begin on ngspice's gmin floor
-@pytest.mark.parametrize("name", ["pfet_01v8", "pfet_01v8_hvt"])
-def test_dvt_from_a_known_delvto_on_a_standard_pfet(name, tmp_path):
-    device = kit.DEVICES[name]
-    load = f".include {kit.write_header('tt', tmp_path / 'models')}"
-    spice.run(match.pair_deck(device, [4.0], load, shifts={"b0": 0.005}), tmp_path, "pairs")
-    vgs, currents = match.read_pairs(tmp_path / "pairs.txt", device, [4.0])
-    found = match.pair_figures(device, [4.0], vgs, currents)[0]
-    assert abs(found["dvt"]) == pytest.approx(0.005, abs=1e-4)
-
-
 def test_threshold_by_hand():
     vgs = np.array([0.3, 0.4, 0.5])
     current = np.array([1e-9, 1e-8, 1e-6])

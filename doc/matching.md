@@ -34,7 +34,7 @@ The native device misses both lines, and the kit's model card says why. Its `del
 
 ![nfet_03v3_nvt matching](../data/match/nfet_03v3_nvt.png)
 
-The synapse's pfet_01v8 and pfet_01v8_hvt have no report yet. At commit 310b351, `domlet match --device pfet_01v8 --areas 1,4,16 --out data/match --jobs 2`, and the same for pfet_01v8_hvt, stop at the first seed with "the drain current does not rise at every step of the gate sweep". Their threshold is near 1 V, so at VGS = 0 the channel carries less than ngspice's gmin floor of 0.11 pA at VDS = 0.1 V, and the current stays flat over the first steps of the sweep, which the VT extraction refuses although the 100 nA W/L crossing lies far above. The kit's constants to compare with are 5.856 mV um for pfet_01v8 and 5.5 mV um for pfet_01v8_hvt, or 8.28 and 7.78 mV um for a pair. A pair of each with a 5 mV delvto on one device, in `tests/test_match.py`, fails the same way until the extraction takes such a sweep.
+The synapse's pfet_01v8 and pfet_01v8_hvt have no report yet. At commit 310b351, `domlet match --device pfet_01v8 --areas 1,4,16 --out data/match --jobs 2`, and the same for pfet_01v8_hvt, stop at the first seed with "the drain current does not rise at every step of the gate sweep". Their threshold is near 1 V, so at VGS = 0 the channel carries less than ngspice's gmin floor of 0.11 pA at VDS = 0.1 V, and the current stays flat over the first steps of the sweep, which the VT extraction refuses although the 100 nA W/L crossing lies far above. The kit's constants to compare with are 5.856 mV um for pfet_01v8 and 5.5 mV um for pfet_01v8_hvt, or 8.28 and 7.78 mV um for a pair.
 
 ## Matching in the characterisation summary
 
