@@ -17,6 +17,8 @@ VDD = 1.2
 VDS = 0.1
 # VT is the gate voltage where ID = 100 nA W/L at VDS = 0.1 V
 CONSTANT_CURRENT = 100e-9
+# the sweep must rise at every step from this share of that current up
+FLOOR_SHARE = 1e-3
 GATE_STEP = 0.001
 # beta from the slope of ID between these gate voltages, in the linear region
 BETA_GATES = (1.0, 1.2)
@@ -100,12 +102,23 @@ def read_pairs(path, device, areas):
 
 
 def threshold(vgs, current, target):
-    """Gate voltage where the current reaches target, by log interpolation."""
-    if np.any(np.diff(current) <= 0):
+    """Gate voltage where the current reaches target, by log interpolation.
+
+    A standard-threshold pfet carries less than the simulator resolves over the first few
+    hundred millivolts of the sweep, where its current is flat, so only the part of the
+    sweep above FLOOR_SHARE of the target has to rise at every step.
+    """
+    floor = np.nonzero(current <= target * FLOOR_SHARE)[0]
+    start = int(floor[-1]) + 1 if floor.size else 0
+    rising = current[start:]
+    if rising.size < 2 or np.any(np.diff(rising) <= 0):
         raise MatchError("the drain current does not rise at every step of the gate sweep")
     if not current[0] < target < current[-1]:
         raise MatchError(f"the drain current never crosses {target:.3g} A in the gate sweep")
-    return float(np.interp(math.log(target), np.log(current), vgs))
+    if rising[0] >= target:
+        raise MatchError(f"the drain current jumps from under {target * FLOOR_SHARE:.3g} A to "
+                         f"{rising[0]:.3g} A in one step, past {target:.3g} A")
+    return float(np.interp(math.log(target), np.log(rising), vgs[start:]))
 
 
 def beta(vgs, current):

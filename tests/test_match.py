@@ -86,6 +86,24 @@ def test_threshold_by_hand():
         match.threshold(vgs, current[::-1], 1e-7)
 
 
+def test_threshold_over_a_flat_floor():
+    # a high-threshold pfet sits on the simulator's floor at the start of the sweep
+    vgs = np.array([0.0, 0.1, 0.2, 0.3, 0.4, 0.5])
+    current = np.array([1e-15, 1e-15, 1e-15, 1e-9, 1e-8, 1e-6])
+    assert match.threshold(vgs, current, 1e-7) == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("current, message", [
+    ([1e-15, 1e-15, 1e-9, 2e-10, 1e-8, 1e-6], "does not rise"),
+    ([1e-15, 1e-15, 1e-15, 1e-15, 2e-7, 1e-6], "jumps"),
+    ([1e-15, 1e-15, 1e-15, 1e-15, 1e-15, 1e-15], "does not rise"),
+])
+def test_threshold_refuses_a_sweep_that_stalls_or_jumps_above_the_floor(current, message):
+    vgs = np.array([0.0, 0.1, 0.2, 0.3, 0.4, 0.5])
+    with pytest.raises(match.MatchError, match=message):
+        match.threshold(vgs, np.array(current), 1e-7)
+
+
 def test_beta_by_hand():
     vgs = np.array([0.9, 1.0, 1.1, 1.2])
     # ID = beta (VGS - VT - VDS/2) VDS with beta = 2 mA/V^2
