@@ -137,7 +137,13 @@ def test_cold_off_current_lies_under_the_default_gmin_floor(name):
     pytest.param("nfet_01v8_lvt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
         "listed miss: the case expected more than 1 pA from the nfet of W 0.42 um, L 8 um at "
         "tt_hot; the kit gives 0.84 pA"))),
-    "pfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt",
+    "pfet_01v8_lvt",
+    pytest.param("pfet_01v8", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "listed miss: the case expected more than 1 pA from pfet_01v8 of W 0.42 um, L 16 um at "
+        "tt_hot; the kit gives 12.5 fA"))),
+    pytest.param("pfet_01v8_hvt", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "listed miss: the case expected more than 1 pA from pfet_01v8_hvt of W 0.42 um, L 6 um at "
+        "tt_hot; the kit gives 13.3 fA"))),
 ])
 def test_hot_off_current_lies_above_a_picoamp(name):
     assert committed_off(name)[("tt_hot", 0.42, longest_off(name))] > 1e-12
@@ -145,6 +151,15 @@ def test_hot_off_current_lies_above_a_picoamp(name):
 
 def test_slope_factor_from_the_peak_by_hand(tt_run):
     entry = tt_run["summary"]["char"]["corners"]["tt"]["1"]
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    assert entry["n"] == pytest.approx(1.0 / (entry["gm_id_max"] * thermal), rel=1e-6)
+    assert 1.0 < entry["n"] < 2.0
+
+
+@pytest.mark.parametrize("name, length", [("pfet_01v8", "0.5"), ("pfet_01v8_hvt", "4")])
+def test_committed_slope_factor_from_the_peak_by_hand(name, length):
+    summary = json.loads((char.DATA / name / "summary.json").read_text())
+    entry = summary["char"]["corners"]["tt"][length]
     thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
     assert entry["n"] == pytest.approx(1.0 / (entry["gm_id_max"] * thermal), rel=1e-6)
     assert 1.0 < entry["n"] < 2.0
@@ -183,21 +198,43 @@ def test_summary_holds_noise_points(tt_run):
 
 # the trimmed model load against the kit's .lib load
 
-@pytest.mark.parametrize("name", sorted(kit.DEVICES))
-def test_section_header_matches_lib_load(name, tmp_path):
-    device = kit.DEVICES[name]
-    length = device.lengths[1]
+def header_and_lib_currents(device, vgs, folder):
     current = instance_vector(device, "id")
-    loads = {"header": f".include {kit.write_header('tt', tmp_path / 'models')}",
+    loads = {"header": f".include {kit.write_header('tt', folder / 'models')}",
              "lib": kit.library_line("tt")}
     with ThreadPoolExecutor(2) as pool:
         outputs = dict(zip(loads, pool.map(
-            lambda item: spice.run(op_deck(device, item[1], 5.0, length, 0.6, 0.6, [current]),
-                                   tmp_path / item[0]),
+            lambda item: spice.run(op_deck(device, item[1], 5.0, device.lengths[1], vgs, 0.6, [current]),
+                                   folder / item[0]),
             loads.items())))
-    header, lib = (spice.read_prints(outputs[key], [current])[current] for key in ("header", "lib"))
+    return tuple(spice.read_prints(outputs[key], [current])[current] for key in ("header", "lib"))
+
+
+# drain current at VGS 0.6 V, W 5 um, L 1 um and tt, from the committed tables
+UNDER_A_NANOAMP = {"pfet_01v8": "0.11 nA", "pfet_01v8_hvt": "7.1 pA"}
+
+
+def header_case(name):
+    if name not in UNDER_A_NANOAMP:
+        return name
+    return pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        f"listed miss: {name} of W 5 um, L 1 um carries {UNDER_A_NANOAMP[name]} at VGS 0.6 V and tt, "
+        "under the case's 1 nA floor")))
+
+
+@pytest.mark.parametrize("name", [header_case(name) for name in sorted(kit.DEVICES)])
+def test_section_header_matches_lib_load(name, tmp_path):
+    header, lib = header_and_lib_currents(kit.DEVICES[name], 0.6, tmp_path)
     assert header == pytest.approx(lib, rel=1e-3)
     assert abs(header) > 1e-9
+
+
+# these two pfets turn on near 1 V, so their header is also compared at VGS 1.1 V
+@pytest.mark.parametrize("name", ["pfet_01v8", "pfet_01v8_hvt"])
+def test_section_header_matches_lib_load_in_conduction(name, tmp_path):
+    header, lib = header_and_lib_currents(kit.DEVICES[name], 1.1, tmp_path)
+    assert header == pytest.approx(lib, rel=1e-3)
+    assert abs(header) > 1e-7
 
 
 def test_section_header_written_by_many_threads(tmp_path):
