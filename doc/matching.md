@@ -4,7 +4,7 @@
 
 ## The bench
 
-Each run loads the kit's `tt_mm` section, in which every device draws its own threshold shift, with a fixed seed. The run holds one pair per area, each device on its own drain source at VDS = 0.1 V and all gates on one sweep in 1 mV steps. The lvt devices are square (W = L = sqrt(area)). The native device keeps L at 0.8 um, inside its bins, and takes W of 1.25, 5 and 20 um for 1, 4 and 16 um^2.
+Each run loads the kit's `tt_mm` section, in which every device draws its own threshold shift, with a fixed seed. The run holds one pair per area, each device on its own drain source at VDS = 0.1 V and all gates on one sweep in 1 mV steps. Every device but the native one is square (W = L = sqrt(area)). The native device keeps L at 0.8 um, inside its bins, and takes W of 1.25, 5 and 20 um for 1, 4 and 16 um^2.
 
 | quantity | how it is read |
 |---|---|
@@ -18,13 +18,23 @@ The kit's constant is read by name from `models_global.spice`. It is given per d
 
 ## Results
 
-    make match    (domlet match --device DEVICE --areas 1,4,16, at commit b17ab29)
+The neuron's three devices were run by `make match` at commit b17ab29, which runs
+
+    domlet match --device DEVICE --areas 1,4,16
+
+for each of them. The synapse's two pfets are not in `make match`. Their reports were made in a clean clone of commit 23208cc with
+
+    domlet match --device pfet_01v8 --areas 1,4,16 --out data/match --jobs 4
+
+and the same command for pfet_01v8_hvt.
 
 | device | sigma(dVT) at 1 / 4 / 16 um^2 (mV) | A_VT (mV um) | 95% interval | kit, sqrt(2) x constant | slope (interval) | A_beta bound (%um) |
 |---|---|---|---|---|---|---|
 | nfet_01v8_lvt | 8.34 / 3.49 / 1.64 | 7.15 | 6.34 to 8.20 | 7.72, inside | -0.586 (-0.699 to -0.473), met | 0.16 |
 | pfet_01v8_lvt | 15.06 / 6.28 / 3.91 | 14.15 | 12.55 to 16.23 | 15.40, inside | -0.486 (-0.600 to -0.373), met | 0.30 |
 | nfet_03v3_nvt | 15.56 / 6.13 / 2.80 | 12.54 | 11.12 to 14.38 | 8.49, outside | -0.618 (-0.731 to -0.505), miss | 0.31 |
+| pfet_01v8 | 8.66 / 4.62 / 2.18 | 8.86 | 7.85 to 10.16 | 8.28, inside | -0.497 (-0.611 to -0.384), met | 3.91 |
+| pfet_01v8_hvt | 7.75 / 3.61 / 1.76 | 7.31 | 6.48 to 8.38 | 7.78, inside | -0.535 (-0.649 to -0.422), met | 6.35 |
 
 ![nfet_01v8_lvt matching](../data/match/nfet_01v8_lvt.png)
 
@@ -34,19 +44,27 @@ The native device misses both lines, and the kit's model card says why. Its `del
 
 ![nfet_03v3_nvt matching](../data/match/nfet_03v3_nvt.png)
 
-The synapse's pfet_01v8 and pfet_01v8_hvt have no report yet. At commit 310b351, `domlet match --device pfet_01v8 --areas 1,4,16 --out data/match --jobs 2`, and the same for pfet_01v8_hvt, stop at the first seed with "the drain current does not rise at every step of the gate sweep". Their threshold is near 1 V, so at VGS = 0 the channel carries less than ngspice's gmin floor of 0.11 pA at VDS = 0.1 V, and the current stays flat over the first steps of the sweep, which the VT extraction refuses although the 100 nA W/L crossing lies far above. The kit's constants to compare with are 5.856 mV um for pfet_01v8 and 5.5 mV um for pfet_01v8_hvt, or 8.28 and 7.78 mV um for a pair.
+The synapse's two pfets follow their kit constants and the square-root law too. pfet_01v8 reads A_VT 8.86 mV um against sqrt(2) x 5.856 = 8.28 mV um, and pfet_01v8_hvt reads 7.31 mV um against sqrt(2) x 5.5 = 7.78 mV um, both inside their intervals, and both slopes hold -0.5. Their mean dVT is within 1.2 standard errors of zero at every area.
+
+Their threshold lies near 1 V, so over the first few hundred millivolts of the gate sweep the current sits flat on ngspice's floor. The VT extraction asks only the part of the sweep above a thousandth of the 100 nA W/L current to rise at every step, which lets these sweeps through (commit 23208cc). Before that change `domlet match` refused them with "the drain current does not rise at every step of the gate sweep".
+
+Their A_beta bounds of 3.91 %um and 6.35 %um are no current-factor figure. The beta points at 1.0 V and 1.2 V lie in strong inversion for the neuron's devices, but for these two they lie at the edge of conduction. In the tt tables of L 2 um at VDS = 0.1 V, gm/ID is 17 at 1.0 V and 7.5 at 1.2 V for pfet_01v8, and 18 and 11 for pfet_01v8_hvt, against 2.8 and 2.0 for pfet_01v8_lvt. Both points sit where the current still depends strongly on VT, so the two-point beta measures threshold mismatch near threshold. The kit models no current-factor mismatch for these devices either, because their cards draw only a `delvto`, so the bound should not be used to size them.
+
+![pfet_01v8 matching](../data/match/pfet_01v8.png)
 
 ## Matching in the characterisation summary
 
-`domlet char` runs the same 40 seeds on a single pair at each device's reference area of 4 um^2 (2 x 2 um, and 5 x 0.8 um for the native device) and stores A_VT with its interval and the A_beta bound in the `match` section of `summary.json` (`make char` at 0edd202):
+`domlet char` runs the same 40 seeds on a single pair at each device's reference area of 4 um^2 (2 x 2 um, and 5 x 0.8 um for the native device) and stores A_VT with its interval and the A_beta bound in the `match` section of `summary.json`. The neuron's three devices come from `make char` at 0edd202, and the synapse's two pfets from `domlet char --device pfet_01v8,pfet_01v8_hvt --jobs 4` at 23208cc:
 
 | device | A_VT (mV um) | 95% interval | A_beta bound (%um) |
 |---|---|---|---|
 | nfet_01v8_lvt | 8.39 | 6.87 to 10.77 | 0.19 |
 | pfet_01v8_lvt | 15.08 | 12.36 to 19.37 | 0.37 |
 | nfet_03v3_nvt | 13.51 | 11.07 to 17.34 | 0.37 |
+| pfet_01v8 | 8.67 | 7.11 to 11.14 | 5.60 |
+| pfet_01v8_hvt | 7.73 | 6.33 to 9.92 | 8.21 |
 
-These differ from the 4 um^2 row of the match report although the seeds are the same, because ngspice hands out the random draws in the order of the devices in the deck, and the two decks hold different devices. Each is a sample of 40, with an interval of about -18% to +28% on one area.
+These differ from the 4 um^2 row of the match report although the seeds are the same, because ngspice hands out the random draws in the order of the devices in the deck, and the two decks hold different devices. Each is a sample of 40, with an interval of about -18% to +28% on one area. The kit's pair constant lies inside the interval for both pfets, and their A_beta bounds carry the same caveat as in the match reports.
 
 ## Checks
 
