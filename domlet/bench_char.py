@@ -12,6 +12,9 @@ import time
 from domlet import char, kit
 
 DEVICES = ",".join(kit.DEVICES)
+# tt, ss and ff sweeps, the default corners of domlet char, and one off-current plot a device
+TABLES = 3 * sum(len(device.lengths) for device in kit.DEVICES.values())
+PLOTS = 4 * len(kit.DEVICES)
 REPEATS = 3
 TARGET = kit.ROOT / "doc" / "performance.md"
 SIZING_HEADING = "## Sizing time"
@@ -71,10 +74,10 @@ Each section of the kit is loaded from a header of its `.param` and `.include` l
 
 | what | command | headers | `.lib` load | ratio |
 |---|---|---|---|---|
-| whole characterisation, three devices: sweeps at tt, ss and ff, off-current at five corners, noise points and matching at tt | `{command}` | {results[('whole', 'headers')]:.2f} s | {results[('whole', 'lib')]:.2f} s | {ratio['whole']:.1f} |
+| whole characterisation, {len(kit.DEVICES)} devices: sweeps at tt, ss and ff, off-current at five corners, noise points and matching at tt | `{command}` | {results[('whole', 'headers')]:.2f} s | {results[('whole', 'lib')]:.2f} s | {ratio['whole']:.1f} |
 | one sweep deck, nfet_01v8_lvt L 1 um at tt, ngspice alone | `ngspice -b sweep.sp` | {results[('single', 'headers')]:.2f} s | {results[('single', 'lib')]:.2f} s | {ratio['single']:.1f} |
 
-The whole characterisation {verdict} the goal of a tenfold speed-up. A single run shows where the time goes. Through `.lib` it spends nearly all of its time loading the models, and the header cuts that by the ratio in the second row. The whole command also writes 27 tables and draws 12 plots, about 2 s of work on 8 cores that is the same in both modes, so its ratio stays under that of a single run.
+The whole characterisation {verdict} the goal of a tenfold speed-up. A single run shows where the time goes. Through `.lib` it spends nearly all of its time loading the models, and the header cuts that by the ratio in the second row. The whole command also writes {TABLES} tables and draws {PLOTS} plots, work that is the same in both modes, so its ratio stays under that of a single run.
 
 Three changes to the plotting were tried while the command still ran only its 42 sweep and off-current runs, each timed by one run of the whole command with `/usr/bin/time` on 8 cores. That command missed the goal at 6.9 times (`make bench-char` at 8c3128f), which the noise and matching runs added since then have lifted, since each of them is dominated by its model load too. Dropping matplotlib's constrained layout took the command from 11.6 s to 7.5 s. Drawing the plots in forked processes after the runs took it to between 3.3 s and 4.3 s, and that is what is built. Drawing each device's plots while the other devices' runs went on took 3.7 s, no better, because the plots and the runs then share the cores, so it was not kept.
 """ + kept)
