@@ -33,8 +33,9 @@ Vctl ctl 0 dc 1
 .csparam top={vdd}
 
 * The default gmin of 1 pS passes 1.2 pA at 1.2 V, as much as the off-currents that the net
-* current is made of, so it is set a thousand times lower.
-.option gmin=1e-15
+* current is made of, so it is set a thousand times lower. abstol goes down with it, because at
+* its default of 1 pA the operating point stopped up to 0.2 pA off.
+.option gmin=1e-15 abstol=1e-15
 
 .control
 set num_threads=1
