@@ -284,6 +284,37 @@ The wiring capacitance of `vmem` and of the starved node is read from the extrac
 
 The hand figure counts each wire to the substrate only. It misses the coupling to neighbouring wires, which on `vmem` is mostly the membrane's met1 straps over its vss li1 stripes (15.8 fF of the 20.6 fF go to vss). `tests/after_signoff/test_wiring_study.py` holds both ratios between 0.45 and 1.0 after every sign-off, so a factor of 2 either way fails.
 
+## Rest margin over mismatch
+
+With no input `vmem` rests at `vdd`, and the leak must hold it there against every current that pulls it down. We measure that margin as the net current that the cell drives up into `vmem` held 100 mV above the switching point. The row quiescent_net_current_mc holds it to at least 5 pA in every one of 30 mismatch samples at tt, on the extracted top cell. Its bench, rest_margin, is the DC part of the quiescent bench on its own: the sweep of the held `vmem` that finds the first inverter's switching point, and the operating point 100 mV above it, with the same cell, load and bias branches and no transient.
+
+The row replaced quiescent_spike_count_mc, which ran the quiescent bench's 50 ms transient in each of the 30 samples and counted the spikes. A count over 50 ms sees only a sample that falls the 100 mV to the switching point within that time, so it passes a sample that nets a little current down and fires later. Its 30 runs were also the largest single cost of the neuron's sign-off. The nominal rows on the quiescent bench (spike count, rise, net current of at least 20 pA, supply current) stay at the five corners.
+
+The rest_margin bench differs from the quiescent bench in two ways. It sets gmin and abstol to 1e-15, because ngspice's defaults (1 pS and 1 pA) are as large as the off-currents that make up the net current. With both left at their defaults, as in the quiescent bench, it reads exactly the quiescent bench's net current in all 31 runs at tt (the run folders of `signoff sim signoff/lif_neuron.toml rest_margin --corner tt --samples 30` at commit 23208cc, where the bench set gmin alone, run again in ngspice with that option line taken out). It also finds the switching point with a 10 mV sweep and then reads it with a 1 mV sweep over 20 mV around it, on the quiescent bench's own grid, so each run solves 142 points instead of 1201.
+
+The figures below come from `signoff sim signoff/lif_neuron.toml rest_margin --corner tt --samples 30`, the same with `--samples 0` for the nominal run, and `signoff sim signoff/lif_neuron.toml rest_margin --corner ff --at temp=85 --samples 30`, all at commit fd1b2f1. The quiescent bench's column is `signoff sim signoff/lif_neuron.toml quiescent --corner tt --samples 30` at commit 23208cc, the old row's 30 samples run once outside CI.
+
+| figure | rest_margin at tt | quiescent at tt | rest_margin at ff and 85 C |
+|---|---|---|---|
+| net current, nominal (pA) | 46.96 | 46.96 | not run |
+| least net current of 30 samples (pA) | 39.75 (sample 18) | 39.69 (sample 18) | -1.99 (sample 18) |
+| greatest net current of 30 samples (pA) | 49.92 | 49.78 | 12.28 |
+| samples under 5 pA | 0 | 0 | 18, three of them under 0 |
+| spikes in 50 ms, over the 30 samples | no transient | 0 | no transient |
+
+Sample by sample the rest_margin bench reads -0.52% (sample 1) to +0.42% off the quiescent bench, and 0.01% off in the nominal run, a difference that comes from the lower gmin and abstol. At the fast and hot crossing 18 of the 30 samples fall under 5 pA and three net about 2 pA down. That crossing has no row yet.
+
+Each run's time is taken from its deck to the last line of its log, with two runs at a time on two cores (`taskset -c 3,4`) and other work on the machine's other cores:
+
+| bench | runs | time per run (s) | wall time of the command (s) |
+|---|---|---|---|
+| rest_margin, 30 samples at tt | 30 | 2.5 (1.5 to 5.6) | 40.6 |
+| rest_margin, nominal at tt | 1 | 1.3 | 2.8 |
+| rest_margin, 30 samples at ff and 85 C | 30 | 2.1 (1.2 to 5.9) | 33.9 |
+| quiescent, nominal and 30 samples at tt | 31 | 21.8 (16.0 to 40.5) | 347.6 |
+
+The 30 samples of the row now cost 75 s of one core, where the spike count's cost 661 s.
+
 ## `domlet size`
 
 `domlet size neuron --use sensor-hub` reads the use profile `designs/lif_neuron/uses/sensor-hub.toml` (supply, corners, input range, rate at 1 nA, the budgets of the plan and a few choices such as the starving current and the leak's reference), the characterisation summaries and tables under `data/char/`, and works through five steps. Each prints the budget it sizes for, what it reads and what it chooses. Where the tables lack a figure, it runs a short ngspice deck at each corner of the profile, one thread a run, in `build/size/<profile>/`.
