@@ -49,10 +49,14 @@ build/netlist/lif_neuron.spice: $(SCHEMATICS) $(SYMBOLS)
 
 # xschem wants a HOME with a .xschem folder, and undo in memory when many runs start at once.
 # It runs in cells/, where it finds the symbols of the parts that the top cell places.
+LVS_NETLIST := 1
+# The synapse's netlist keeps each device's diffusion areas, which carry the junction leakage
+# of its picoampere node; netgen drops them from the size match.
+build/netlist/dpi_synapse.spice: LVS_NETLIST := 0
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist build/xschem-home/.xschem
 	cd cells && HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(abspath build/netlist) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' $(notdir $<)
+	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist $(LVS_NETLIST)' $(notdir $<)
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
 build/gds/%.gds: layout/%.py layout/sky130.py $(SIZES)

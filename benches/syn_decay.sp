@@ -9,39 +9,41 @@ Xload2 load load 0 0 sky130_fd_pr__nfet_01v8_lvt W=4.3 L=4
 
 Vdd vdd 0 dc {vdd}
 
-* bias branches run from a supply of their own, so vdd carries the cell's current alone
+* Bias branches run from a supply of their own, so vdd carries the cell's current alone. Each
+* reference diode is an instance of its own, because the kit draws one threshold shift an
+* instance, and m=10 would give all ten the same one.
+* the bias branches below are written by python3 benches/synapse_bias.py
 Vbias vbias 0 dc {vdd}
-* vw: diode copy of the weight device, fed by 1.5 uA
-Iw vbias vw dc 1.5u
-Xwd vw vw 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=1
-* vthr: ten diode copies of the output device, fed by 1.1 nA. They are ten instances, because
-* the kit draws one threshold shift an instance, and m=10 would give all ten the same one.
-Ithr vthr 0 dc 1.1n
-Xthd1 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=20 L=0.5
-Xthd2 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=20 L=0.5
-Xthd3 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=20 L=0.5
-Xthd4 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=20 L=0.5
-Xthd5 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=20 L=0.5
-Xthd6 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=20 L=0.5
-Xthd7 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=20 L=0.5
-Xthd8 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=20 L=0.5
-Xthd9 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=20 L=0.5
-Xthd10 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=20 L=0.5
-* vtau: ten diode copies of the time-constant device, fed by 1.4 pA
-Itau vtau 0 dc 1.4p
-Xtad1 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1 L=4
-Xtad2 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1 L=4
-Xtad3 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1 L=4
-Xtad4 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1 L=4
-Xtad5 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1 L=4
-Xtad6 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1 L=4
-Xtad7 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1 L=4
-Xtad8 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1 L=4
-Xtad9 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1 L=4
-Xtad10 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1 L=4
+* vw: diode copy of the weight device, fed by 80 uA
+Iw vbias vw dc 80u
+Xwd vw vw 0 0 sky130_fd_pr__nfet_01v8_lvt W=160 L=1
+* vthr: 10 diode copies of the output device, fed by 65 pA together
+Ithr vthr 0 dc 65p
+Xthd1 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
+Xthd2 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
+Xthd3 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
+Xthd4 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
+Xthd5 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
+Xthd6 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
+Xthd7 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
+Xthd8 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
+Xthd9 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
+Xthd10 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
+* vtau: 10 diode copies of the time-constant device, fed by 40 pA together
+Itau vtau 0 dc 40p
+Xtad1 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1.7 L=4 nf=2
+Xtad2 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1.7 L=4 nf=2
+Xtad3 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1.7 L=4 nf=2
+Xtad4 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1.7 L=4 nf=2
+Xtad5 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1.7 L=4 nf=2
+Xtad6 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1.7 L=4 nf=2
+Xtad7 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1.7 L=4 nf=2
+Xtad8 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1.7 L=4 nf=2
+Xtad9 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1.7 L=4 nf=2
+Xtad10 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1.7 L=4 nf=2
 
-* The default gmin of 1 pS leaks about a picoampere out of vsyn at 1 V, more than the
-* time-constant device's 0.14 pA, so it is set a thousand times lower.
+* The default gmin of 1 pS leaks about a picoampere out of vsyn at 1 V, as large as the
+* time-constant device's current, so it is set a thousand times lower.
 .option gmin=1e-15 method=gear
 * twenty pulses of 137 ns at 100 Hz, the last at 191 ms
 * the train below is written by python3 benches/pulse_train.py burst --count 20
@@ -92,6 +94,12 @@ let misfit = logs - lmean - slope * (times - tmean)
 let fit_residual_pct = 100 * sqrt(mean(misfit * misfit))
 meas tran peak max i(vout) from=191m to=192m
 let peak_na = peak * 1e9
-print tau_ms fit_residual_pct peak_na
+* The last pulse's jump in the slow part of the output, from the output just before it to the
+* fitted line at its start: with the output settled at 100 Hz, the slow part's mean over a period
+* is this jump times tau over the period. The peak holds a fast part besides, which the fitted
+* line leaves out.
+meas tran before find i(vout) at=190.99m
+let jump_na = (exp(lmean + slope * (191m - tmean)) - before) * 1e9
+print tau_ms fit_residual_pct peak_na jump_na
 .endc
 .end

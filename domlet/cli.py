@@ -6,7 +6,7 @@ import sys
 
 from pathlib import Path
 
-from domlet import build, char, kit, match, noise, schematic, size, spice, verilog_a, views
+from domlet import build, char, kit, match, noise, schematic, size, size_synapse, spice, verilog_a, views
 
 
 def run_schematic(arguments):
@@ -72,10 +72,13 @@ def run_match(arguments):
 
 
 def run_size(arguments):
-    if arguments.cell != "neuron":
-        raise size.SizeError(f"domlet size sizes the neuron only, not {arguments.cell!r}")
     command = "domlet " + " ".join(shlex.quote(word) for word in arguments.words)
-    size.size_neuron(arguments.use, arguments.build, arguments.out, command)
+    if arguments.cell == "neuron":
+        size.size_neuron(arguments.use, arguments.build, arguments.out, command)
+    elif arguments.cell == "synapse":
+        size_synapse.size_synapse(arguments.use, arguments.build, arguments.out, command)
+    else:
+        raise size.SizeError(f"domlet size sizes the neuron or the synapse, not {arguments.cell!r}")
     return 0
 
 
@@ -153,10 +156,12 @@ def main(argv=None):
     pairs.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the cores)")
     pairs.set_defaults(handler=run_match)
 
-    sizing = commands.add_parser("size", help="size the neuron for a use profile from the characterisation data")
-    sizing.add_argument("cell", help="the cell to size: neuron")
+    sizing = commands.add_parser("size", help="size the neuron or the synapse for a use profile from the "
+                                              "characterisation data")
+    sizing.add_argument("cell", help="the cell to size: neuron or synapse")
     sizing.add_argument("--use", default=size.DEFAULT_PROFILE,
-                        help="use profile: a name under designs/lif_neuron/uses/ or a path (default sensor-hub)")
+                        help="use profile: a name under designs/lif_neuron/uses/ or designs/dpi_synapse/uses/, "
+                             "or a path (default sensor-hub)")
     sizing.add_argument("--out", help="folder for sizes.toml and sizing.json (default: by profile)")
     sizing.add_argument("--build", default=str(size.BUILD), help="folder of the run folders")
     sizing.set_defaults(handler=run_size)

@@ -18,10 +18,15 @@ def ngspice():
     return found
 
 
-def run(deck_text, folder, name="run"):
-    """Writes the deck into folder, runs ngspice there, and returns its printed output."""
+def run(deck_text, folder, name="run", init=None):
+    """Writes the deck into folder, runs ngspice there, and returns its printed output.
+
+    init, where given, is written as the folder's .spiceinit, which ngspice reads before the deck.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if init is not None:
+        (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in init))
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"

@@ -146,3 +146,73 @@ def test_garbled_and_missing_sizes_file_fail(tmp_path):
 def test_missing_size_key_names_the_gap():
     with pytest.raises(schematic.SchematicError, match="lif_membrane: the sizes file lacks"):
         schematic.render("lif_membrane", {"membrane": {"device": "nfet_01v8_lvt", "w": 5.0, "l": 4.6, "units": 12}})
+
+
+def layout_constants():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("sky130_layout", schematic.ROOT / "layout" / "sky130.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_diffusion_strips_are_the_ones_the_layout_draws():
+    drawn = layout_constants()
+    assert schematic.END_STRIP_UM == pytest.approx(drawn.SD_END / 1000)
+    assert schematic.INNER_STRIP_UM == pytest.approx(drawn.SD_GAP / 1000)
+
+
+@pytest.mark.parametrize("width, fingers, expected", [
+    # one finger: 4.2 x 0.265 a side, perimeter 2 (4.2 + 0.265)
+    (4.2, 1, "ad=1.113 as=1.113 pd=8.93 ps=8.93"),
+    # two fingers of 2.1: the drain is the inner strip, 2.1 x 0.28, perimeter 2 (2.1 + 0.28);
+    # the source is both end strips, 2 x 2.1 x 0.265, perimeter 4 (2.1 + 0.265)
+    (4.2, 2, "ad=0.588 as=1.113 pd=4.76 ps=9.46"),
+    # three fingers of 1: drain strips 1 and 3 (inner and end), sources 0 and 2
+    (3.0, 3, "ad=0.545 as=0.545 pd=5.09 ps=5.09"),
+])
+def test_junctions_by_hand(width, fingers, expected):
+    assert schematic.junctions(width, fingers) == expected
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 1.5, True, "2"])
+def test_junctions_refuse_a_bad_finger_count(fingers):
+    with pytest.raises(schematic.SchematicError, match="fingers"):
+        schematic.junctions(4.2, fingers)
+
+
+def test_the_synapse_netlist_carries_diffusion_areas_and_fingers():
+    text = (schematic.ROOT / "cells" / "dpi_synapse.sch").read_text()
+    sizes = schematic.load_sizes(schematic.SYNAPSE_SIZES)
+    tau = sizes["tau"]
+    line = next(line for line in text.split("\n") if "name=MTAU " in line)
+    assert f"nf={tau.get('fingers', 1)} {schematic.junctions(tau['w'], tau.get('fingers', 1))} " in line
+
+
+def spice_devices(text):
+    """Device lines of a netlist, continuation lines joined, xschem's m=1 dropped, by name."""
+    joined = re.sub(r"\n\+", " ", text)
+    return {line.split()[0]: " ".join(word for word in line.split() if word != "m=1")
+            for line in joined.split("\n") if line.startswith("X")}
+
+
+def test_the_synapse_subcircuit_is_the_one_xschem_writes():
+    import subprocess
+    subprocess.run(["make", "-s", "build/netlist/dpi_synapse.spice"], cwd=schematic.ROOT, check=True)
+    written = (schematic.ROOT / "build" / "netlist" / "dpi_synapse.spice").read_text()
+    made = schematic.subcircuit("dpi_synapse", schematic.load_sizes(schematic.SYNAPSE_SIZES))
+    assert spice_devices(made) == spice_devices(written)
+    assert ".subckt dpi_synapse " + " ".join(schematic.PORTS["dpi_synapse"]) in written
+
+
+def test_the_subcircuit_refuses_a_cell_that_places_parts():
+    with pytest.raises(schematic.SchematicError, match="no kit device"):
+        schematic.subcircuit("lif_neuron", schematic.load_sizes(schematic.SIZES))
+
+
+def test_the_subcircuit_refuses_a_device_without_a_pin(monkeypatch):
+    rendered = schematic.render("dpi_synapse", schematic.load_sizes(schematic.SYNAPSE_SIZES))
+    cut = "\n".join(line for line in rendered.split("\n") if "name=l_MOUT_g " not in line)
+    monkeypatch.setattr(schematic, "render", lambda cell, sizes: cut)
+    with pytest.raises(schematic.SchematicError, match="MOUT lacks a pin \\(g\\)"):
+        schematic.subcircuit("dpi_synapse", {})
