@@ -9,14 +9,14 @@
 | cell_area | at most 2000 | 698.52 | um2 | the bounding box of lif_neuron | 698.52 | 698.52 | met |
 | rate at 1 nA, lower edge of a factor-of-2 window centred on 1 kHz | at least 707 | 917.48 | Hz | tt_hot | 917.48 | 1020.1 | met (stretch) |
 | rate at 1 nA, upper edge of a factor-of-2 window centred on 1 kHz | at most 1414 | 1020.1 | Hz | tt_cold | 917.48 | 1020.1 | met (stretch) |
-| interspike-interval sigma/mean at 1 nA with trnoise sources sized by domlet noise | at most 1 |  | % |  |  |  | not measured (stretch) |
+| interspike-interval sigma/mean at 1 nA with noise sources sized by domlet noise | at most 1 |  | % |  |  |  | not measured (stretch) |
 | sigma/mean of the mirror's output over input current at 1 nA, the mirror's 6% share of the rate mismatch, at every corner | at most 0.06 | 0.047057 |  | tt_cold, sigma/mean of 30 samples | 0.03139 | 0.047057 | met |
 | sigma/mean of the mirror's output over input current at 1 nA over 300 samples at tt_cold | at most 0.06 | 0.053775 |  | tt_cold, sigma/mean of 300 samples | 0.053775 | 0.053775 | met |
 | charge drawn by the membrane between the tt switching point, 0.34 V, and 1.2 V, sized for 1.1 pC | at least 0.9, at most 1.3 | 1.1218 | pC | ff | 1.0993 | 1.1218 | met |
 | leak current with vmem at 0.9 V and vlk from a matched diode fed by 48 pA | at least 30, at most 60 | 48.803 | pA | tt_hot | 47.724 | 48.803 | met |
 | leak current with vmem at 0.6 V, the switching point | at least 30, at most 60 | 49.274 | pA | tt_hot | 48.22 | 49.274 | met |
 | spikes over 50 ms with no input, started 100 mV above the switching point | at most 0 | 0 |  | tt | 0 | 0 | met |
-| spikes over 50 ms with no input, in every one of 30 mismatch samples at tt | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
+| net current that the cell drives up into vmem held 100 mV above the switching point, in every one of 30 mismatch samples at tt | at least 5 | 39.748 | pA | tt sample 18 | 39.748 | 49.919 | met |
 | climb of vmem over 50 ms with no input, started 100 mV above the switching point | at least 1 | 633.56 | mV | tt_hot | 633.56 | 783.87 | met |
 | net current that the cell drives up into vmem held 100 mV above the switching point, the leak's margin over the off-currents | at least 20 | 20.129 | pA | tt_hot | 20.129 | 47.633 | met |
 | narrower of the spike widths at half supply into 50 fF at 100 pA and 10 nA | at least 137 | 178 | ns | tt_hot | 178 | 221 | met |
