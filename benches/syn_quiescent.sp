@@ -17,18 +17,18 @@ Vbias vbias 0 dc {vdd}
 * vw: diode copy of the weight device, fed by 80 uA
 Iw vbias vw dc 80u
 Xwd vw vw 0 0 sky130_fd_pr__nfet_01v8_lvt W=160 L=1
-* vthr: 10 diode copies of the output device, fed by 65 pA together
-Ithr vthr 0 dc 65p
-Xthd1 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
-Xthd2 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
-Xthd3 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
-Xthd4 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
-Xthd5 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
-Xthd6 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
-Xthd7 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
-Xthd8 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
-Xthd9 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
-Xthd10 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=15.5 L=0.5 nf=2
+* vthr: 10 diode copies of the output device, fed by 72 pA together
+Ithr vthr 0 dc 72p
+Xthd1 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=2
+Xthd2 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=2
+Xthd3 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=2
+Xthd4 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=2
+Xthd5 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=2
+Xthd6 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=2
+Xthd7 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=2
+Xthd8 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=2
+Xthd9 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=2
+Xthd10 vthr vthr vbias vbias sky130_fd_pr__pfet_01v8 W=62 L=0.5 nf=2
 * vtau: 10 diode copies of the time-constant device, fed by 40 pA together
 Itau vtau 0 dc 40p
 Xtad1 vtau vtau vbias vbias sky130_fd_pr__pfet_01v8_hvt W=1.7 L=4 nf=2

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from domlet import char, kit, schematic, size, spice
+from domlet import char, kit, physics, schematic, size, spice
 
 DESIGN = kit.ROOT / "designs" / "dpi_synapse"
 USES = DESIGN / "uses"
@@ -66,7 +66,7 @@ PROFILE_KEYS = {
     "budgets": {"decay_time_ms", "mean_output_na", "linearity", "output_mismatch", "idle_output_pa",
                 "quiescent_na", "area_um2", "vsyn_leak_share"},
     "choices": {"decay_time_ms", "weight_ua", "diodes", "tau_leak_share", "tau_step_pa", "swing_na",
-                "threshold_start_pa", "threshold_runs"},
+                "threshold_start_pa", "threshold_runs", "output_doublings"},
 }
 
 
@@ -261,6 +261,23 @@ def hot_checks(profile):
     return checks
 
 
+def places(profile):
+    """The corners, then the crossings of process and temperature: the slow corner at the coldest
+    temperature and the fast one at the hottest, as (name, corner, temperature or None)."""
+    found = [(name, name, None) for name in profile["corners"]]
+    sections = {kit.corner(name).section for name in profile["corners"]}
+    temps = [kit.corner(name).temp for name in profile["corners"]]
+    for section, temp in (("ss", min(temps)), ("ff", max(temps))):
+        if section in sections and not any(kit.corner(name).section == section and kit.corner(name).temp == temp
+                                           for name in profile["corners"]):
+            found.append((f"{section}_{temp:g}C", section, temp))
+    return found
+
+
+class SpreadError(SizeError):
+    pass
+
+
 def leak_deck(runner, section, temp, devices, level, supply):
     """Each device that has a diffusion on vsyn, at rest, with its own source on that diffusion."""
     lines = [f"* size synapse: leakage into vsyn at {section} {temp:g} C, vsyn at {level:.3f} V",
@@ -399,14 +416,14 @@ def response_bench(width):
                     f"{', '.join(f'{value:g} s' for value in RESPONSE_BENCHES)}")
 
 
-def response_jobs(runner, profile, sizes, corners, tag):
+def response_jobs(runner, profile, sizes, where, tag):
     jobs, keys = [], []
-    for corner in corners:
+    for name, corner, temp in where:
         for width in profile["widths_s"]:
-            jobs.append((f"response_{tag}_{corner}_{round(width * 1e9)}ns",
-                         bench_deck(runner, response_bench(width), corner, sizes),
+            jobs.append((f"response_{tag}_{name}_{round(width * 1e9)}ns",
+                         bench_deck(runner, response_bench(width), corner, sizes, temp=temp),
                          ["iout_na", "linearity_pct", "iout_10hz_na", "iout_20hz_na", "iout_50hz_na"]))
-            keys.append((corner, width))
+            keys.append((name, width))
     return jobs, keys
 
 
@@ -414,7 +431,7 @@ def step_threshold(profile, sizes, runner, say):
     """The threshold reference that puts the 100 Hz means of both widths in the middle of their window.
 
     A first run at tt finds how the mean follows the reference (a power law, fitted in log);
-    runs at every corner then give the spread, and the reference is scaled so that the least
+    runs at every corner and crossing then give the spread, and the reference is scaled so that the least
     and the largest mean of both widths stand equally far inside the window, in log.
     """
     choices, budgets = profile["choices"], profile["budgets"]
@@ -444,12 +461,13 @@ def step_threshold(profile, sizes, runner, say):
     reference = tidy(round(r2 * (low * (high / low) ** 0.25 / m2) ** (1 / power) / THRESHOLD_STEP) * THRESHOLD_STEP)
     sizes["bias"]["threshold_a"] = reference
     for batch in range(choices["threshold_runs"]):
-        jobs, keys = response_jobs(runner, profile, sizes, profile["corners"], f"t{batch + 1}")
-        means = [result["iout_na"] for result in runner.many(jobs)]
-        least, most = min(means), max(means)
-        if most / least > high / low and batch == choices["threshold_runs"] - 1:
-            raise SizeError(f"budget mean_output_na: the means spread from {least:.3f} nA to {most:.3f} nA over the "
-                            f"corners and widths, more than the window of {low:g} nA to {high:g} nA")
+        jobs, keys = response_jobs(runner, profile, sizes, places(profile), f"t{batch + 1}")
+        means = dict(zip(keys, (result["iout_na"] for result in runner.many(jobs))))
+        least, most = min(means.values()), max(means.values())
+        if most / least > high / low:
+            where = [f"{name} {round(width * 1e9)} ns" for (name, width), value in means.items() if value in (least, most)]
+            raise SpreadError(f"budget mean_output_na: the means spread from {least:.3f} nA to {most:.3f} nA "
+                              f"({' and '.join(where)}), more than the window of {low:g} nA to {high:g} nA")
         scale = math.sqrt(low * high / (least * most)) ** (1 / power)
         reference = tidy(max(THRESHOLD_STEP, round(reference * scale / THRESHOLD_STEP) * THRESHOLD_STEP))
         sizes["bias"]["threshold_a"] = reference
@@ -458,16 +476,41 @@ def step_threshold(profile, sizes, runner, say):
             break
     say("threshold", f"100 Hz means of {', '.join(f'{1e9 * width:g} ns' for width in profile['widths_s'])} pulses "
         f"centred in {low:g} nA to {high:g} nA",
-        f"runs of the response bench: at tt, then at every corner ({len(tried)} references)",
+        f"runs of the response bench: at tt, then at every corner and crossing ({len(tried)} references)",
         f"threshold reference {1e12 * reference:g} pA over {sizes['bias']['threshold_diodes']} diodes; the mean "
         f"follows it with a power of {power:.2f}")
     return {"power": power, "references_pa": [tidy(1e12 * value) for value, _ in tried]}
 
 
+def step_output(profile, sizes, runner, tau_pa, say):
+    """The output device's width, doubled from its mismatch width until the means fit the window.
+
+    vthr is a pfet's VSG under vdd, which grows as it gets cold, and during a pulse the pair's
+    common source follows vthr down until the weight device and its switches leave saturation at
+    the slow and cold crossing. A wider output device (and its threshold copies) carries the same
+    current at a smaller VSG, so it lifts vthr and vsyn together.
+    """
+    base = sizes["output"]["w"]
+    tried = []
+    for doubling in range(profile["choices"]["output_doublings"] + 1):
+        sizes["output"]["w"] = loadable_width(runner, OUTPUT, tidy(base * 2 ** doubling),
+                                              sorted({kit.corner(name).section for name in profile["corners"]}))
+        cap = step_capacitor(profile, sizes, tau_pa, say)
+        try:
+            threshold = step_threshold(profile, sizes, runner, say)
+        except SpreadError as error:
+            tried.append(f"{sizes['output']['w']:g} um: {error}")
+            continue
+        say("output", "the means of both widths inside the window at every corner and crossing",
+            "the threshold step's runs at each width", f"{OUTPUT['device']} {sizes['output']['w']:g} x {OUTPUT['l']:g} um "
+            f"in {OUTPUT['fingers']} fingers" + (f", after {'; '.join(tried)}" if tried else ""))
+        return cap, threshold, tried
+    raise SizeError(tried[-1])
+
+
 def quiescent_jobs(runner, profile, sizes):
-    # the crossing runs at the corner of its process, with its own temperature
-    checks = [(name, name, None) for name in profile["corners"]]
-    checks += [(name, section, temp) for name, section, temp in hot_checks(profile) if name not in kit.CORNERS]
+    # a crossing runs at the corner of its process, with its own temperature
+    checks = places(profile)
     jobs = [(f"quiescent_{name}", bench_deck(runner, "syn_quiescent", corner, sizes, temp=temp),
              ["idd_na", "idle_pa", "vsyn_drop_mv"]) for name, corner, temp in checks]
     return jobs, [name for name, _, _ in checks]
@@ -486,35 +529,34 @@ def area(sizes):
 
 
 def predict(profile, sizes, runner, mismatch, leak, cap):
-    budgets = profile["budgets"]
-    jobs, keys = response_jobs(runner, profile, sizes, profile["corners"], "final")
+    where = places(profile)
+    jobs, keys = response_jobs(runner, profile, sizes, where, "final")
     quiet_jobs, quiet_keys = quiescent_jobs(runner, profile, sizes)
     found = runner.many(jobs + quiet_jobs)
     responses = dict(zip(keys, found[:len(jobs)]))
     quiet = dict(zip(quiet_keys, found[len(jobs):]))
     tau_a = sizes["bias"]["tau_a"] / sizes["bias"]["tau_diodes"]
-    corners = {}
-    for corner in profile["corners"]:
+    corners, crossings = {}, {}
+    for name, corner, temp in where:
         c, spread = capacitance(profile, sizes, corner)
         kappa = 1 / slope_factor(OUTPUT["device"], corner, OUTPUT["l"])
+        heat = kit.corner(corner).temp if temp is None else temp
+        ut = physics.BOLTZMANN * (heat + 273.15) / physics.ELEMENTARY_CHARGE
         means = {}
         for width in profile["widths_s"]:
-            result = responses[(corner, width)]
+            result = responses[(name, width)]
             means[f"{round(width * 1e9)}ns"] = {"10hz": result["iout_10hz_na"], "20hz": result["iout_20hz_na"],
                                                 "50hz": result["iout_50hz_na"], "100hz": result["iout_na"],
                                                 "linearity_pct": result["linearity_pct"]}
-        corners[corner] = {
-            "tau_ms": 1e3 * c * size.thermal_voltage(corner) / (kappa * tau_a),
+        figures = {
+            "tau_ms": 1e3 * c * ut / (kappa * tau_a),
             "capacitance_ff": 1e15 * c, "cv_spread": spread, "kappa": kappa,
             "mean_output_na": means,
-            "idle_output_pa": quiet[corner]["idle_pa"], "quiescent_na": quiet[corner]["idd_na"],
-            "vsyn_drop_mv": quiet[corner]["vsyn_drop_mv"],
-            "output_mismatch": mismatch["estimate"] * size.thermal_voltage(mismatch["cold"])
-            / size.thermal_voltage(corner),
+            "idle_output_pa": quiet[name]["idle_pa"], "quiescent_na": quiet[name]["idd_na"],
+            "vsyn_drop_mv": quiet[name]["vsyn_drop_mv"],
+            "output_mismatch": mismatch["estimate"] * size.thermal_voltage(mismatch["cold"]) / ut,
         }
-    crossings = {name: {"idle_output_pa": quiet[name]["idle_pa"], "quiescent_na": quiet[name]["idd_na"],
-                        "vsyn_drop_mv": quiet[name]["vsyn_drop_mv"]}
-                 for name in quiet_keys if name not in profile["corners"]}
+        (corners if temp is None else crossings)[name] = figures
     return {"corners": corners, "crossings": crossings, "area_um2": area(sizes),
             "vsyn_leakage_pa": leak, "capacitor": cap,
             "output_mismatch_shares": mismatch["shares"]}
@@ -523,7 +565,8 @@ def predict(profile, sizes, runner, mismatch, leak, cap):
 def check_budgets(profile, predictions):
     budgets = profile["budgets"]
     low, high = budgets["decay_time_ms"]
-    for corner, figures in predictions["corners"].items():
+    # the crossings are held to the rows too, except the mismatch, which is sampled at the corners only
+    for corner, figures in {**predictions["corners"], **predictions.get("crossings", {})}.items():
         if not low <= figures["tau_ms"] <= high:
             raise SizeError(f"budget decay_time_ms: {figures['tau_ms']:.2f} ms at {corner}, outside {low:g} ms to {high:g} ms")
         for width, means in figures["mean_output_na"].items():
@@ -536,7 +579,7 @@ def check_budgets(profile, predictions):
             raise SizeError(f"budget idle_output_pa: {figures['idle_output_pa']:.3f} pA at {corner}")
         if figures["quiescent_na"] > budgets["quiescent_na"]:
             raise SizeError(f"budget quiescent_na: {figures['quiescent_na']:.3f} nA at {corner}")
-        if figures["output_mismatch"] > budgets["output_mismatch"]:
+        if corner in predictions["corners"] and figures["output_mismatch"] > budgets["output_mismatch"]:
             raise SizeError(f"budget output_mismatch: {figures['output_mismatch']:.3f} at {corner}")
     if predictions["area_um2"] > budgets["area_um2"]:
         raise SizeError(f"budget area_um2: the devices alone take {predictions['area_um2']:.0f} um^2, over "
@@ -576,8 +619,8 @@ def size_synapse(profile_name, build=size.BUILD, out=None, command=None, stream=
     sizes["capacitor_p"] = {"device": CAP_P, "w": 1.0, "l": 1.0}
     leak = step_leak(profile, sizes, runner, say)
     sizes["bias"]["tau_a"] = tidy(leak["tau_pa"] * choices["diodes"] * 1e-12)
-    cap = step_capacitor(profile, sizes, leak["tau_pa"], say)
-    threshold = step_threshold(profile, sizes, runner, say)
+    cap, threshold, widened = step_output(profile, sizes, runner, leak["tau_pa"], say)
+    threshold["output_widths_tried"] = widened
     sizes = {block: sizes[block] for block in ORDER}
     predictions = predict(profile, sizes, runner, mismatch, leak, cap)
     check_budgets(profile, predictions)

@@ -215,3 +215,69 @@ def test_the_sizing_runs_with_the_signoff_settings(tmp_path):
                       ".control", "op", "let ioff = i(vout)", "print ioff", ".endc", ".end", ""])
     runner.run("init", deck, ["ioff"])
     assert (tmp_path / "size" / "init" / "init" / ".spiceinit").read_text().startswith("set ngbehavior=hsa\n")
+
+
+def test_the_places_are_the_corners_and_the_two_crossings(profile):
+    assert size_synapse.places(profile) == [(name, name, None) for name in profile["corners"]] + [
+        ("ss_-40C", "ss", -40.0), ("ff_85C", "ff", 85.0)]
+
+
+def test_a_profile_without_a_slow_corner_has_no_slow_crossing(profile):
+    profile = dict(profile, corners=["tt", "ff", "tt_hot"])
+    assert size_synapse.places(profile)[-1:] == [("ff_85C", "ff", 85.0)]
+    assert len(size_synapse.places(profile)) == 4
+
+
+def spread_runner(order):
+    """Two tuning runs at tt, then one batch of 14 runs over the places, in the given order."""
+    return FakeRunner([{"iout_na": 0.5}, {"iout_na": 1.0}] + [{"iout_na": value} for value in order])
+
+
+@pytest.mark.parametrize("order", [[0.3] + [1.0] * 12 + [2.5], [2.5] + [1.0] * 12 + [0.3]])
+def test_the_threshold_step_names_the_least_and_largest_mean_in_either_order(profile, order, monkeypatch):
+    monkeypatch.setattr(size_synapse, "bench_deck", lambda *words, **named: "* deck")
+    sizes = tomllib.loads(schematic.SYNAPSE_SIZES.read_text())
+    with pytest.raises(size_synapse.SpreadError, match="from 0.300 nA to 2.500 nA"):
+        size_synapse.step_threshold(profile, sizes, spread_runner(order), lambda *words: None)
+
+
+def test_a_spread_just_inside_the_window_is_centred(profile, monkeypatch):
+    monkeypatch.setattr(size_synapse, "bench_deck", lambda *words, **named: "* deck")
+    sizes = tomllib.loads(schematic.SYNAPSE_SIZES.read_text())
+    # 0.5 nA to 1.999 nA is within the window; the reference moves by under 1%, so one batch ends it
+    order = [0.5] + [1.0] * 12 + [1.999]
+    found = size_synapse.step_threshold(profile, sizes, spread_runner(order), lambda *words: None)
+    assert found["power"] == pytest.approx(1.0)
+    # and 0.5 nA to 2.001 nA is not
+    with pytest.raises(size_synapse.SpreadError):
+        size_synapse.step_threshold(profile, sizes, spread_runner([0.5] + [1.0] * 12 + [2.001]),
+                                    lambda *words: None)
+
+
+def test_the_output_doubles_until_the_means_fit(profile, monkeypatch):
+    widths = []
+
+    def threshold(profile, sizes, runner, say):
+        widths.append(sizes["output"]["w"])
+        if sizes["output"]["w"] < 60:
+            raise size_synapse.SpreadError(f"budget mean_output_na: too wide a spread at {sizes['output']['w']:g} um")
+        return {"power": 1.0}
+
+    monkeypatch.setattr(size_synapse, "step_threshold", threshold)
+    monkeypatch.setattr(size_synapse, "step_capacitor", lambda *words: {})
+    monkeypatch.setattr(size_synapse, "loadable_width", lambda runner, entry, width, sections: width)
+    sizes = {"output": {"device": "pfet_01v8", "w": 15.5, "l": 0.5, "fingers": 2}}
+    _, _, tried = size_synapse.step_output(profile, sizes, None, 4.0, lambda *words: None)
+    assert widths == [15.5, 31.0, 62.0] and sizes["output"]["w"] == 62.0 and len(tried) == 2
+
+
+def test_an_output_that_never_fits_stops_the_sizing(profile, monkeypatch):
+    def threshold(profile, sizes, runner, say):
+        raise size_synapse.SpreadError(f"budget mean_output_na: too wide a spread at {sizes['output']['w']:g} um")
+
+    monkeypatch.setattr(size_synapse, "step_threshold", threshold)
+    monkeypatch.setattr(size_synapse, "step_capacitor", lambda *words: {})
+    monkeypatch.setattr(size_synapse, "loadable_width", lambda runner, entry, width, sections: width)
+    sizes = {"output": {"device": "pfet_01v8", "w": 15.5, "l": 0.5, "fingers": 2}}
+    with pytest.raises(size.SizeError, match="at 124 um"):
+        size_synapse.step_output(profile, sizes, None, 4.0, lambda *words: None)
