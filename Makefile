@@ -109,17 +109,18 @@ noise:
 	done
 
 # Regenerates the committed matching reports under data/match
-MATCH_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt
+MATCH_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt pfet_01v8 pfet_01v8_hvt
 match:
 	@mkdir -p data/match
 	for device in $(MATCH_DEVICES); do \
 	    $(PY) -m domlet.cli match --device $$device --areas 1,4,16 --out data/match || exit 1; \
 	done
 
-# Regenerates the sizes of the neuron for its use profiles; sensor-hub's are the ones the cells are built from
+# Regenerates the sizes of the neuron for its use profiles, and the synapse's; sensor-hub's are the ones the cells are built from
 size:
 	$(PY) -m domlet.cli size neuron --use sensor-hub
 	$(PY) -m domlet.cli size neuron --use wearable
+	$(PY) -m domlet.cli size synapse --use sensor-hub
 
 # Counts the ngspice runs of one sensor-hub sizing and times it; writes its part of doc/performance.md
 bench-size:

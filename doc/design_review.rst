@@ -496,3 +496,70 @@ generator, the reset and the neuron's build answer, numbered as there.
        4 of 4 pfets inside, well enclosure 0.180 um, tied to vdd) and its DRC
        in ``signoff run``, both run in CI; the guard_ring_removed fault must
        fail the check.
+
+Fourth round
+------------
+
+The findings of the fourth round of "Design review of the plan" that the synapse's
+schematic answers, numbered as there, and the slow and cold case of its mean output.
+Finding 25 is also the neuron's, whose benches take gmin = 1e-15 with the neuron's
+crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 25
+     - serious
+     - ngspice's default gmin of 1 pS puts about a picoampere across every
+       junction, as large as the synapse's I_tau.
+     - Every synapse bench sets gmin = 1e-15, and so do the decks of
+       ``domlet size synapse`` (its leakage runs also set abstol = 1e-16).
+     - ``tests/test_synapse.py`` reruns ``syn_decay`` at tt_hot with gmin =
+       1e-16 and holds the decay time within 1% of the run at 1e-15.
+   * - 26
+     - serious
+     - The time-constant current (0.14 pA) was below one diffusion's
+       junction leakage at 85 C, and the schematic's netlist gave its devices
+       no drain areas, so no figure carried it.
+     - Every synapse device carries the drain and source areas and perimeters
+       that the layout templates draw (``schematic.junctions``), with
+       ``vsyn`` on the inner strip of two-finger devices.
+       ``domlet size synapse`` runs each device with a diffusion on ``vsyn``
+       at tt_hot and at ff and 85 C, and sizes I_tau so that their summed
+       leakage (0.525 pA) is at most 15% of it, under the 20% budget: 4 pA a
+       device, with the capacitor raised to 921 fF with it.
+     - The rows ``vsyn_rest_hot`` and ``vsyn_rest_fast_hot`` (vsyn at most
+       10 mV under vdd at rest) and ``decay_time`` at tt_hot, on the
+       schematic with the diffusions; the leakage step's tests in
+       ``tests/test_size_synapse.py``.
+   * - 28
+     - minor
+     - The sign-off kept only the 100 Hz mean and the linearity, so the means
+       at 10, 20 and 50 Hz that a model of the synapse must fit were in no
+       file.
+     - One stretch row of our own for each rate and width (``mean_10hz`` to
+       ``mean_50hz_wide``), printed at every corner.
+     - The rows in ``values.csv`` of every sign-off run. The synapse has no
+       Verilog-A model yet, so no ``make check-va`` reads them.
+   * - slow and cold
+     - serious
+     - At ss and -40 C the mean output at 100 Hz with 137 ns pulses fell
+       under 0.5 nA (0.317 nA on the first cut at bc71042, 0.284 nA with a
+       15.5 um output). The threshold reference is a pfet's VSG under
+       ``vdd``, which grows by about 0.2 V from 27 C to -40 C, so during a
+       pulse the pair's common source fell to about 15 mV and the weight
+       device and its switches left saturation.
+     - ``domlet size synapse`` doubles the output device (and with it the
+       threshold copies) from its mismatch width until the means of both
+       widths fit the window at every corner and at both crossings: 62 um,
+       which lifts ``vthr`` and ``vsyn`` together. The attempts that did not
+       mend it are in "Synapse notes", section Sizing.
+     - The rows ``mean_output_slow_cold`` and the other ``*_slow_cold`` rows
+       at ss and -40 C (0.552 nA in the sign-off run at 7c331dc), and the
+       sizing's tests of the output step in ``tests/test_size_synapse.py``.

@@ -612,7 +612,7 @@ def size_synapse(profile_name, build=size.BUILD, out=None, command=None, stream=
     choices = profile["choices"]
     sizes = {block: dict(entry) for block, entry in FIXED.items()}
     mismatch = step_mismatch(profile, sizes, runner, say)
-    sizes["bias"] = {"weight_a": choices["weight_ua"] * 1e-6, "threshold_a": choices["threshold_start_pa"] * 1e-12,
+    sizes["bias"] = {"weight_a": tidy(choices["weight_ua"] * 1e-6), "threshold_a": tidy(choices["threshold_start_pa"] * 1e-12),
                      "threshold_diodes": choices["diodes"], "tau_a": 0.0, "tau_diodes": choices["diodes"]}
     # the capacitors' diffusions lie on the supplies, so the leakage step runs with stand-ins
     sizes["capacitor"] = {"device": CAP_N, "w": 1.0, "l": 1.0}

@@ -172,7 +172,7 @@ def test_short_pfet_held_off_is_refused(capsys, kept, tmp_path):
 
 def test_other_cells_are_refused(capsys):
     assert cli.main(["size", "nokit"]) == 1
-    assert "sizes the neuron only" in one_line_error(capsys)
+    assert "sizes the neuron or the synapse, not 'nokit'" in one_line_error(capsys)
 
 
 # the second profile
