@@ -80,40 +80,47 @@ class SizeError(Exception):
 
 # the profile
 
-def load_profile(name_or_path):
+def read_profile(name_or_path, uses, keys, optional=None):
+    """A use profile with its keys checked: a name under uses or a path. Returns it and its path."""
+    optional = optional or {}
     path = Path(name_or_path)
     if not path.suffix:
-        path = USES / f"{name_or_path}.toml"
+        path = uses / f"{name_or_path}.toml"
     if not path.is_file():
         raise SizeError(f"no use profile {path}")
     try:
         profile = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"use profile {path} is not valid TOML: {error}") from None
-    for section, keys in PROFILE_KEYS.items():
+    for section, names in keys.items():
         table = profile if not section else profile.get(section)
         if not isinstance(table, dict):
             raise SizeError(f"{path}: no [{section}] table")
-        allowed = keys | set(OPTIONAL.get(section, {}))
+        allowed = names | set(optional.get(section, {}))
         unknown = sorted(set(table) - allowed)
         if unknown:
             raise SizeError(f"{path}: unknown key {'.'.join(filter(None, [section, unknown[0]]))}")
-        missing = sorted(keys - set(table))
+        missing = sorted(names - set(table))
         if missing:
             raise SizeError(f"{path}: missing key {'.'.join(filter(None, [section, missing[0]]))}")
-        for key, value in OPTIONAL.get(section, {}).items():
+        for key, value in optional.get(section, {}).items():
             table.setdefault(key, value)
     for name in profile["corners"]:
         kit.corner(name)
     if profile["supply_v"] != 1.2:
         raise SizeError(f"{path}: supply_v {profile['supply_v']} V lies outside the characterised 1.2 V")
+    profile["name"] = path.stem
+    return profile, path
+
+
+def load_profile(name_or_path):
+    profile, path = read_profile(name_or_path, USES, PROFILE_KEYS, OPTIONAL)
     low, high = profile["input_a"]
     if not 0 < low < 1e-9 < high:
         raise SizeError(f"{path}: input_a must run from under 1 nA to over it, got {low} A to {high} A")
     if profile["choices"]["starve_na"] > profile["budgets"]["starve_na"]:
         raise SizeError(f"budget starve_na: the chosen starving current {profile['choices']['starve_na']} nA "
                         f"exceeds {profile['budgets']['starve_na']} nA")
-    profile["name"] = path.stem
     return profile
 
 
@@ -491,16 +498,22 @@ def targets(profile_name, out=None):
     return folder / "sizes.toml", folder / "sizing.json"
 
 
-def size_neuron(profile_name, build=BUILD, out=None, command=None, stream=None):
-    stream = stream or sys.stdout
-    profile = load_profile(profile_name)
-    command = command or f"domlet size neuron --use {profile['name']}"
-
+def reporters(stream):
+    """What a sizing prints: each step's budget, source and choice, and each run as it ends."""
     def say(step, budget, source, chosen):
         stream.write(f"{step}\n  budget: {budget}\n  reads: {source}\n  chooses: {chosen}\n")
 
     def progress(count, name):
         stream.write(f"  run {count}: {name}\n")
+
+    return say, progress
+
+
+def size_neuron(profile_name, build=BUILD, out=None, command=None, stream=None):
+    stream = stream or sys.stdout
+    profile = load_profile(profile_name)
+    command = command or f"domlet size neuron --use {profile['name']}"
+    say, progress = reporters(stream)
 
     runner = Runner(build, profile, progress)
     sizes = {}

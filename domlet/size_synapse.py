@@ -3,7 +3,6 @@
 import json
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -73,31 +72,9 @@ PROFILE_KEYS = {
 # the profile
 
 def load_profile(name_or_path):
-    path = Path(name_or_path)
-    if not path.suffix:
-        path = USES / f"{name_or_path}.toml"
-    if not path.is_file():
-        raise SizeError(f"no use profile {path}")
-    try:
-        profile = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"use profile {path} is not valid TOML: {error}") from None
-    for section, keys in PROFILE_KEYS.items():
-        table = profile if not section else profile.get(section)
-        if not isinstance(table, dict):
-            raise SizeError(f"{path}: no [{section}] table")
-        unknown = sorted(set(table) - keys)
-        if unknown:
-            raise SizeError(f"{path}: unknown key {'.'.join(filter(None, [section, unknown[0]]))}")
-        missing = sorted(keys - set(table))
-        if missing:
-            raise SizeError(f"{path}: missing key {'.'.join(filter(None, [section, missing[0]]))}")
-    for name in profile["corners"]:
-        kit.corner(name)
+    profile, path = size.read_profile(name_or_path, USES, PROFILE_KEYS)
     if "tt" not in profile["corners"]:
         raise SizeError(f"{path}: the corners must hold tt, where the threshold is tuned")
-    if profile["supply_v"] != 1.2:
-        raise SizeError(f"{path}: supply_v {profile['supply_v']} V lies outside the characterised 1.2 V")
     budgets, choices = profile["budgets"], profile["choices"]
     if sorted(profile["rates_hz"]) != [10, 20, 50, 100]:
         raise SizeError(f"{path}: rates_hz must be the response bench's 10, 20, 50 and 100 Hz")
@@ -109,7 +86,6 @@ def load_profile(name_or_path):
     if not 0 < choices["tau_leak_share"] <= budgets["vsyn_leak_share"]:
         raise SizeError(f"budget vsyn_leak_share: the chosen share {choices['tau_leak_share']} exceeds "
                         f"{budgets['vsyn_leak_share']}")
-    profile["name"] = path.stem
     return profile
 
 
@@ -601,12 +577,7 @@ def size_synapse(profile_name, build=size.BUILD, out=None, command=None, stream=
     stream = stream or sys.stdout
     profile = load_profile(profile_name)
     command = command or f"domlet size synapse --use {profile['name']}"
-
-    def say(step, budget, source, chosen):
-        stream.write(f"{step}\n  budget: {budget}\n  reads: {source}\n  chooses: {chosen}\n")
-
-    def progress(count, name):
-        stream.write(f"  run {count}: {name}\n")
+    say, progress = size.reporters(stream)
 
     runner = Runner(build, {"name": f"synapse-{profile['name']}"}, progress)
     choices = profile["choices"]
