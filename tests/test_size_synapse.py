@@ -281,3 +281,25 @@ def test_an_output_that_never_fits_stops_the_sizing(profile, monkeypatch):
     sizes = {"output": {"device": "pfet_01v8", "w": 15.5, "l": 0.5, "fingers": 2}}
     with pytest.raises(size.SizeError, match="at 124 um"):
         size_synapse.step_output(profile, sizes, None, 4.0, lambda *words: None)
+
+
+def test_a_profile_that_cannot_be_met_leaves_the_sizes_as_they_were(tmp_path, monkeypatch):
+    (tmp_path / "sizes.toml").write_text("# the sizes before\n")
+    (tmp_path / "sizing.json").write_text("{}\n")
+
+    def broken(profile, sizes, runner, say):
+        raise size.SizeError("budget output_mismatch: a stand-in that cannot be met")
+
+    monkeypatch.setattr(size_synapse, "step_mismatch", broken)
+    with pytest.raises(size.SizeError, match="budget output_mismatch"):
+        size_synapse.size_synapse("sensor-hub", build=tmp_path / "build", out=tmp_path)
+    assert (tmp_path / "sizes.toml").read_text() == "# the sizes before\n"
+    assert (tmp_path / "sizing.json").read_text() == "{}\n"
+
+
+def test_the_command_names_the_budget_that_breaks(tmp_path, capsys):
+    from domlet import cli
+    path = write_profile(tmp_path, [("tau_leak_share = 0.15", "tau_leak_share = 0.5")])
+    assert cli.main(["size", "synapse", "--use", str(path), "--out", str(tmp_path)]) == 1
+    assert "budget vsyn_leak_share" in capsys.readouterr().err
+    assert not (tmp_path / "sizes.toml").exists()

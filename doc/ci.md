@@ -1,17 +1,19 @@
 # CI time
 
-CI runs `.ci/run` on a clean clone: it installs the venv, builds every schematic netlist (the synapse's too), the layouts and LEF of the five parts and the top cell, and the neuron's symbol from source (`make cells`), checks the spike generator's guard rings (`make check-guard`), runs the tests (`make test`), signs the neuron off with `signoff run signoff/lif_neuron.toml` and the synapse, on its schematic, with `signoff run signoff/dpi_synapse.toml`, runs `make check-signed`, and runs the committed Verilog-A view against the rates that the neuron's sign-off has just extracted (`make check-va`). The figures below were measured at commits 642d6f1 (8 cores) and a6fe7b5 (two cores), which differ only in the synapse's notes.
+CI runs `.ci/run` on a clean clone: it installs the venv, builds every schematic netlist (the synapse's too), the layouts and LEF of the five parts and the top cell, and the neuron's symbol from source (`make cells`), checks the spike generator's guard rings (`make check-guard`), runs the tests (`make test`), signs the neuron off with `signoff run signoff/lif_neuron.toml` and the synapse, on its schematic, with `signoff run signoff/dpi_synapse.toml`, runs `make check-signed`, and runs the committed Verilog-A view against the rates that the neuron's sign-off has just extracted (`make check-va`). The figures below were measured at commit 12a46a6, with two runs started together on one 8-core machine, each in a clean clone with an empty HOME and a copy of the shared folder beside it, one under `taskset -c 0,1` and one under `taskset -c 2-7`.
 
 | what | command | wall time |
 |---|---|---|
-| one whole CI run on 8 cores | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) bash -c 'time bash .ci/run'` | 1415.9 s, of which 1380 s after the venv install (tests 117 s, neuron spec 282 s, neuron faults 725 s, synapse spec 237 s) |
-| the same CI run on two cores | as above, started under `taskset -c 0,1` | 2756.0 s, of which 2721 s after the venv install (tests 154 s, neuron spec 942 s, neuron faults 698 s, synapse spec 900 s) |
+| one whole CI run on two cores | `git clone . ../ci/main && cd ../ci/main && taskset -c 0,1 bash -c 'HOME=$(mktemp -d) bash .ci/run'` | 2061 s, of which 2022 s after the venv install (tests 179 s, neuron spec 621 s, neuron faults 687 s, synapse spec 505 s) |
+| the same CI run on six cores | as above, under `taskset -c 2-7` | 1256 s, of which 1218 s after the venv install (tests 143 s, neuron spec 205 s, neuron faults 686 s, synapse spec 164 s) |
 
-During the 8-core run one single-thread ngspice run of the synapse-into-neuron bench went on for its first two minutes. During the two-core run, single-thread runs of another circuit and, for its last seven minutes, another CI run were kept on the other six cores, so they shared the memory but not the two cores. The tests grew from 53 s to about 120 s on 8 cores with the build's own tests: they copy the project and run `domlet build neuron` in it six times (an LVS-breaking patch, two sign-offs ending in FAIL through a stand-in, a Verilog-A model that misses its rates, a missing last run, and one whole build on the last run's figures). `make check-va` adds about 5 s. The synapse's sign-off makes 325 ngspice runs: one a corner for each of its four benches, 30 mismatch samples at each of the five corners for each of the two response benches, and the planted fault, whose idle-output row takes five operating points. At 45.9 minutes on two cores CI is inside its 60 minutes, and the synapse's two mismatch rows are a third of the two-core time.
+No 8-core run was timed at 12a46a6. The six-core run's longest part, the neuron's fault check, runs its samples one after another and took the same time on two cores as on six.
+
+Against bc71042 (4475 s on two cores) two cuts paid for the synapse's larger sign-off. The neuron's rest margin over 30 samples at tt is a DC run of its own (`benches/rest_margin.sp`) in place of 30 quiescent runs of 50 ms on the extracted cell, which took the neuron's spec check from 1575 s to 621 s on two cores. The synapse's response benches bound their step at 50 us in place of 20 us, which halves their run time and moved no figure by more than 0.48% ("Synapse notes"). The neuron's fault check took 687 s against 1170 s at bc71042 with the same 605 runs, a difference that was not traced. The synapse's sign-off makes 333 ngspice runs: its four benches at the five corners and the two crossings (28), 30 mismatch samples at each of the five corners for each of the two response benches (300), and the planted fault's five operating points.
 
 Before the synapse, at commits 5d89324 and 4122b83, CI took 1147.6 s on 8 cores and 1872.4 s on two.
 
-The neuron's sign-off made 1,266 ngspice runs, counted as the `run.sp` files under `build/signoff/lif_neuron/` of the 8-core run: 661 in the spec check and 605 in the planted-fault check. The spec check's runs are:
+The neuron's sign-off made 1,266 ngspice runs at 12a46a6, counted as the `run.sp` files under `build/signoff/lif_neuron/` of the two-core run: 661 in the spec check and 605 in the planted-fault check. The spec check's runs are:
 
 | bench | runs | why |
 |---|---|---|
@@ -19,7 +21,8 @@ The neuron's sign-off made 1,266 ngspice runs, counted as the `run.sp` files und
 | mirror_ratio | 425 | one a corner for the mirror_gain and mirror_diode rows, 30 mismatch samples at each of the five corners, and 300 at tt_cold; the cold row's first 30 samples are the five-corner row's tt_cold decks, which signoff runs once |
 | membrane | 5 | one a corner |
 | leak | 7 | one a corner, and the two crossings ff at 85 C and ss at -40 C |
-| quiescent | 35 | one a corner, and 30 mismatch samples at tt for the spike count at rest |
+| quiescent | 5 | one a corner |
+| rest_margin | 30 | 30 mismatch samples at tt for the net current into `vmem` at rest |
 | rate | 155 | one a corner, and 30 mismatch samples at each of the five corners for the rate mismatch row |
 | spike_energy | 5 | one a corner, each with four search runs and the energy run |
 | spike_width | 5 | one a corner |
