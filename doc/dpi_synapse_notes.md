@@ -98,7 +98,7 @@ The margins at the crossings are small: 10% on the slow and cold mean, 3% on its
 
 ## The synapse driving the neuron
 
-`benches/syn_neuron.sp` feeds 100 Hz of 137 ns pulses through the synapse into the neuron's schematic at tt, and then runs the same neuron on a steady current equal to the synapse's mean output. It is no row of the sign-off and is run by hand (`signoff sim signoff/dpi_synapse.toml syn_neuron --schematic --corner tt`). On the first-cut sizes at 642d6f1 the synapse delivered 0.703 nA on average and the neuron fired at 685 Hz, as it did on a steady 0.703 nA, so the ripple of the synapse's output at 100 Hz cost the neuron no rate that the window resolves. It has not been run on the present sizes.
+`benches/syn_neuron.sp` feeds 100 Hz of 137 ns pulses through the synapse into the neuron's schematic at tt, and then runs the same neuron on a steady current equal to the synapse's mean output. It is no row of the sign-off and is run by hand. At f07c442 (`signoff sim signoff/dpi_synapse.toml syn_neuron --schematic --corner tt --samples 0`, 3 min 55 s) the synapse delivered 0.737 nA on average and the neuron fired at 715 Hz, as it did on a steady 0.737 nA, so the ripple of the synapse's output at 100 Hz costs the neuron no rate that the window resolves (one spike in 143 is 0.7%). The first-cut sizes gave the same ratio of 1.00 at 0.703 nA and 685 Hz (at 642d6f1).
 
 ## How the sizes were found
 
