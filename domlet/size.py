@@ -159,6 +159,9 @@ def refuse_short_pfet(block, sizes):
 class Runner:
     """ngspice runs of the sizing, one thread a run, each in its own folder."""
 
+    # lines of a .spiceinit for every run, where a sizing needs ngspice set as the sign-off sets it
+    init = None
+
     def __init__(self, build, profile, progress=None):
         self.folder = Path(build) / "size" / profile["name"]
         self.models = Path(build) / "models"
@@ -169,7 +172,7 @@ class Runner:
         return f".include {kit.write_header(kit.corner(corner).section, self.models)}"
 
     def run(self, name, deck, prints):
-        output = spice.run(deck, self.folder / name, "deck")
+        output = spice.run(deck, self.folder / name, "deck", init=self.init)
         self.count += 1
         if self.progress:
             self.progress(self.count, name)

@@ -14,7 +14,6 @@ USES = DESIGN / "uses"
 DEFAULT_PROFILE = "sensor-hub"
 BENCHES = kit.ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
-import pulse_train  # noqa: E402
 import synapse_bias  # noqa: E402
 
 SizeError = size.SizeError
@@ -28,12 +27,8 @@ SIGNOFF_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 class Runner(size.Runner):
     """The sizing's runs, with the sign-off's ngspice settings."""
 
-    def run(self, name, deck, prints):
-        output = spice.run(deck, self.folder / name, "deck", init=SIGNOFF_INIT)
-        self.count += 1
-        if self.progress:
-            self.progress(self.count, name)
-        return spice.read_prints(output, prints)
+    init = SIGNOFF_INIT
+
 
 # Structure of the cell from the design study in the synapse notes, which the steps keep: the
 # pair's threshold side, the trickle, the transmission gate that puts vsyn on the pair's inner
@@ -204,7 +199,6 @@ def step_mismatch(profile, sizes, runner, say):
     for block, entry in (("output", OUTPUT), ("tau", TAU)):
         n = slope_factor(entry["device"], cold, entry["l"])
         area = (size.summary(entry["device"])["match"]["avt"] / (share * n * ut)) ** 2 / 2
-        entry = dict(entry)
         width = loadable_width(runner, entry, round_width(area, entry["l"], entry["fingers"]), sections)
         sizes[block] = {"device": entry["device"], "w": width, "l": entry["l"], "fingers": entry["fingers"]}
         picked[block] = single_sigma_v(entry["device"], width * entry["l"]) / (n * ut)
@@ -229,12 +223,11 @@ def step_mismatch(profile, sizes, runner, say):
 
 
 def hot_checks(profile):
-    hot = max(profile["corners"], key=lambda name: kit.corner(name).temp)
-    temp = kit.corner(hot).temp
-    checks = [(hot, kit.corner(hot).section, temp)]
-    if any(kit.corner(name).section == "ff" for name in profile["corners"]):
-        checks.append((f"ff_{temp:g}C", "ff", temp))
-    return checks
+    """The places at the hottest temperature, with their process section: the hot corner and the
+    fast and hot crossing."""
+    hottest = max(kit.corner(name).temp for name in profile["corners"])
+    return [(name, kit.corner(corner).section, hottest) for name, corner, temp in places(profile)
+            if (kit.corner(corner).temp if temp is None else temp) == hottest]
 
 
 def places(profile):
@@ -294,8 +287,8 @@ def step_leak(profile, sizes, runner, say):
     choices = profile["choices"]
     devices = vsyn_devices(sizes)
     jobs, keys = [], []
+    low, high = swing(profile, sizes, "tt")
     for name, section, temp in hot_checks(profile):
-        low, high = swing(profile, sizes, "tt")
         for where, level in (("low", low), ("high", high), ("rest", supply - 0.005)):
             deck, prints = leak_deck(runner, section, temp, devices, level, supply)
             jobs.append((f"leak_{name}_{where}", deck, prints))
@@ -353,11 +346,11 @@ def step_capacitor(profile, sizes, tau_pa, say):
     area_n = (wanted - others) / float(np.mean(per_n + ratio * per_p))
     if area_n <= 0:
         raise SizeError("budget decay_time_ms: the output's and the pair's gates alone exceed the capacitance")
-    side_n = size.round_up(math.sqrt(area_n))
-    side_p = size.round_up(math.sqrt(ratio * area_n)) if ratio > 0 else None
-    sizes["capacitor"] = {"device": CAP_N, "w": side_n, "l": side_n}
-    if side_p is None:
+    if ratio == 0:
         raise SizeError("the C(V) tables give the pfet capacitor no share; the template draws one")
+    side_n = size.round_up(math.sqrt(area_n))
+    side_p = size.round_up(math.sqrt(ratio * area_n))
+    sizes["capacitor"] = {"device": CAP_N, "w": side_n, "l": side_n}
     sizes["capacitor_p"] = {"device": CAP_P, "w": side_p, "l": side_p}
     made, spread = capacitance(profile, sizes, "tt")
     say("capacitor", f"decay time {profile['choices']['decay_time_ms']:g} ms at tt: C = tau kappa I_tau / UT = "
