@@ -34,7 +34,7 @@ Several parts of the circuit are there for reasons that are easy to miss:
 - MDEC holds `vthr` during a pulse. Without it MTHR's gate-source capacitance pulled the high-impedance `vthr` down by about 50 mV in each pulse, which spread the means over the corners.
 - Every device carries the drain and source areas and perimeters that the layout templates draw, and `vsyn` lies on the inner diffusion strip of each two-finger device (MGN, MGP, MTAU), so the schematic's figures carry the junction leakage on `vsyn`. MOUT has two fingers for the same reason on `out`.
 
-The benches set gmin to 1e-15. At the default 1e-12 the solver's conductance leaks about a picoampere out of `vsyn`, a quarter of I_tau. The response benches write every pulse out in a PWL source, because a PULSE source, and a PWL that repeats, lost whole pulses under a bounded step, and each bench counts the pulses in each averaging window and fails a window with a pulse missing. Since every pulse edge is a breakpoint, the response benches bound their step at 50 us between pulses. Against 20 us this moved no mean or linearity figure by more than 0.48% (the 274 ns linearity at tt, 9.60% against 9.65%, on an earlier size) and halved the run time (39 s against 77 s for the four runs at tt and tt_hot on one core each).
+The benches set gmin to 1e-15. At the default 1e-12 the solver's conductance leaks about a picoampere out of `vsyn`, a quarter of I_tau. The response benches write every pulse out in a PWL source, because a PULSE source, and a PWL that repeats, lost whole pulses under a bounded step, and each bench counts the pulses in each averaging window and fails a window with a pulse missing. Since every pulse edge is a breakpoint, the response benches bound their step at 50 us between pulses. Against 20 us this moved no mean or linearity figure by more than 0.48% (the 274 ns linearity at tt, 9.60% against 9.65%) and halved the run time (39 s against 77 s for the four runs at tt and tt_hot on one core each), in `signoff sim signoff/dpi_synapse.toml syn_response syn_response_wide --schematic --corner tt,tt_hot --samples 0` on scratch copies of 5614ccd with each step bound.
 
 ## Sizing
 
@@ -50,11 +50,11 @@ The benches set gmin to 1e-15. At the default 1e-12 the solver's conductance lea
 
 The mismatch estimate adds each device's threshold shift over n UT of the device that carries it, so it leaves out the charge that the pulses couple onto `vsyn`, which no threshold moves. It bounds the Monte Carlo from above: 14.98% against 9.23% at tt_cold in the sign-off. The leakage step sums the magnitudes, although the p+ drains leak into `vsyn` in the sense of I_tau and only the n+ drain works against it. At rest the drop across MTAU gives the net leakage: 1.52 mV at tt_hot is UT ln(I_tau / (I_tau - I_leak)) for 4.8% of I_tau.
 
-The output step answers the slow and cold crossing. `vthr` is a pfet's VSG under `vdd`, which grows by about 0.2 V from 27 C to -40 C, and during a pulse the pair's common source follows `vthr` down. At ss and -40 C with MOUT at 15.5 um, `s` fell to 14 mV by the end of a pulse, the weight device and its switches left saturation, and the 137 ns mean read 0.284 nA against 0.5 nA (0.317 nA on the first cut at bc71042). A wider output carries the same current at a smaller VSG and lifts `vthr` and `vsyn` together: at 31 um the same mean read 0.386 nA, at 62 um 0.552 nA. Before that, these did not mend it, each run at ss and -40 C, tt and tt_hot with the 15.5 um output: wider switches (33.6 um: 0.309 nA), two or one switch in place of three (0.298 nA, 0.314 nA), a shorter weight device (L 0.5 um: 0.289 nA), a threshold device of 200 or 400 um (0.239 nA, 0.315 nA at a higher reference), a threshold device of L 0.15 um (0.33 nA, with a 1:10 spread of the means between ff and ss at 27 C), a weight current of 60 uA or 40 uA, and low-threshold devices in the transmission gate (0.303 nA, and 35% linearity at tt_hot with an lvt pfet).
+The output step answers the slow and cold crossing. `vthr` is a pfet's VSG under `vdd`, which grows by about 0.2 V from 27 C to -40 C, and during a pulse the pair's common source follows `vthr` down. At ss and -40 C with MOUT at 15.5 um, `s` fell to 14 mV by the end of a pulse, the weight device and its switches left saturation, and the 137 ns mean read 0.284 nA against 0.5 nA (0.317 nA on the first cut at bc71042). A wider output carries the same current at a smaller VSG and lifts `vthr` and `vsyn` together: at 31 um the same mean read 0.386 nA, at 62 um 0.552 nA. Before that, these did not mend it, each run with `signoff sim` on the response benches at ss and -40 C and at tt and tt_hot, on a scratch copy of 5614ccd (15.5 um output) with one size or current changed: wider switches (33.6 um: 0.309 nA), two or one switch in place of three (0.298 nA, 0.314 nA), a shorter weight device (L 0.5 um: 0.289 nA), a threshold device of 200 or 400 um (0.239 nA, 0.315 nA at a higher reference), a threshold device of L 0.15 um (0.33 nA, with a 1:10 spread of the means between ff and ss at 27 C), a weight current of 60 uA or 40 uA, and low-threshold devices in the transmission gate (0.303 nA, and 35% linearity at tt_hot with an lvt pfet).
 
-The weight current of 80 uA is a choice of the profile. At 60 uA the 10 Hz mean ran 11% low at tt_hot on an earlier size, because each pulse spends part of its charge pulling `s` back down before the input device conducts; at 90 uA the trickle, biased from `vw`, drew 5.03 nA at ff, over the 5 nA row. The decay time of 7.5 ms at tt is also a choice: a shorter one leaves less of each pulse in the output when the next arrives at 100 Hz, which keeps the 274 ns means in proportion to the rate (on an earlier size, 9.75% at tt with a decay time of 11.6 ms against 7.56% with 8.6 ms).
+The weight current of 80 uA is a choice of the profile. At 60 uA the 10 Hz mean ran 11% low at tt_hot on an earlier size (a scratch variant run with `signoff sim` at the five corners before 5614ccd), because each pulse spends part of its charge pulling `s` back down before the input device conducts; at 90 uA the trickle, biased from `vw`, drew 5.03 nA at ff, over the 5 nA row (the sizing's own run, which stopped on that budget). The decay time of 7.5 ms at tt is also a choice: a shorter one leaves less of each pulse in the output when the next arrives at 100 Hz, which keeps the 274 ns means in proportion to the rate (9.75% at tt with a decay time of 11.6 ms against 7.56% with 8.6 ms, on two scratch variants before 5614ccd that differed in I_tau and the threshold reference alone).
 
-The sizing's runs read the bench files, with its own netlist written from the schematic template and the sizes it is trying, and they run with the sign-off's `.spiceinit` settings. Without `set ngbehavior=hsa` ngspice reads a device of two fingers differently (an hvt pfet of W 1 um in two fingers carried 89.7 pA against 83.4 pA under hsa), and the sizing's linearity at tt_hot read 13.7% against the sign-off's 5.8% on the same deck. domlet's other decks draw one finger, where both read the same (checked on an nfet_01v8_lvt, a pfet_01v8 and a pfet_01v8_hvt).
+The sizing's runs read the bench files, with its own netlist written from the schematic template and the sizes it is trying, and they run with the sign-off's `.spiceinit` settings. Without `set ngbehavior=hsa` ngspice reads a device of two fingers differently (in a one-device operating point at tt, an hvt pfet of W 1 um in two fingers carried 89.7 pA against 83.4 pA under hsa), and the sizing's tt_hot response deck at 5614ccd read a linearity of 13.7% without it and 5.8% with it. domlet's other decks draw one finger, where both read the same (checked on an nfet_01v8_lvt, a pfet_01v8 and a pfet_01v8_hvt).
 
 ## Figures on the schematic
 
