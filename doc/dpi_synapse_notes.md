@@ -54,7 +54,7 @@ The output step answers the slow and cold crossing. `vthr` is a pfet's VSG under
 
 The weight current of 80 uA is a choice of the profile. At 60 uA the 10 Hz mean ran 11% low at tt_hot on an earlier size (a scratch variant run with `signoff sim` at the five corners before 5614ccd), because each pulse spends part of its charge pulling `s` back down before the input device conducts; at 90 uA the trickle, biased from `vw`, drew 5.03 nA at ff, over the 5 nA row (the sizing's own run, which stopped on that budget). The decay time of 7.5 ms at tt is also a choice: a shorter one leaves less of each pulse in the output when the next arrives at 100 Hz, which keeps the 274 ns means in proportion to the rate (9.75% at tt with a decay time of 11.6 ms against 7.56% with 8.6 ms, on two scratch variants before 5614ccd that differed in I_tau and the threshold reference alone).
 
-The sizing's runs read the bench files, with its own netlist written from the schematic template and the sizes it is trying, and they run with the sign-off's `.spiceinit` settings. Without `set ngbehavior=hsa` ngspice reads a device of two fingers differently (in a one-device operating point at tt, an hvt pfet of W 1 um in two fingers carried 89.7 pA against 83.4 pA under hsa), and the sizing's tt_hot response deck at 5614ccd read a linearity of 13.7% without it and 5.8% with it. domlet's other decks draw one finger, where both read the same (checked on an nfet_01v8_lvt, a pfet_01v8 and a pfet_01v8_hvt).
+The sizing's runs read the bench files, with its own netlist written from the schematic template and the sizes it is trying, and they run with the sign-off's `.spiceinit` settings. Without `set ngbehavior=hsa` ngspice reads a device of two fingers differently (in a one-device operating point at tt, an hvt pfet of W 1 um in two fingers carried 89.7 pA against 83.4 pA under hsa), and the sizing's tt_hot response deck of a variant before 5614ccd (five trickle units, 90 uA) read a linearity of 13.7% without it and 5.8% with it. domlet's other decks draw one finger, where both read the same (checked on an nfet_01v8_lvt, a pfet_01v8 and a pfet_01v8_hvt).
 
 ## Figures on the schematic
 
