@@ -14,7 +14,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from domlet import kit, spice, verilog_a
+from domlet import kit, signed, spice, verilog_a
 
 KITS = ("sky130",)
 CORNERS = verilog_a.CORNERS
@@ -176,9 +176,9 @@ def check_samples(samples, values, row="rate_mismatch", tolerance=1e-6):
     """The samples' sigma/mean at each corner, which must be the run's own figure for the row."""
     figures = {}
     for where, value in values.get(row, {}).items():
-        corner, _, rest = where.partition(", ")
-        if rest.startswith("sigma/mean of") and value is not None:
-            figures[corner] = value
+        place = signed.place(where)
+        if place.statistic.startswith("sigma/mean of") and not place.changes and value is not None:
+            figures[place.corner] = value
     for corner in CORNERS:
         rates = [rate for named, _, rate in samples if named == corner]
         if len(rates) < 2:
@@ -202,8 +202,8 @@ def stage_run(signoff_folder, stage, verdict, run_record, progress):
         shutil.copy2(spec / name, target / name)
     try:
         samples = rate_samples(spec)
-        check_samples(samples, verilog_a.read_values(spec / "values.csv"))
-    except (BuildError, verilog_a.ModelError) as error:
+        check_samples(samples, signed.read_values(spec / "values.csv"))
+    except (BuildError, signed.SignedError) as error:
         progress.fail(str(error))
     with (target / "rate_samples.csv").open("w", newline="") as stream:
         writer = csv.writer(stream, lineterminator="\n")
@@ -341,9 +341,9 @@ def build(block_name="neuron", kit_name="sky130", skip_signoff=False, root=kit.R
         verdict = "unknown: the last run left no report.json"
         if report.is_file():
             try:
-                verdict = "last run: " + str(json.loads(report.read_text())["verdict"])
-            except (ValueError, KeyError, TypeError):
-                progress.fail(f"{report} holds no verdict")
+                verdict = "last run: " + signed.read_report(report).verdict
+            except signed.SignedError as error:
+                progress.fail(str(error))
         record["signoff_command"] = "not run (--skip-signoff)"
         stage_run(signoff_folder, stage, verdict, record, progress)
         progress.end()
@@ -370,12 +370,12 @@ def build(block_name="neuron", kit_name="sky130", skip_signoff=False, root=kit.R
     # Verilog-A, fitted to the run's transfer rows and held at tt
     progress.begin("Verilog-A")
     try:
-        values = verilog_a.read_values(stage / RUN / "values.csv")
+        values = signed.read_values(stage / RUN / "values.csv")
         fits = verilog_a.fit_model(values)
         (stage / MODEL).parent.mkdir(parents=True, exist_ok=True)
         (stage / MODEL).write_text(verilog_a.render(fits, command))
         simulated, comparisons, failed = verilog_a.check(stage / MODEL, stage / RUN / "values.csv", work / "verilog_a")
-    except (verilog_a.ModelError, spice.SpiceError, OSError) as error:
+    except (signed.SignedError, verilog_a.ModelError, spice.SpiceError, OSError) as error:
         progress.fail(str(error))
     progress.say(verilog_a.report(comparisons))
     for corner in ("tt",):
@@ -400,8 +400,8 @@ def build(block_name="neuron", kit_name="sky130", skip_signoff=False, root=kit.R
     try:
         if code != 0:
             raise verilog_a.ModelError(f"signoff sim exited with {code}")
-        schematic_rates = verilog_a.transfer_rates(verilog_a.read_values(out / "spec" / "values.csv"), ("tt",))
-    except verilog_a.ModelError as error:
+        schematic_rates = verilog_a.transfer_rates(signed.read_values(out / "spec" / "values.csv"), ("tt",))
+    except (signed.SignedError, verilog_a.ModelError) as error:
         progress.fail(str(error), work / "schematic.log")
     extracted = verilog_a.transfer_rates(values)
     write_curves(stage / RUN / "curves.csv", schematic_rates, extracted, simulated)

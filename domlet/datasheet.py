@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 from matplotlib import pyplot  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
+from domlet import signed  # noqa: E402
 from domlet.views import PORTS  # noqa: E402
 
 CELL = "lif_neuron"
@@ -170,24 +171,26 @@ def bound(specs, name, key):
 
 
 def read_values(path, specs):
+    try:
+        entries = signed.read_values(path).entries
+    except signed.SignedError as error:
+        raise DatasheetError(str(error)) from None
+    if not entries:
+        raise DatasheetError(f"{path} holds no rows")
     values, netlists = {}, {}
-    for number, fields in read_csv(path, ["row", "where", "value", "unit", "netlist"]):
-        name, where = fields["row"], fields["where"]
+    for entry in entries:
+        name, where, at = entry.row, entry.where, f"{path}:{entry.line}"
         if name not in specs:
-            raise DatasheetError(f"{path} line {number}: the row {name!r} is in neither specification file")
-        if not where:
-            raise DatasheetError(f"{path} line {number}: {name} says nowhere where it was measured")
-        if fields["unit"] != specs[name].unit:
-            raise DatasheetError(f"{path} line {number}: {name} is in {fields['unit']!r} "
-                                 f"where the specification says {specs[name].unit!r}")
-        if not fields["netlist"]:
-            raise DatasheetError(f"{path} line {number}: {name} at {where} names no netlist")
+            raise DatasheetError(f"{at}: the row {name!r} is in neither specification file")
+        if entry.unit != specs[name].unit:
+            raise DatasheetError(f"{at}: {name} is in {entry.unit!r} where the specification says {specs[name].unit!r}")
+        if not entry.netlist:
+            raise DatasheetError(f"{at}: {name} at {where} names no netlist")
         found = values.setdefault(name, {})
         if where in found:
-            raise DatasheetError(f"{path} line {number}: {name} at {where} is given twice")
-        # an empty value is a row that was not measured, never a zero
-        found[where] = to_number(fields["value"], path, number, "value") if fields["value"] else None
-        netlists.setdefault(name, set()).add(fields["netlist"])
+            raise DatasheetError(f"{at}: {name} at {where} is given twice")
+        found[where] = entry.value
+        netlists.setdefault(name, set()).add(entry.netlist)
     return values, netlists
 
 
@@ -402,29 +405,13 @@ def table(header, rows):
     return lines
 
 
-def place(where):
-    """The corner that a values.csv place names, and what else it says."""
-    if where in CORNERS:
-        return where, "", False
-    corner, _, rest = where.partition(", ")
-    if corner in CORNERS and rest:
-        return corner, rest, False
-    match = re.fullmatch(r"(\w+) sample \d+", where)
-    if match and match[1] in CORNERS:
-        return match[1], "", True
-    return None, where, False
-
-
-def crossing(where):
-    match = re.fullmatch(r"(\w+)((?: \w+=\S+)+)", where)
-    if not match:
-        return where
+def crossing(place):
+    """A corner with its changed conditions, in words ("ss at -40 C")."""
+    if place.corner is None or not place.changes or place.sample is not None or place.statistic:
+        return place.text
     units = {"temp": "C", "vdd": "V"}
-    settings = []
-    for setting in match[2].split():
-        key, value = setting.split("=", 1)
-        settings.append(f"{value} {units[key]}" if key in units else f"{key} {value}")
-    return f"{match[1]} at {', '.join(settings)}"
+    settings = [f"{value} {units[key]}" if key in units else f"{key} {value}" for key, value in place.changes]
+    return f"{place.corner} at {', '.join(settings)}"
 
 
 def spec_cells(spec, found):
@@ -432,15 +419,16 @@ def spec_cells(spec, found):
     samples = {corner: [] for corner in CORNERS}
     notes = []
     for where, value in found.items():
-        corner, note, sample = place(where)
-        if sample:
-            samples[corner].append(value)
-        elif corner:
-            corners[corner].append(significant(value))
-            if note and note not in notes:
-                notes.append(note)
+        place = signed.place(where)
+        plain = place.corner in CORNERS and not place.changes
+        if plain and place.sample is not None and not place.statistic:
+            samples[place.corner].append(value)
+        elif plain and place.sample is None:
+            corners[place.corner].append(significant(value))
+            if place.statistic and place.statistic not in notes:
+                notes.append(place.statistic)
         else:
-            notes.append(f"{significant(value)} ({crossing(note)})")
+            notes.append(f"{significant(value)} ({crossing(place)})")
     for corner, values in samples.items():
         if not values:
             continue
@@ -464,8 +452,8 @@ def spec_cells(spec, found):
 
 def at_corner(found, corner):
     for where, value in (found or {}).items():
-        named, _, sample = place(where)
-        if named == corner and not sample:
+        place = signed.place(where)
+        if place.corner == corner and not place.changes and place.sample is None:
             return value
     return None
 

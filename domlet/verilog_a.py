@@ -1,6 +1,5 @@
 """The neuron's Verilog-A view: fitted to the extracted transfer rates, compiled by OpenVAF and run in ngspice."""
 
-import csv
 import math
 import os
 import re
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from domlet import schematic, spice
+from domlet import schematic, signed, spice
 
 CORNERS = ("tt", "ss", "ff", "tt_cold", "tt_hot")
 LEVELS = (("100p", 100e-12), ("200p", 200e-12), ("500p", 500e-12), ("1n", 1e-9),
@@ -46,37 +45,12 @@ class Fit:
 
 # sign-off values
 
-def read_values(path):
-    """The sign-off's values.csv as {row: {where: value}}, with None for a row left unmeasured."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"no sign-off values at {path}: run signoff run signoff/lif_neuron.toml first")
-    values = {}
-    with path.open(newline="") as stream:
-        reader = csv.DictReader(stream)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ModelError(f"{path} has no row, where and value columns")
-        for line, record in enumerate(reader, start=2):
-            text = (record["value"] or "").strip()
-            if text == "":
-                number = None
-            else:
-                try:
-                    number = float(text)
-                except ValueError:
-                    raise ModelError(f"{path}:{line}: value {text!r} of {record['row']} is not a number") from None
-                if not math.isfinite(number):
-                    raise ModelError(f"{path}:{line}: value {text!r} of {record['row']} is not finite")
-            values.setdefault(record["row"], {})[record["where"]] = number
-    return values
-
-
 def corner_values(values, row, corners=CORNERS):
     if row not in values:
         raise ModelError(f"the sign-off values have no row {row}")
-    found = {}
+    places, found = values[row], {}
     for corner in corners:
-        value = values[row].get(corner)
+        value = places.get(corner)
         if value is None:
             raise ModelError(f"the sign-off values have no {row} at {corner}")
         found[corner] = value
@@ -270,7 +244,10 @@ def compare(model, extracted, corner, tolerance=TOLERANCE):
 
 def check(model_source, values_path, folder, gate=("tt",), tolerance=TOLERANCE):
     """Compiles the model, runs it at every corner and holds the gated corners within the tolerance."""
-    extracted = transfer_rates(read_values(values_path))
+    try:
+        extracted = transfer_rates(signed.read_values(values_path))
+    except signed.SignedError as error:
+        raise ModelError(str(error)) from None
     osdi = compile_model(model_source, Path(folder) / "lif_neuron.osdi")
     simulated = simulate(osdi, folder)
     comparisons = {corner: compare(simulated[corner], extracted[corner], corner, tolerance)

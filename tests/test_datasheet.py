@@ -134,7 +134,7 @@ def remove_gds(stage, root):
 
 @pytest.mark.parametrize("spoil, message", [
     (remove_run_file, r"run\.toml is missing"),
-    (garble_value, r"values\.csv line 4: value '0\.38x' is not a number"),
+    (garble_value, r"values\.csv:4: value '0\.38x' of quiescent_current is not a number"),
     (add_bare_pending_line, r"pending line 16: domlet:no_reason has no reason"),
     (remove_gds, r"lif_neuron\.gds is missing; run `make cells`"),
 ])

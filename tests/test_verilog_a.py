@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from domlet import kit, verilog_a
+from domlet import kit, signed, verilog_a
 from domlet.verilog_a import LEVELS, Fit, ModelError
 
 CURRENTS = [current for _, current in LEVELS]
@@ -72,18 +72,18 @@ def test_a_level_on_one_side_only_fails():
 
 def test_a_missing_values_file_fails(tmp_path):
     with pytest.raises(ModelError, match="no sign-off values"):
-        verilog_a.read_values(tmp_path / "values.csv")
+        verilog_a.check(tmp_path / "lif_neuron.va", tmp_path / "values.csv", tmp_path)
 
 
 def test_a_garbled_value_fails(tmp_path):
     path = values_csv(tmp_path / "values.csv", [("transfer_rate_1n", "tt", "9x2")])
     with pytest.raises(ModelError, match=r"values.csv:2: value '9x2'"):
-        verilog_a.read_values(path)
+        verilog_a.check(tmp_path / "lif_neuron.va", path, tmp_path)
 
 
 def test_a_level_missing_at_one_corner_fails(tmp_path):
     rows = [row for row in full_rows() if not (row[0] == "transfer_rate_5n" and row[1] == "tt_hot")]
-    values = verilog_a.read_values(values_csv(tmp_path / "values.csv", rows))
+    values = signed.read_values(values_csv(tmp_path / "values.csv", rows))
     with pytest.raises(ModelError, match="no transfer_rate_5n at tt_hot"):
         verilog_a.transfer_rates(values)
 
@@ -91,7 +91,7 @@ def test_a_level_missing_at_one_corner_fails(tmp_path):
 def test_an_unmeasured_level_fails(tmp_path):
     rows = [(row, where, "" if (row, where) == ("transfer_rate_100p", "tt") else value)
             for row, where, value in full_rows()]
-    values = verilog_a.read_values(values_csv(tmp_path / "values.csv", rows))
+    values = signed.read_values(values_csv(tmp_path / "values.csv", rows))
     with pytest.raises(ModelError, match="no transfer_rate_100p at tt"):
         verilog_a.transfer_rates(values)
 

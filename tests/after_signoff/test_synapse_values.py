@@ -1,6 +1,5 @@
 """The synapse's sizing predictions and hand figures against its last sign-off run."""
 
-import csv
 import json
 import math
 import tomllib
@@ -8,17 +7,16 @@ import tomllib
 import numpy as np
 import pytest
 
-from domlet import char, kit, schematic, size, size_synapse
+from domlet import char, kit, schematic, signed, size, size_synapse
 
 VALUES = kit.ROOT / "build" / "signoff" / "dpi_synapse" / "spec" / "values.csv"
 CORNERS = ("tt", "ss", "ff", "tt_cold", "tt_hot")
 
 
 @pytest.fixture(scope="module")
-def signed():
+def run():
     assert VALUES.is_file(), f"no {VALUES}: run signoff run signoff/dpi_synapse.toml first"
-    with VALUES.open() as stream:
-        return {(row["row"], row["where"]): float(row["value"]) for row in csv.DictReader(stream)}
+    return signed.read_values(VALUES)
 
 
 @pytest.fixture(scope="module")
@@ -32,14 +30,14 @@ def sizes():
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_predicted_decay_time_against_the_signoff(signed, predicted, corner):
-    assert predicted[corner]["tau_ms"] == pytest.approx(signed[("decay_time", corner)], rel=0.3)
+def test_predicted_decay_time_against_the_signoff(run, predicted, corner):
+    assert predicted[corner]["tau_ms"] == pytest.approx(run.measured("decay_time", corner), rel=0.3)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("width, row", [("137ns", "mean_output"), ("274ns", "mean_output_wide")])
-def test_predicted_100hz_mean_against_the_signoff(signed, predicted, corner, width, row):
-    assert predicted[corner]["mean_output_na"][width]["100hz"] == pytest.approx(signed[(row, corner)], rel=0.3)
+def test_predicted_100hz_mean_against_the_signoff(run, predicted, corner, width, row):
+    assert predicted[corner]["mean_output_na"][width]["100hz"] == pytest.approx(run.measured(row, corner), rel=0.3)
 
 
 def hand_capacitance(sizes, level):
@@ -56,7 +54,7 @@ def hand_capacitance(sizes, level):
     return made + gates
 
 
-def test_decay_time_against_c_ut_over_kappa_i_tau_by_hand(signed, sizes):
+def test_decay_time_against_c_ut_over_kappa_i_tau_by_hand(run, sizes):
     # at tt: vsyn near 0.65 V while the output carries a nanoampere; kappa of the output device
     c = hand_capacitance(sizes, 0.65)
     kappa = 1 / size.summary("pfet_01v8")["char"]["corners"]["tt"]["0.5"]["n"]
@@ -64,15 +62,15 @@ def test_decay_time_against_c_ut_over_kappa_i_tau_by_hand(signed, sizes):
     i_tau = sizes["bias"]["tau_a"] / sizes["bias"]["tau_diodes"]
     hand_ms = 1e3 * c * ut / (kappa * i_tau)
     # within 25%: a factor of 2 in C, UT, kappa or I_tau cannot pass
-    assert signed[("decay_time", "tt")] == pytest.approx(hand_ms, rel=0.25)
+    assert run.measured("decay_time", "tt") == pytest.approx(hand_ms, rel=0.25)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_100hz_mean_against_the_charge_per_pulse_over_the_period(signed, corner):
+def test_100hz_mean_against_the_charge_per_pulse_over_the_period(run, corner):
     # settled at 100 Hz, each period carries the slow part's jump times tau: mean = jump tau / T
-    charge_pc = signed[("pulse_jump", corner)] * 1e-9 * signed[("decay_time", corner)] * 1e-3 * 1e12
+    charge_pc = run.measured("pulse_jump", corner) * 1e-9 * run.measured("decay_time", corner) * 1e-3 * 1e12
     mean_na = charge_pc * 1e-12 / 10e-3 * 1e9
-    assert signed[("mean_output", corner)] == pytest.approx(mean_na, rel=0.2)
+    assert run.measured("mean_output", corner) == pytest.approx(mean_na, rel=0.2)
 
 
 def test_the_hand_capacitance_by_its_own_numbers():
