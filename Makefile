@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells schematics venv test check-signed check-guard check-va signoff lock clean char bench-char noise match size bench-size
+.PHONY: all cells schematics venv test check-signed check-guard check-va signoff crossings lock clean char bench-char noise match size bench-size
 .DELETE_ON_ERROR:
 
 all: cells
@@ -94,7 +94,7 @@ check-guard: build/gds/spike_generator.gds
 
 # Regenerates the committed device tables, plots and summaries under data/char
 char:
-	$(PY) -m domlet.cli char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,pfet_01v8,pfet_01v8_hvt
+	$(PY) -m domlet.cli char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,pfet_01v8,pfet_01v8_hvt,nfet_01v8
 
 # Regenerates the committed noise reports under data/noise: the nominal bench and both sweeps
 NOISE_DEVICES := pfet_01v8_lvt nfet_01v8_lvt
@@ -109,7 +109,7 @@ noise:
 	done
 
 # Regenerates the committed matching reports under data/match
-MATCH_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt pfet_01v8 pfet_01v8_hvt
+MATCH_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt pfet_01v8 pfet_01v8_hvt nfet_01v8
 match:
 	@mkdir -p data/match
 	for device in $(MATCH_DEVICES); do \
@@ -136,6 +136,23 @@ signoff: cells
 	signoff run signoff/lif_neuron.toml || status=1; \
 	signoff run signoff/dpi_synapse.toml || status=1; \
 	exit $$status
+
+# Each block's shortest benches at the slow and cold and the fast and hot crossings, outside CI:
+# the neuron's on its extracted cell, the synapse's on its schematic. The printed figures are
+# kept in build/crossings/ for the notes' tables.
+NEURON_CROSSING_BENCHES := rate quiescent rest_margin leak parts_reset spike_width
+SYNAPSE_CROSSING_BENCHES := syn_quiescent syn_decay syn_response syn_response_wide
+crossings: cells
+	@mkdir -p build/crossings
+	signoff sim signoff/lif_neuron.toml $(NEURON_CROSSING_BENCHES) --samples 0 --corner ss --at temp=-40 \
+	    > build/crossings/lif_neuron_slow_cold.txt
+	signoff sim signoff/lif_neuron.toml $(NEURON_CROSSING_BENCHES) --samples 0 --corner ff --at temp=85 \
+	    > build/crossings/lif_neuron_fast_hot.txt
+	signoff sim signoff/dpi_synapse.toml $(SYNAPSE_CROSSING_BENCHES) --samples 0 --corner ss --at temp=-40 \
+	    > build/crossings/dpi_synapse_slow_cold.txt
+	signoff sim signoff/dpi_synapse.toml $(SYNAPSE_CROSSING_BENCHES) --samples 0 --corner ff --at temp=85 \
+	    > build/crossings/dpi_synapse_fast_hot.txt
+	tail -n 3 build/crossings/*.txt
 
 # Copies the locked specification into the project; CI compares, never copies.
 lock:

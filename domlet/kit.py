@@ -50,6 +50,11 @@ DEVICES = {
         lengths=(0.5, 1.0, 2.0), vgs_start=0.0,
         off_lengths=(0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0),
         mismatch="sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt"),
+    "nfet_01v8": Device(
+        name="nfet_01v8", polarity="n",
+        lengths=(0.5, 1.0, 2.0), vgs_start=0.0,
+        off_lengths=(0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0),
+        mismatch="sw_mm_vth0_sky130_fd_pr__nfet_01v8"),
     "pfet_01v8_lvt": Device(
         name="pfet_01v8_lvt", polarity="p",
         lengths=(0.5, 1.0, 2.0), vgs_start=0.0,
@@ -91,6 +96,9 @@ CORNERS = {
     "ff": Corner("ff", "ff", 27.0),
     "tt_cold": Corner("tt_cold", "tt", -40.0),
     "tt_hot": Corner("tt_hot", "tt", 85.0),
+    # the crossings of process and temperature
+    "ss_cold": Corner("ss_cold", "ss", -40.0),
+    "ff_hot": Corner("ff_hot", "ff", 85.0),
 }
 
 

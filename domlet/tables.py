@@ -5,7 +5,7 @@ import numpy as np
 VDD = 1.2
 REFERENCE_W = 5.0
 TABLE_VDS = 0.6
-OFF_WIDTHS = (0.42, 5.0)
+OFF_WIDTHS = (0.42, 1.0, 5.0)
 
 
 class CharError(Exception):

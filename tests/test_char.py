@@ -104,7 +104,7 @@ def test_cut_off_current_print_is_refused(capsys, tmp_path, monkeypatch):
                      "--out", str(tmp_path / "data"), "--build", str(tmp_path / "build")])
     assert code == 1
     message = one_line_error(capsys)
-    assert "off.log" in message and "printed no value for i(vd1), i(vd2), i(vd3) and 20 more" in message
+    assert "off.log" in message and "printed no value for i(vd1), i(vd2), i(vd3) and 32 more" in message
     assert not (tmp_path / "data").exists()
 
 
