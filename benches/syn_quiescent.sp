@@ -2,7 +2,9 @@
 
 Xdut vdd 0 pre vw vthr vtau out dpi_synapse
 
-* output into a copy of the neuron's input diode
+* Output into a copy of the neuron's first input diode, two nfet_01v8_lvt of 4.3 x 4 um. The
+* neuron's mirror has since moved to nfet_01v8 (1.6 x 4 um), and the synapse is resized for it
+* with its layout.
 Vout out load dc 0
 Xload1 load load 0 0 sky130_fd_pr__nfet_01v8_lvt W=4.3 L=4
 Xload2 load load 0 0 sky130_fd_pr__nfet_01v8_lvt W=4.3 L=4

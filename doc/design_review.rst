@@ -355,8 +355,9 @@ could not see a miss this close to the limit.
 The units are widened to 4.2 x 4 um, which reads 5.43% over 300 samples at
 tt_cold (the sign-off run at commit 0017b10) and keeps the mirror inside its 150 um^2 allotment. A second row,
 ``mirror_ratio_mismatch_cold``, runs the 300 samples at tt_cold in every
-sign-off, and the ``mirror_first_cut_width`` fault puts the 3 um units back
-and must fail it. The calculation and the sizes tried are in "First-cut sizing
+sign-off, and a fault that narrows the units must fail it. Since the mirror
+moved to nfet_01v8 (two 1.6 x 4 um units a side), that fault is
+``mirror_narrow_width``, which narrows them to 1 um. The calculation and the sizes tried are in "First-cut sizing
 of the neuron's core cells", section Input mirror.
 
 Second round
@@ -501,9 +502,9 @@ Fourth round
 ------------
 
 The findings of the fourth round of "Design review of the plan" that the synapse's
-schematic answers, numbered as there, and the slow and cold case of its mean output.
-Finding 25 is also the neuron's, whose benches take gmin = 1e-15 with the neuron's
-crossings.
+schematic and the neuron's crossings answer, numbered as there, the neuron's case at
+rest at the fast and hot crossing, and the slow and cold case of the synapse's mean
+output.
 
 .. list-table::
    :header-rows: 1
@@ -520,8 +521,15 @@ crossings.
        junction, as large as the synapse's I_tau.
      - Every synapse bench sets gmin = 1e-15, and so do the decks of
        ``domlet size synapse`` (its leakage runs also set abstol = 1e-16).
+       Both sign-off configurations set gmin = 1e-15 in their ``[spice]``
+       options, so the neuron's benches run with it too. With it the
+       extracted neuron's rest margin at tt_hot read 19.81 pA, under its
+       20 pA row, where the default had read 20.13 pA; the mirror's mend
+       below lifts it.
      - ``tests/test_synapse.py`` reruns ``syn_decay`` at tt_hot with gmin =
        1e-16 and holds the decay time within 1% of the run at 1e-15.
+       ``tests/test_neuron.py`` reruns the rest-margin DC run at tt_hot and
+       at ff and 85 C with gmin = 1e-16 and holds the net current within 1%.
    * - 26
      - serious
      - The time-constant current (0.14 pA) was below one diffusion's
@@ -547,6 +555,23 @@ crossings.
        ``mean_50hz_wide``), printed at every corner.
      - The rows in ``values.csv`` of every sign-off run. The synapse has no
        Verilog-A model yet, so no ``make check-va`` reads them.
+   * - fast and hot at rest
+     - serious
+     - At ff and 85 C the extracted neuron at bc71042 drove only 7.0 pA up
+       into ``vmem`` from 100 mV above its switching point, and two of its
+       mismatch samples drove current down and fired with no input. The
+       lvt mirror's output (two 4.3 x 4 um units) leaked about 49 pA there
+       and the feedback nfet 10 pA, against a leak of 58 pA.
+     - ``domlet size neuron`` takes the mirror on nfet_01v8 (two 1.6 x 4 um
+       units a side, the same matching share), since the off-current tables
+       put the lvt mirror's off-current into ``vmem`` over its 10 pA budget
+       at tt_hot. The budget line still misses at ff and 85 C because of
+       the feedback nfet, which is listed with the attempts.
+     - The rows ``quiescent_net_current_fast_hot`` (at least 20 pA) and
+       ``quiescent_net_current_mc_fast_hot`` (30 samples, at least 5 pA) on
+       the extracted cell, the ``mirror_low_threshold`` fault, which puts the
+       lvt mirror back and must fail the first, and the mirror step's tests
+       in ``tests/test_size.py``.
    * - slow and cold
      - serious
      - At ss and -40 C the mean output at 100 Hz with 137 ns pulses fell

@@ -19,6 +19,7 @@ DEFAULT_PROFILE = "sensor-hub"
 BUILD = kit.ROOT / "build"
 
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
+NFET_STANDARD = "nfet_01v8"
 MIN_W = 0.42
 GRID = 0.05
 # a pfet held off across the supply or against a nanoamp bias leaks tens of nA at ff and
@@ -57,7 +58,7 @@ TOP_WIRING_UM2 = 162.0
 PROFILE_KEYS = {
     "": {"supply_v", "corners", "input_a", "rate_at_1na_hz", "budgets", "choices"},
     "budgets": {"area_um2", "mirror_area_um2", "rate_mismatch", "mirror_mismatch", "energy_pj", "quiescent_na",
-                "span", "leak_pa", "reset_off_pa", "starve_na", "dead_time_us"},
+                "span", "leak_pa", "reset_off_pa", "vmem_off_pa", "starve_na", "dead_time_us"},
     "choices": {"starve_na", "leak_reference_pa", "refractory_na", "mirror_gm_gds", "mirror_share_margin"},
 }
 OPTIONAL = {"choices": {"input_l": 1.0}}
@@ -252,23 +253,74 @@ def charge(corner, low, high, units):
 
 
 def off_current(device, corner, width, length):
+    """Off-current at VGS 0 and VDS 1.2 V from the table: straight in W between the table's nearest
+    widths, since a narrow device leaks more a micrometre at its edges, and in proportion outside."""
     rows = char.read_off_rows(char.DATA / device / "offcurrent.csv")
     table = {(name, w, l): current for name, w, l, current in rows}
-    base = min(char.OFF_WIDTHS, key=lambda w: abs(w - width))
-    if (corner, base, length) not in table:
+    widths = sorted(char.OFF_WIDTHS)
+    if any((corner, base, length) not in table for base in widths):
         raise SizeError(f"no off-current of {device} at L {length:g} um and {corner} in the characterisation")
-    return table[(corner, base, length)] * width / base
+    if width <= widths[0]:
+        return table[(corner, widths[0], length)] * width / widths[0]
+    if width >= widths[-1]:
+        return table[(corner, widths[-1], length)] * width / widths[-1]
+    upper = next(base for base in widths if base >= width)
+    lower = widths[widths.index(upper) - 1]
+    low, high = table[(corner, lower, length)], table[(corner, upper, length)]
+    return low + (high - low) * (width - lower) / (upper - lower)
+
+
+def off_bound(device, corner, width, length):
+    """Off-current from the table at the longest length not above L, which leaks at least as much."""
+    shorter = [value for value in kit.device(device).off_lengths if value <= length + 1e-9]
+    if not shorter:
+        raise SizeError(f"no off-current of {device} at L {length:g} um or shorter in the characterisation")
+    return off_current(device, corner, width, max(shorter))
+
+
+def vmem_off(sizes, corner):
+    """Off-current that pulls vmem down at rest: the mirror's output units and the feedback nfet."""
+    mirror, feedback = sizes["mirror"], sizes["feedback"]
+    return (mirror["units"] * off_bound(mirror["device"], corner, mirror["w"], mirror["l"])
+            + off_bound(feedback["device"], corner, feedback["w"], feedback["l"]))
+
+
+def worst_place(values):
+    """The place of the largest value and the value, from a {place: value} table."""
+    if not values:
+        raise SizeError("no place to judge")
+    place = max(values, key=values.get)
+    return place, values[place]
+
+
+def crossing_corner(profile):
+    """The kit's corner at the fast and hot crossing, where the off-current tables have it."""
+    fast, hot = crossing(profile)
+    name = next((name for name, corner in kit.CORNERS.items() if corner.section == fast and corner.temp == hot),
+                None)
+    if name is None:
+        raise SizeError(f"the kit has no corner at {fast} and {hot:g} C for the off-current tables")
+    return name
 
 
 # the steps
 
-def step_mirror(profile, sizes, say):
+def mirror_lengths(profile, device):
+    """The length that the mirror's gm/gds asks for, then the table's longer lengths."""
+    tt = summary(device)["char"]["corners"]["tt"]
+    longest = max(tt, key=float)
+    gain = tt[longest]["at_gm_id"]["25"]["gm_gds"]
+    length = round(2 * float(longest) * profile["choices"]["mirror_gm_gds"] / gain) / 2
+    return [length] + [value for value in kit.device(device).off_lengths if value > length]
+
+
+def mirror_size(profile, device, length):
+    """The mirror of one device at one length, W from its matching share within the allotment."""
     budgets, choices = profile["budgets"], profile["choices"]
-    data = summary(NFET)
+    data = summary(device)
     tt = data["char"]["corners"]["tt"]
     longest = max(tt, key=float)
     gain = tt[longest]["at_gm_id"]["25"]["gm_gds"]
-    length = round(2 * float(longest) * choices["mirror_gm_gds"] / gain) / 2
     cold = min(profile["corners"], key=lambda name: kit.corner(name).temp)
     n = tt[nearest_length(tt, length)]["n"]
     avt = data["match"]["avt"] * 1e3
@@ -277,16 +329,57 @@ def step_mirror(profile, sizes, say):
     width = round_up(needed / (MIRROR_UNITS * length))
     if mirror_area(width, length) > budgets["mirror_area_um2"]:
         width = round_down(budgets["mirror_area_um2"] / (6 * length + 3.24) - 1.17)
-    estimate = avt / (math.sqrt(MIRROR_UNITS * width * length) * n * thermal_voltage(cold) * 1e3)
+    estimate = avt / (math.sqrt(MIRROR_UNITS * max(width, MIN_W) * length) * n * thermal_voltage(cold) * 1e3)
     if width < MIN_W or estimate > budgets["mirror_mismatch"]:
         raise SizeError(f"budget mirror_mismatch: {100 * estimate:.2f}% at {cold} within the mirror's "
                         f"{budgets['mirror_area_um2']:g} um^2, over {100 * budgets['mirror_mismatch']:g}%")
-    sizes["mirror"] = {"device": NFET, "w": width, "l": length, "units": MIRROR_UNITS, "dummies": MIRROR_DUMMIES}
-    say("mirror", f"{100 * budgets['mirror_mismatch']:g}% share at {cold}, sized for {100 * share:.2f}%",
-        f"A_VT {avt:.2f} mV um from the match section, n {n:.3f}, gm/gds {gain:.1f} at L {longest} um",
-        f"{MIRROR_UNITS} units of {width:g} x {length:g} um a side, {mirror_area(width, length):.1f} um^2 drawn, "
-        f"{100 * estimate:.2f}% at {cold}")
-    return {"mirror_mismatch": estimate}
+    entry = {"device": device, "w": width, "l": length, "units": MIRROR_UNITS, "dummies": MIRROR_DUMMIES}
+    source = f"A_VT {avt:.2f} mV um from the match section, n {n:.3f}, gm/gds {gain:.1f} at L {longest} um"
+    return entry, estimate, source, share, cold
+
+
+def step_mirror(profile, sizes, say):
+    """The low-threshold mirror where the off-current into vmem stays within its budget at every
+    corner, else a longer one of the same area, else the standard device.
+
+    At rest vmem sits at vdd, and the mirror's output and the feedback nfet pull it down against the
+    leak. The feedback nfet keeps its size, because its strength sets the spike width. The figure at
+    the fast and hot crossing is printed beside the budget, which it does not bound.
+    """
+    budget = profile["budgets"]["vmem_off_pa"]
+    crossing_name = crossing_corner(profile)
+    # a longer mirror of the same area keeps its matching and leaks less
+    candidates = [(device, length) for device in (NFET, NFET_STANDARD) for length in mirror_lengths(profile, device)]
+    tried, refused = [], []
+    for device, length in candidates:
+        try:
+            entry, estimate, source, share, cold = mirror_size(profile, device, length)
+        except SizeError as error:
+            refused.append(error)
+            continue
+        found = {place: 1e12 * vmem_off({"mirror": entry, "feedback": sizes["feedback"]}, place)
+                 for place in profile["corners"]}
+        place, worst = worst_place(found)
+        tried.append(f"{device} of L {length:g} um {worst:.3g} pA at {place}")
+        if worst <= budget:
+            break
+    else:
+        if len(refused) == len(candidates):
+            raise refused[0]
+        raise SizeError(f"budget vmem_off_pa: every mirror leaks more than {budget:g} pA into vmem with the "
+                        f"feedback nfet somewhere ({', '.join(tried)})")
+    sizes["mirror"] = entry
+    hot = 1e12 * vmem_off(sizes, crossing_name)
+    say("mirror", f"{100 * profile['budgets']['mirror_mismatch']:g}% share at {cold}, sized for {100 * share:.2f}%",
+        source,
+        f"{MIRROR_UNITS} units of {entry['device']} {entry['w']:g} x {entry['l']:g} um a side, "
+        f"{mirror_area(entry['w'], entry['l']):.1f} um^2 drawn, {100 * estimate:.2f}% at {cold}")
+    say("off-current into vmem", f"at most {budget:g} pA at every corner",
+        f"off-current tables of the mirror's output ({MIRROR_UNITS} units) and the feedback nfet "
+        f"{sizes['feedback']['w']:g} x {sizes['feedback']['l']:g} um ({', '.join(tried)})",
+        f"{entry['device']} mirror, {worst:.2f} pA at {place}; {hot:.2f} pA at {crossing_name}, "
+        + ("within the budget there too" if hot <= budget else "over the budget there"))
+    return {"mirror_mismatch": estimate, "vmem_off_pa": found | {crossing_name: hot}}
 
 
 def step_spike(profile, sizes, runner, say):
@@ -446,10 +539,9 @@ def predict(profile, sizes, points, gains, leak_figures, mirror):
         net = 1e-9 * gains[corner] - leak
         crossing_charge = charge(corner, points[corner], max(turn_on, points[corner]), units)
         energy = supply * (q + choices["starve_na"] * 1e-9 * crossing_charge / net)
-        quiet = sum(off_current(device, corner, sizes[block]["w"], sizes[block]["l"])
-                    for device, block in ((PFET, "spike_input_p"), (PFET, "driver_p"), (NFET, "buffer_n"),
-                                          (NFET, "refractory_set"), (NFET, "feedback")))
-        quiet += mirror_entry["units"] * off_current(NFET, corner, mirror_entry["w"], mirror_entry["l"])
+        quiet = sum(off_bound(sizes[block]["device"], corner, sizes[block]["w"], sizes[block]["l"])
+                    for block in ("spike_input_p", "driver_p", "buffer_n", "refractory_set"))
+        quiet += vmem_off(sizes, corner)
         mismatch = mirror["mirror_mismatch"] * thermal_voltage(cold) / thermal_voltage(corner)
         values = list(rates.values())
         corners[corner] = {
@@ -520,8 +612,8 @@ def size_neuron(profile_name, build=BUILD, out=None, command=None, stream=None):
 
     runner = Runner(build, profile, progress)
     sizes = {}
-    mirror = step_mirror(profile, sizes, say)
     points = step_spike(profile, sizes, runner, say)
+    mirror = step_mirror(profile, sizes, say)
     gains = step_membrane(profile, sizes, runner, points, say)
     leak = step_leak(profile, sizes, runner, points, say)
     reset = step_reset(profile, sizes, runner, say)
@@ -534,7 +626,8 @@ def size_neuron(profile_name, build=BUILD, out=None, command=None, stream=None):
         raise SizeError(f"budget area_um2: the cell needs about {predictions['area_um2']:.0f} um^2, over "
                         f"{profile['budgets']['area_um2']:g} um^2")
     sizing = {"profile": profile["name"], "command": command, "commit": kit.commit(), "runs": runner.count,
-              "mirror_mismatch_cold": mirror["mirror_mismatch"], **reset, **predictions}
+              "mirror_mismatch_cold": mirror["mirror_mismatch"], "vmem_off_pa": mirror["vmem_off_pa"], **reset,
+              **predictions}
     sizes_path, sizing_path = targets(profile["name"], out)
     write_together([(sizes_path, sizes_text(sizes, command)),
                     (sizing_path, json.dumps(sizing, indent=1, sort_keys=True) + "\n")])

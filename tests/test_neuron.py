@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from domlet import char, kit, schematic, spice
+from domlet import char, kit, schematic, size, spice
 
 ROOT = kit.ROOT
 BENCHES = ROOT / "benches"
@@ -146,29 +146,32 @@ def test_two_picoamp_margin_fails_the_net_current_row_only(tmp_path):
     assert found["vmem_rise_mv"] >= 1
 
 
+# the rest margin does not rest on gmin
+
+@pytest.mark.parametrize("corner", ["tt_hot", "ff_hot"])
+def test_rest_margin_with_a_tenth_of_the_gmin(tmp_path, corner):
+    # the sign-off's gmin of 1e-15 S against a tenth of it, at the hot places where the
+    # junctions on vmem leak most
+    setting = ".option gmin=1e-15 abstol=1e-15"
+    found = {}
+    for gmin in ("1e-15", "1e-16"):
+        deck = standalone("rest_margin.sp", tmp_path, [(setting, setting.replace("1e-15", gmin, 1))], corner=corner)
+        found[gmin] = spice.read_prints(spice.run(deck, tmp_path / f"{corner}_{gmin}", "deck"),
+                                        ["net_current_pa"])["net_current_pa"]
+    assert found["1e-16"] == pytest.approx(found["1e-15"], rel=0.01)
+    assert found["1e-15"] > 20
+
+
 # the rest current against the off-currents of the characterisation
-
-def committed_off(device, corner, width, length):
-    """Off-current at VDS 1.2 V from the committed table, scaled in W from the nearest width."""
-    rows = char.read_off_rows(char.DATA / device / "offcurrent.csv")
-    table = {(name, w, l): current for name, w, l, current in rows}
-    base = min(char.OFF_WIDTHS, key=lambda w: abs(w - width))
-    return table[(corner, base, length)] * width / base
-
 
 def test_rest_current_against_the_off_current_sum(tmp_path):
     # At rest vmem, rn and b sit at vdd and a and spike at 0. The devices held off across the
     # supply are the first inverter's pfet, the driver's pfet, the buffer's and the set
     # nfet, and on vmem the feedback nfet and the mirror's output, which the leak feeds.
     sizes = schematic.load_sizes()
-    mirror = sizes["mirror"]
-    parts = [
-        ("pfet_01v8_lvt", sizes["spike_input_p"]), ("pfet_01v8_lvt", sizes["driver_p"]),
-        ("nfet_01v8_lvt", sizes["buffer_n"]), ("nfet_01v8_lvt", sizes["refractory_set"]),
-        ("nfet_01v8_lvt", sizes["feedback"]),
-    ]
-    expected = sum(committed_off(device, "tt_hot", part["w"], part["l"]) for device, part in parts)
-    expected += mirror["units"] * committed_off("nfet_01v8_lvt", "tt_hot", mirror["w"], mirror["l"])
+    parts = [sizes[block] for block in ("spike_input_p", "driver_p", "buffer_n", "refractory_set")]
+    expected = sum(size.off_bound(part["device"], "tt_hot", part["w"], part["l"]) for part in parts)
+    expected += size.vmem_off(sizes, "tt_hot")
     deck = standalone("quiescent.sp", tmp_path, corner="tt_hot")
     found = spice.read_prints(spice.run(deck, tmp_path / "hot", "deck"), ["idd_na", "idd_raised_na"])
     assert 0.5 <= found["idd_na"] * 1e-9 / expected <= 2.0

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from domlet import char, cli, size
+from domlet import char, cli, kit, size, spice
 from helpers import one_line_error
 
 HUB = size.USES / "sensor-hub.toml"
@@ -30,7 +30,7 @@ def test_sizes_say_they_are_generated(sized):
 
 def test_every_step_prints_budget_source_and_choice(sized):
     printed = sized["printed"]
-    for step in ("mirror", "spike generator", "membrane", "leak", "reset and refractory"):
+    for step in ("spike generator", "mirror", "off-current into vmem", "membrane", "leak", "reset and refractory"):
         block = printed.split(f"\n{step}\n", 1)[-1] if not printed.startswith(step) else printed
         assert "  budget: " in block and "  reads: " in block and "  chooses: " in block, step
     assert f"after {sized['sizing']['runs']} ngspice runs" in printed
@@ -69,16 +69,28 @@ def test_switching_point_against_the_whole_neuron(sized, tmp_path):
 
 # hand calculation of the mirror step
 
-def test_mirror_width_by_hand(sized):
-    data = json.loads((char.DATA / "nfet_01v8_lvt" / "summary.json").read_text())
+def needed_area(device):
+    data = json.loads((char.DATA / device / "summary.json").read_text())
     thermal = 1.380649e-23 * 233.15 / 1.602176634e-19
     n = data["char"]["corners"]["tt"]["2"]["n"]
-    needed = (data["match"]["avt"] / (0.06 * 0.9 * n * thermal)) ** 2 * 1e12
+    return (data["match"]["avt"] / (0.06 * 0.9 * n * thermal)) ** 2
+
+
+def test_mirror_width_by_hand(sized):
+    # the standard device's share asks for about 12.8 um^2 a side, two units of 1.6 x 4 um
     mirror = sized["sizes"]["mirror"]
-    # the share asks for W above 4.8 um; the 150 um^2 allotment stops it at 4.3 um
-    assert needed / (2 * 4.0) > 4.8
-    assert mirror == {"device": "nfet_01v8_lvt", "w": 4.3, "l": 4.0, "units": 2, "dummies": 2}
+    assert mirror == {"device": "nfet_01v8", "w": 1.6, "l": 4.0, "units": 2, "dummies": 2}
+    assert 2 * 1.55 * 4.0 < needed_area("nfet_01v8") <= 2 * 1.6 * 4.0
+
+
+def test_lvt_mirror_width_by_hand():
+    # the lvt share asks for W above 4.8 um at L 4 um; the 150 um^2 allotment stops it at 4.3 um
+    profile = size.load_profile("sensor-hub")
+    entry, estimate, *_ = size.mirror_size(profile, "nfet_01v8_lvt", 4.0)
+    assert needed_area("nfet_01v8_lvt") / (2 * 4.0) > 4.8
+    assert (entry["w"], entry["l"]) == (4.3, 4.0)
     assert size.mirror_area(4.3, 4.0) <= 150 < size.mirror_area(4.35, 4.0)
+    assert estimate <= 0.06
 
 
 # bad input
@@ -150,9 +162,9 @@ def test_device_without_data(monkeypatch, capsys, kept, tmp_path):
 
 
 def test_area_budget_under_what_the_cell_needs(capsys, kept, tmp_path):
-    # the sensor hub needs about 698 um^2 as drawn
-    profile = write_profile(tmp_path / "p.toml", ("area_um2 = 2000.0", "area_um2 = 690.0"))
-    refused(capsys, kept, tmp_path, profile, "budget area_um2: the cell needs about 698 um^2")
+    # the sensor hub needs about 625 um^2 as drawn
+    profile = write_profile(tmp_path / "p.toml", ("area_um2 = 2000.0", "area_um2 = 620.0"))
+    refused(capsys, kept, tmp_path, profile, "budget area_um2: the cell needs about 625 um^2")
 
 
 def test_mirror_allotment_under_its_share(capsys, kept, tmp_path):
@@ -252,3 +264,92 @@ def test_reset_off_current_run_against_the_table(tmp_path):
     entry = {"device": "pfet_01v8_lvt", "w": 0.42, "l": 6.0}
     found = runner.run("hot", size.off_deck(runner, "tt_hot", 85.0, entry, 1.2), ["ioff"])["ioff"]
     assert found == pytest.approx(size.off_current("pfet_01v8_lvt", "tt_hot", 0.42, 6.0) * 1e12, rel=0.1)
+
+
+# the off-current into vmem: the mirror's device and length
+
+def mirror_choice(budget):
+    profile = size.load_profile("sensor-hub")
+    profile["budgets"]["vmem_off_pa"] = budget
+    sizes = {"feedback": {"device": "nfet_01v8_lvt", "w": 0.42, "l": 1.0}}
+    found = size.step_mirror(profile, sizes, lambda *lines: None)
+    return sizes, found["vmem_off_pa"]
+
+
+def corners_worst(found):
+    return max(value for place, value in found.items() if place != "ff_hot")
+
+
+def test_mirror_choice_keeps_the_lvt_mirror_under_a_loose_budget():
+    # two lvt units of 4.3 x 4 um and the feedback nfet leak 32 pA at tt_hot
+    sizes, found = mirror_choice(100.0)
+    assert (sizes["mirror"]["device"], sizes["mirror"]["w"], sizes["mirror"]["l"]) == ("nfet_01v8_lvt", 4.3, 4.0)
+    assert 25 < corners_worst(found) < 40
+    assert sizes["feedback"] == {"device": "nfet_01v8_lvt", "w": 0.42, "l": 1.0}
+
+
+def test_mirror_choice_at_and_just_under_the_lvt_figure():
+    _, found = mirror_choice(100.0)
+    at, _ = mirror_choice(corners_worst(found))
+    under, _ = mirror_choice(corners_worst(found) - 0.01)
+    assert at["mirror"]["device"] == "nfet_01v8_lvt" and at["mirror"]["l"] == 4.0
+    assert (under["mirror"]["device"], under["mirror"]["l"]) != ("nfet_01v8_lvt", 4.0)
+
+
+def test_mirror_choice_takes_the_standard_mirror_under_the_profile_budget():
+    sizes, found = mirror_choice(10.0)
+    assert (sizes["mirror"]["device"], sizes["mirror"]["w"], sizes["mirror"]["l"]) == ("nfet_01v8", 1.6, 4.0)
+    assert max(found, key=found.get) == "ff_hot"
+    assert 8 < corners_worst(found) <= 10 < found["ff_hot"]
+
+
+def test_mirror_choice_just_under_what_it_took():
+    # a budget a hair under the choice above takes a longer mirror, which leaks less
+    _, found = mirror_choice(10.0)
+    sizes, tighter = mirror_choice(corners_worst(found) - 0.01)
+    assert corners_worst(tighter) < corners_worst(found) - 0.01
+    assert (sizes["mirror"]["device"], sizes["mirror"]["l"]) != ("nfet_01v8", 4.0)
+
+
+def test_mirror_choice_refuses_a_budget_that_nothing_meets():
+    with pytest.raises(size.SizeError, match="budget vmem_off_pa: every mirror leaks more than 0.1 pA"):
+        mirror_choice(0.1)
+
+
+def test_worst_place_in_either_order():
+    assert size.worst_place({"ff": 1.0, "ff_hot": 2.0}) == ("ff_hot", 2.0)
+    assert size.worst_place({"ff_hot": 2.0, "ff": 1.0}) == ("ff_hot", 2.0)
+    assert size.worst_place({"ff_hot": 1.0, "ff": 2.0}) == ("ff", 2.0)
+    with pytest.raises(size.SizeError):
+        size.worst_place({})
+
+
+def test_off_current_between_the_table_widths_by_hand():
+    narrow = size.off_current("nfet_01v8", "ff_hot", 0.42, 4.0)
+    wide = size.off_current("nfet_01v8", "ff_hot", 5.0, 4.0)
+    assert size.off_current("nfet_01v8", "ff_hot", 2.71, 4.0) == pytest.approx((narrow + wide) / 2)
+    assert size.off_current("nfet_01v8", "ff_hot", 10.0, 4.0) == pytest.approx(2 * wide)
+    # a length between the table's lengths reads the shorter one, which leaks more
+    assert size.off_bound("nfet_01v8", "ff_hot", 1.6, 5.0) == size.off_current("nfet_01v8", "ff_hot", 1.6, 4.0)
+    with pytest.raises(size.SizeError, match="L 0.1 um or shorter"):
+        size.off_bound("nfet_01v8", "ff_hot", 1.6, 0.1)
+
+
+def test_crossing_without_a_kit_corner(monkeypatch):
+    profile = size.load_profile("sensor-hub")
+    monkeypatch.delitem(kit.CORNERS, "ff_hot")
+    with pytest.raises(size.SizeError, match="no corner at ff and 85 C"):
+        size.crossing_corner(profile)
+
+
+def test_mirror_off_current_against_a_run(tmp_path):
+    # the chosen mirror's two output units at ff and 85 C, run on their own against the table
+    header = kit.write_header("ff", tmp_path / "models")
+    deck = "\n".join(["* mirror output off at ff and 85 C", f".include {header}", ".temp 85",
+                      ".option gmin=1e-15 abstol=1e-16", "Vd d 0 1.2",
+                      "Xb1 d 0 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=4",
+                      "Xb2 d 0 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=4",
+                      ".control", "set num_threads=1", "op", "let ioff = -1e12 * i(vd)", "print ioff", ".endc",
+                      ".end", ""])
+    found = spice.read_prints(spice.run(deck, tmp_path / "off", "deck"), ["ioff"])["ioff"]
+    assert found == pytest.approx(2e12 * size.off_current("nfet_01v8", "ff_hot", 1.6, 4.0), rel=0.15)
