@@ -41,7 +41,7 @@ SKIPPED = "The sign-off was not run for this build, so the figures are those of 
 
 DESIGN = (
     "lif_neuron is a current-mode leaky integrate-and-fire neuron. "
-    "The input current enters an nfet_01v8_lvt mirror, which discharges a MOS-gate membrane capacitor "
+    "The input current enters a standard-threshold nfet_01v8 mirror, which discharges a MOS-gate membrane capacitor "
     "from vdd. When the membrane comes down to the switching point of a current-starved spike generator, "
     "the cell fires. A standard-threshold pfet reset then restores the membrane to vdd, and a refractory "
     "node holds it there for a dead time. The leak is a long pfet_01v8_lvt stack biased by vlk. It pulls "
