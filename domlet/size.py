@@ -37,6 +37,10 @@ SET, CAP = (0.42, 0.5), (1.0, 1.0)
 RESET_STANDARD = {"device": "pfet_01v8", "w": 0.42, "l": 1.05}
 CAP_STANDARD = {"device": "pfet_01v8", "w": 2.0, "l": 2.0}
 MAX_STACK = 10
+# The feedback and gating nfets stand in series, and their summed length, their on-resistance
+# together, sets the spike width, so a longer feedback nfet takes a gating nfet as much shorter.
+FEEDBACK_PATH_L = 2.0
+GATING_MIN_L = 0.15
 
 # Drawn areas as the layout generators draw them: the mirror's row of six devices, the
 # membrane's rows of four 5 x 4.6 um gates, and the spike generator and the reset at their
@@ -338,16 +342,25 @@ def mirror_size(profile, device, length):
     return entry, estimate, source, share, cold
 
 
+def feedback_lengths(sizes):
+    """The feedback nfet's lengths from the table, from the first cut's up, that leave the gating
+    nfet at least its shortest length within the path's summed length."""
+    first = sizes["feedback"]["l"]
+    return [length for length in kit.device(sizes["feedback"]["device"]).off_lengths
+            if first <= length <= FEEDBACK_PATH_L - GATING_MIN_L + 1e-9]
+
+
 def step_mirror(profile, sizes, say):
-    """The low-threshold mirror where the off-current into vmem stays within its budget at every
-    corner, else a longer one of the same area, else the standard device.
+    """The mirror and the feedback nfet whose off-current into vmem stays within its budget at every
+    corner and at the fast and hot crossing.
 
     At rest vmem sits at vdd, and the mirror's output and the feedback nfet pull it down against the
-    leak. The feedback nfet keeps its size, because its strength sets the spike width. The figure at
-    the fast and hot crossing is printed beside the budget, which it does not bound.
+    leak. The mirror takes the low-threshold device before the standard one and the shorter length
+    before a longer one of the same area, which keeps its matching. The feedback nfet is lengthened
+    over the table's lengths, and the gating nfet below it shortened by as much.
     """
     budget = profile["budgets"]["vmem_off_pa"]
-    crossing_name = crossing_corner(profile)
+    places = list(profile["corners"]) + [crossing_corner(profile)]
     # a longer mirror of the same area keeps its matching and leaks less
     candidates = [(device, length) for device in (NFET, NFET_STANDARD) for length in mirror_lengths(profile, device)]
     tried, refused = [], []
@@ -357,29 +370,33 @@ def step_mirror(profile, sizes, say):
         except SizeError as error:
             refused.append(error)
             continue
-        found = {place: 1e12 * vmem_off({"mirror": entry, "feedback": sizes["feedback"]}, place)
-                 for place in profile["corners"]}
-        place, worst = worst_place(found)
-        tried.append(f"{device} of L {length:g} um {worst:.3g} pA at {place}")
-        if worst <= budget:
-            break
+        for feedback_length in feedback_lengths(sizes):
+            candidate = {"mirror": entry, "feedback": dict(sizes["feedback"], l=feedback_length)}
+            found = {place: 1e12 * vmem_off(candidate, place) for place in places}
+            place, worst = worst_place(found)
+            tried.append(f"{device} of L {length:g} um with a feedback L of {feedback_length:g} um "
+                         f"{worst:.3g} pA at {place}")
+            if worst <= budget:
+                break
+        else:
+            continue
+        break
     else:
         if len(refused) == len(candidates):
             raise refused[0]
-        raise SizeError(f"budget vmem_off_pa: every mirror leaks more than {budget:g} pA into vmem with the "
-                        f"feedback nfet somewhere ({', '.join(tried)})")
-    sizes["mirror"] = entry
-    hot = 1e12 * vmem_off(sizes, crossing_name)
+        raise SizeError(f"budget vmem_off_pa: every mirror and feedback nfet leak more than {budget:g} pA into vmem "
+                        f"somewhere ({', '.join(tried)})")
+    sizes["mirror"], sizes["feedback"] = entry, candidate["feedback"]
+    sizes["gating"] = dict(sizes["gating"], l=round(FEEDBACK_PATH_L - feedback_length, 4))
     say("mirror", f"{100 * profile['budgets']['mirror_mismatch']:g}% share at {cold}, sized for {100 * share:.2f}%",
         source,
         f"{MIRROR_UNITS} units of {entry['device']} {entry['w']:g} x {entry['l']:g} um a side, "
         f"{mirror_area(entry['w'], entry['l']):.1f} um^2 drawn, {100 * estimate:.2f}% at {cold}")
-    say("off-current into vmem", f"at most {budget:g} pA at every corner",
-        f"off-current tables of the mirror's output ({MIRROR_UNITS} units) and the feedback nfet "
-        f"{sizes['feedback']['w']:g} x {sizes['feedback']['l']:g} um ({', '.join(tried)})",
-        f"{entry['device']} mirror, {worst:.2f} pA at {place}; {hot:.2f} pA at {crossing_name}, "
-        + ("within the budget there too" if hot <= budget else "over the budget there"))
-    return {"mirror_mismatch": estimate, "vmem_off_pa": found | {crossing_name: hot}}
+    say("off-current into vmem", f"at most {budget:g} pA at every corner and at {places[-1]}",
+        f"off-current tables of the mirror's output ({MIRROR_UNITS} units) and the feedback nfet ({', '.join(tried)})",
+        f"{entry['device']} mirror, feedback nfet {feedback_length:g} um and gating nfet "
+        f"{sizes['gating']['l']:g} um long, {worst:.2f} pA at {place}")
+    return {"mirror_mismatch": estimate, "vmem_off_pa": found}
 
 
 def step_spike(profile, sizes, runner, say):

@@ -48,19 +48,27 @@ def draw(sizes_path):
     # The spike generator's own vmem vertical continues down through the mirror to the membrane,
     # so the spike generator stands where that vertical meets the mirror's vmem strap.
     # The trunk lands on the mirror's and the membrane's vmem straps, so a mirror whose strap
-    # starts left of the membrane's moves right until the two overlap.
+    # starts left of the membrane's moves right until the two overlap, and one whose strap starts
+    # past the membrane's moves left until they start together.
     spike_vmem_x = next(x for net, x, _, _ in spike_geometry["verticals"] if net == "vmem")
     spike_vmem_x -= int(origins["spike"][0])
-    mirror_x = max(0, pin_box("membrane", "vmem")[0] - pin_box("mirror", "vmem")[0])
+    mirror_x = pin_box("membrane", "vmem")[0] - pin_box("mirror", "vmem")[0]
+    if mirror_x < 0 and pin_box("mirror", "vmem")[0] + 2 * sky130.VIA1_WIRE_END <= pin_box("membrane", "vmem")[2]:
+        mirror_x = 0
     trunk_x = pin_box("mirror", "vmem")[0] + mirror_x + sky130.VIA1_WIRE_END
     if trunk_x + sky130.VIA1_WIRE_END > min(pin_box("mirror", "vmem")[2] + mirror_x, pin_box("membrane", "vmem")[2]):
         raise SystemExit("the mirror's and the membrane's vmem straps do not overlap for these sizes")
 
+    # a mirror or spike generator left of the membrane moves everything right, so the cell starts at 0
+    shift = -min(0, mirror_x, trunk_x - spike_vmem_x)
+    mirror_x += shift
+    trunk_x += shift
+
     # The leak stands beside the membrane and the mirror over both. The spike generator and the
     # reset stand on top with their vdd rails in line, and the leak's vmem strap is level with
     # the membrane's.
-    xy = {"membrane": (0, 0)}
-    xy["leak"] = (size("membrane")[0] + IMPLANT_SPACE, at("membrane", "vmem")[1] - at("leak", "vmem")[1])
+    xy = {"membrane": (shift, 0)}
+    xy["leak"] = (shift + size("membrane")[0] + IMPLANT_SPACE, at("membrane", "vmem")[1] - at("leak", "vmem")[1])
     mirror_y = max(size("membrane")[1], xy["leak"][1] + size("leak")[1]) + ROW_SPACE
     xy["mirror"] = (mirror_x, mirror_y)
     spike_x = trunk_x - spike_vmem_x

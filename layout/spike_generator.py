@@ -186,20 +186,24 @@ def draw(sizes_path):
     vss_columns = [sd("mn1", 0), sd("mn2", 0), sd("mg", 1), sd("mn3", 0)]
     vdd_columns = [sd("ms", 0), sd("mp2", 0), sd("mp3", 0)]
 
-    # rn and vsp are drawn over their gate bars
+    # rn and vsp are drawn over their gate bars. A bar too short for a contact at each end gets
+    # one in its middle, and the met1 reaches out past the bar to meet the area rule.
     def bar_ends(pin):
         (x0, _), (x1, _) = pin.xy.astype(int)
-        return [x0 + sky130.MET1_WIRE_END, x1 - sky130.MET1_WIRE_END]
+        if x1 - x0 >= 2 * sky130.MET1_WIRE_END + sky130.MCON_SPACE:
+            return [x0 + sky130.MET1_WIRE_END, x1 - sky130.MET1_WIRE_END], None
+        middle = sky130.snap((x0 + x1) / 2)
+        return [middle - sky130.MET1_STUB // 2, middle + sky130.MET1_STUB // 2], middle
 
-    bars = {"rn": ("mg", bar_ends(gate("mg"))), "vsp": ("ms", bar_ends(gate("ms")))}
+    bars = {"rn": ("mg", *bar_ends(gate("mg"))), "vsp": ("ms", *bar_ends(gate("ms")))}
 
     # grids
     points = [point for _, terminals in verticals for point in terminals]
     xs = [x for x, _, _ in points] + [sky130.center_x(pin) for pin in vss_columns + vdd_columns]
-    xs += [x for _, ends in bars.values() for x in ends] + rail_ends
+    xs += [x for _, ends, middle in bars.values() for x in ends + ([middle] if middle else [])] + rail_ends
     xs += [sky130.center_x(mf_drain)]
     ys = [y for _, y, _ in points] + [sky130.center_y(pin) for pin in vss_columns + vdd_columns]
-    ys += [sky130.center_y(gate(name)) for name, _ in bars.values()]
+    ys += [sky130.center_y(gate(name)) for name, _, _ in bars.values()]
     ys += [spike_y, vmem_y, vss_rail, vdd_rail]
     local = sky130.routing_grid("li1_met1", "li1", "met1", xs, ys)
     upper = sky130.routing_grid("met2_met1", "met2", "met1", xs, ys)
@@ -244,10 +248,10 @@ def draw(sizes_path):
     ports["vmem"] = (local, vmem_ends)
 
     # rn and vsp
-    for net, (name, bar_xs) in bars.items():
+    for net, (name, bar_xs, middle) in bars.items():
         ends = [mn(local, x, sky130.center_y(gate(name))) for x in bar_xs]
         design.route(local, ends)
-        design.via(local, ends)
+        design.via(local, ends if middle is None else [mn(local, middle, sky130.center_y(gate(name)))])
         ports[net] = (local, ends)
 
     for net in PORTS:

@@ -77,10 +77,10 @@ def needed_area(device):
 
 
 def test_mirror_width_by_hand(sized):
-    # the standard device's share asks for about 12.8 um^2 a side, two units of 1.6 x 4 um
+    # the standard device's share asks for about 12.7 um^2 a side, two units of 0.8 x 8 um
     mirror = sized["sizes"]["mirror"]
-    assert mirror == {"device": "nfet_01v8", "w": 1.6, "l": 4.0, "units": 2, "dummies": 2}
-    assert 2 * 1.55 * 4.0 < needed_area("nfet_01v8") <= 2 * 1.6 * 4.0
+    assert mirror == {"device": "nfet_01v8", "w": 0.8, "l": 8.0, "units": 2, "dummies": 2}
+    assert 2 * 0.75 * 8.0 < needed_area("nfet_01v8") <= 2 * 0.8 * 8.0
 
 
 def test_lvt_mirror_width_by_hand():
@@ -162,9 +162,9 @@ def test_device_without_data(monkeypatch, capsys, kept, tmp_path):
 
 
 def test_area_budget_under_what_the_cell_needs(capsys, kept, tmp_path):
-    # the sensor hub needs about 625 um^2 as drawn
-    profile = write_profile(tmp_path / "p.toml", ("area_um2 = 2000.0", "area_um2 = 620.0"))
-    refused(capsys, kept, tmp_path, profile, "budget area_um2: the cell needs about 625 um^2")
+    # the sensor hub's parts and wiring add up to about 650 um^2
+    profile = write_profile(tmp_path / "p.toml", ("area_um2 = 2000.0", "area_um2 = 645.0"))
+    refused(capsys, kept, tmp_path, profile, "budget area_um2: the cell needs about 650 um^2")
 
 
 def test_mirror_allotment_under_its_share(capsys, kept, tmp_path):
@@ -266,54 +266,54 @@ def test_reset_off_current_run_against_the_table(tmp_path):
     assert found == pytest.approx(size.off_current("pfet_01v8_lvt", "tt_hot", 0.42, 6.0) * 1e12, rel=0.1)
 
 
-# the off-current into vmem: the mirror's device and length
+# the off-current into vmem: the mirror's device and length, and the feedback nfet's length
 
 def mirror_choice(budget):
     profile = size.load_profile("sensor-hub")
     profile["budgets"]["vmem_off_pa"] = budget
-    sizes = {"feedback": {"device": "nfet_01v8_lvt", "w": 0.42, "l": 1.0}}
+    sizes = {"feedback": {"device": "nfet_01v8_lvt", "w": 0.42, "l": 1.0},
+             "gating": {"device": "nfet_01v8_lvt", "w": 0.42, "l": 1.0}}
     found = size.step_mirror(profile, sizes, lambda *lines: None)
     return sizes, found["vmem_off_pa"]
 
 
-def corners_worst(found):
-    return max(value for place, value in found.items() if place != "ff_hot")
-
-
-def test_mirror_choice_keeps_the_lvt_mirror_under_a_loose_budget():
-    # two lvt units of 4.3 x 4 um and the feedback nfet leak 32 pA at tt_hot
+def test_mirror_choice_keeps_the_first_cut_under_a_loose_budget():
+    # two lvt units of 4.3 x 4 um and the feedback nfet of L 1 um leak 59 pA at ff and 85 C
     sizes, found = mirror_choice(100.0)
     assert (sizes["mirror"]["device"], sizes["mirror"]["w"], sizes["mirror"]["l"]) == ("nfet_01v8_lvt", 4.3, 4.0)
-    assert 25 < corners_worst(found) < 40
-    assert sizes["feedback"] == {"device": "nfet_01v8_lvt", "w": 0.42, "l": 1.0}
+    assert sizes["feedback"]["l"] == 1.0 and sizes["gating"]["l"] == 1.0
+    assert max(found, key=found.get) == "ff_hot" and 50 < found["ff_hot"] < 70
 
 
-def test_mirror_choice_at_and_just_under_the_lvt_figure():
+def test_mirror_choice_at_and_just_under_the_first_cut():
     _, found = mirror_choice(100.0)
-    at, _ = mirror_choice(corners_worst(found))
-    under, _ = mirror_choice(corners_worst(found) - 0.01)
-    assert at["mirror"]["device"] == "nfet_01v8_lvt" and at["mirror"]["l"] == 4.0
-    assert (under["mirror"]["device"], under["mirror"]["l"]) != ("nfet_01v8_lvt", 4.0)
+    at, _ = mirror_choice(found["ff_hot"])
+    under, _ = mirror_choice(found["ff_hot"] - 0.01)
+    assert (at["mirror"]["l"], at["feedback"]["l"]) == (4.0, 1.0)
+    # the same lvt mirror with the feedback nfet lengthened and the gating nfet shortened
+    assert (under["mirror"]["device"], under["mirror"]["l"]) == ("nfet_01v8_lvt", 4.0)
+    assert (under["feedback"]["l"], under["gating"]["l"]) == (1.5, 0.5)
 
 
 def test_mirror_choice_takes_the_standard_mirror_under_the_profile_budget():
     sizes, found = mirror_choice(10.0)
-    assert (sizes["mirror"]["device"], sizes["mirror"]["w"], sizes["mirror"]["l"]) == ("nfet_01v8", 1.6, 4.0)
-    assert max(found, key=found.get) == "ff_hot"
-    assert 8 < corners_worst(found) <= 10 < found["ff_hot"]
+    assert (sizes["mirror"]["device"], sizes["mirror"]["w"], sizes["mirror"]["l"]) == ("nfet_01v8", 0.8, 8.0)
+    assert sizes["feedback"] == {"device": "nfet_01v8_lvt", "w": 0.42, "l": 1.5}
+    assert sizes["gating"] == {"device": "nfet_01v8_lvt", "w": 0.42, "l": 0.5}
+    assert max(found, key=found.get) == "ff_hot" and 8 < found["ff_hot"] <= 10
 
 
 def test_mirror_choice_just_under_what_it_took():
-    # a budget a hair under the choice above takes a longer mirror, which leaks less
+    # nothing after the chosen pair leaks less, so a budget a hair under it is refused
     _, found = mirror_choice(10.0)
-    sizes, tighter = mirror_choice(corners_worst(found) - 0.01)
-    assert corners_worst(tighter) < corners_worst(found) - 0.01
-    assert (sizes["mirror"]["device"], sizes["mirror"]["l"]) != ("nfet_01v8", 4.0)
+    with pytest.raises(size.SizeError, match="budget vmem_off_pa: every mirror and feedback nfet leak more"):
+        mirror_choice(found["ff_hot"] - 0.01)
 
 
-def test_mirror_choice_refuses_a_budget_that_nothing_meets():
-    with pytest.raises(size.SizeError, match="budget vmem_off_pa: every mirror leaks more than 0.1 pA"):
-        mirror_choice(0.1)
+def test_feedback_lengths_leave_the_gating_nfet_its_shortest_length():
+    sizes = {"feedback": {"device": "nfet_01v8_lvt", "w": 0.42, "l": 1.0}}
+    assert size.feedback_lengths(sizes) == [1.0, 1.5]
+    assert size.FEEDBACK_PATH_L - max(size.feedback_lengths(sizes)) >= size.GATING_MIN_L
 
 
 def test_worst_place_in_either_order():
@@ -347,9 +347,9 @@ def test_mirror_off_current_against_a_run(tmp_path):
     header = kit.write_header("ff", tmp_path / "models")
     deck = "\n".join(["* mirror output off at ff and 85 C", f".include {header}", ".temp 85",
                       ".option gmin=1e-15 abstol=1e-16", "Vd d 0 1.2",
-                      "Xb1 d 0 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=4",
-                      "Xb2 d 0 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=4",
+                      "Xb1 d 0 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=8",
+                      "Xb2 d 0 0 0 sky130_fd_pr__nfet_01v8 W=0.8 L=8",
                       ".control", "set num_threads=1", "op", "let ioff = -1e12 * i(vd)", "print ioff", ".endc",
                       ".end", ""])
     found = spice.read_prints(spice.run(deck, tmp_path / "off", "deck"), ["ioff"])["ioff"]
-    assert found == pytest.approx(2e12 * size.off_current("nfet_01v8", "ff_hot", 1.6, 4.0), rel=0.15)
+    assert found == pytest.approx(2e12 * size.off_current("nfet_01v8", "ff_hot", 0.8, 8.0), rel=0.15)

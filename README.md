@@ -29,11 +29,11 @@ The sky130A kit is read from `$PDK_ROOT`. Nothing of the kit is copied into the 
 
 ## Device characterisation
 
-`domlet char` measures the kit's transistors: gm/ID, ID/W, gm/gds and fT tables from a two-dimensional DC sweep, and off-current tables from -40 C to 85 C. `make char` regenerates the committed tables, plots and summaries under `data/char/` for nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, pfet_01v8 and pfet_01v8_hvt, each at tt, ss and ff, and `make bench-char` times the run against the same runs loaded through `.lib`. The tables are described in "Device characterisation".
+`domlet char` measures the kit's transistors: gm/ID, ID/W, gm/gds and fT tables from a two-dimensional DC sweep, and off-current tables from -40 C to 85 C. `make char` regenerates the committed tables, plots and summaries under `data/char/` for nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, pfet_01v8, pfet_01v8_hvt and nfet_01v8, each at tt, ss and ff, and `make bench-char` times the run against the same runs loaded through `.lib`. The tables are described in "Device characterisation".
 
 `domlet noise` runs one device in a common-source stage with an ideal current load and reports its white level, flicker corner, low-frequency slope, integrated noise and the share of each noise generator, each beside its closed form, with `--sweep bias` and `--sweep size` for the two textbook rules. `make noise` regenerates the committed reports under `data/noise/`, described in "Single-device noise".
 
-`domlet match` runs 40 fixed-seed Monte Carlo runs of the kit's `tt_mm` section on pairs of several areas, fits A_VT and an A_beta bound to the Pelgrom law, judges the law by its slope and compares A_VT with the kit's own constant. `make match` regenerates the committed reports under `data/match/`: the neuron's three devices and the synapse's two pfets (the latter last made with `domlet match` at commit 23208cc). They are described in "Pair matching".
+`domlet match` runs 40 fixed-seed Monte Carlo runs of the kit's `tt_mm` section on pairs of several areas, fits A_VT and an A_beta bound to the Pelgrom law, judges the law by its slope and compares A_VT with the kit's own constant. `make match` regenerates the committed reports under `data/match/`: the neuron's four devices and the synapse's two pfets (the latter last made with `domlet match` at commit 23208cc). They are described in "Pair matching".
 
 `domlet size neuron --use sensor-hub` sizes every device of the neuron from those data and a use profile under `designs/lif_neuron/uses/`, and writes `designs/lif_neuron/sizes.toml`, from which the cells are built, and `sizing.json` with its predictions at every corner. Another profile's files go to `designs/lif_neuron/sized/<profile>/`. `make size` regenerates both profiles and the synapse's sizes; the neuron's steps are described in "First-cut sizing of the neuron".
 
@@ -57,6 +57,10 @@ The Verilog-A model is a view for system simulation and never stands in inside a
 ## Synapse
 
 The second cell is a differential-pair integrator synapse (`dpi_synapse`), at schematic level so far. `domlet size synapse --use sensor-hub` sizes it from the characterisation and matching data and the profile `designs/dpi_synapse/uses/sensor-hub.toml`, and writes `designs/dpi_synapse/sizes.toml` and `sizing.json` with its predictions at every corner. `cells/dpi_synapse.sch` is written from `cells/templates/dpi_synapse.sch.j2` and those sizes, with the diffusion areas that the layout will draw, and `python3 benches/synapse_bias.py --write benches/syn_*.sp` writes the benches' bias branches from the same file. `signoff/dpi_synapse.toml` runs its four benches (`syn_quiescent`, `syn_decay`, `syn_response` at the neuron's narrowest spike of 137 ns and `syn_response_wide` at its widest of 274 ns) on the schematic at the five corners and at the two crossings, and `make signoff` runs it after the neuron's. The circuit, its sizing, its figures and what is still missed are in "Synapse notes".
+
+## Crossings
+
+The specification's process and temperature ranges cross at ss and -40 C and at ff and 85 C, at its one supply of 1.2 V. `make crossings` runs each block's shortest benches there once, outside CI: the neuron's rate, rest, leak, reset and spike-width benches on its extracted cell and the synapse's quiescent, decay and response benches on its schematic. What they print is kept in `build/crossings/`, and each block's notes hold the table with the commit that made it. A case that missed there and was mended is kept as a row of the sign-off (the `*_fast_hot` and `*_slow_cold` rows).
 
 ## Layout
 
@@ -90,7 +94,7 @@ The top cell (`layout/lif_neuron.py`) takes each part from its generator's `draw
 | `domlet/` | the `domlet` command, the equation layer (`physics.py`), the characterisation (`char.py`, `kit.py`), the noise bench (`noise.py`), the pair Monte Carlo (`match.py`), the sizing (`size.py` for the neuron, `size_synapse.py` for the synapse), and the build with its views (`build.py`, `views.py`, `verilog_a.py`, `datasheet.py`) |
 | `data/char/` | characterisation tables, plots and summaries, generated by `make char` |
 | `data/noise/` | noise reports of the nominal benches and their sweeps, generated by `make noise` |
-| `data/match/` | matching reports of the five devices, generated by `make match` |
+| `data/match/` | matching reports of the six devices, generated by `make match` |
 | `doc/` | the neuron's datasheet (generated by `domlet build neuron`), sizing notes, characterisation, single-device noise, pair matching, the design review table, the CI, characterisation and build times |
 
 `make lock` copies the locked specification into `signoff/`. CI never calls it, and `signoff run` compares the copies with the lock.

@@ -10,7 +10,7 @@ The synapse's pfet_01v8 and pfet_01v8_hvt were run on the same kit in a clean cl
 
     domlet char --device pfet_01v8,pfet_01v8_hvt --jobs 4
 
-so their folders hold the tt, ss and ff tables, the off-current at all five corners, the noise points at tt and the matching section. `make char` names all five devices and runs the same steps for each.
+so their folders hold the tt, ss and ff tables, the off-current at all five corners, the noise points at tt and the matching section. `make char` now names all six devices (the mirror's nfet_01v8 below) and runs the same steps for each.
 
 ## What is run
 
@@ -133,6 +133,19 @@ The synapse's pfet_01v8 and pfet_01v8_hvt leak less again. At W 0.42 um, for the
 Of these, only the pfet_01v8 of L 0.15 um leaks in picoamps. At L 0.25 um it still reads 9.2 pA at tt_hot, and from L 0.5 um on neither device reaches 0.1 pA at any corner. From L 2 um on, both devices read 11 fA to 28 fA at every corner, at W 5 um as at W 0.42 um, and tt_cold reads within 1 fA of tt_hot. That is a floor of the simulation that does not follow the temperature, not a leakage that the table resolves, so a figure near it should be taken as an upper bound. The pfet_01v8_lvt of the same size leaks 1.47 nA at L 0.5 um and tt_hot, against 49.0 fA here.
 
 ![pfet_01v8 off-current](../data/char/pfet_01v8/offcurrent.png)
+
+## The mirror's standard nfet
+
+The neuron's input mirror moved to nfet_01v8 when the low-threshold mirror leaked too much into `vmem` at ff and 85 C (see "First-cut sizing of the neuron", section Rest at the fast and hot crossing). `make char` names it as a sixth device, and `make match` measures its pairs. The off-current table of every device gained the two crossings as corners, `ss_cold` (ss at -40 C) and `ff_hot` (ff at 85 C), and a third width of 1 um. The sizing reads a width between two columns on a straight line, and the kit's width bins bend that line: a pfet_01v8_lvt of 1 x 1 um leaks 698 pA at tt_hot in a single-device run, where the 0.42 um and 5 um columns give 263 pA at 1 um. The tables, plots and summaries of all six devices were made by `make char` on the working tree committed as 3c6f01f.
+
+At L 4 um and ff and 85 C the two nfets leak as follows (pA):
+
+| device | W 0.42 um | W 1 um | W 5 um |
+|---|---|---|---|
+| nfet_01v8_lvt | 3.07 | 7.74 | 27.6 |
+| nfet_01v8 | 1.32 | 1.72 | 8.90 |
+
+The standard device also matches better for its area. Its 2 x 2 um pairs in the characterisation read A_VT = 5.58 mV um against 8.39 mV um for nfet_01v8_lvt, and `make match` reads 5.77 mV um (5.12 to 6.62 mV um) over three areas, which leaves the kit's constant of sqrt(2) x 3.356 mV um = 4.75 mV um outside the interval. That miss is listed in `signoff/pending`, and the sizing uses the measured figure. Its slope factor n is 1.41 to 1.44 at tt, where nfet_01v8_lvt has 1.25 to 1.36.
 
 ## Checks
 

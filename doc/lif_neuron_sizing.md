@@ -4,7 +4,7 @@ Every device of the neuron was first sized in these notes, from the kit's consta
 
 | cell | device | unit W x L (um) | units | why |
 |---|---|---|---|---|
-| lif_mirror | nfet_01v8_lvt | 4.2 x 4 | 2 a side, ABBA, one dummy at each end | 6% current mismatch at 1 nA at every corner |
+| lif_mirror | nfet_01v8 | 0.8 x 8 | 2 a side, ABBA, one dummy at each end | 6% current mismatch at 1 nA at every corner, and at most 10 pA off into `vmem` at rest with the feedback nfet, at every corner and at ff and 85 C |
 | lif_membrane | nfet_01v8_lvt | 5 x 4.6 | 8, in 4 columns | 1.1 pC from the switching point to 1.2 V, for 1 kHz at 1 nA |
 | lif_leak | pfet_01v8_lvt | 0.42 x 8 | 6, in series | 30 pA to 60 pA at every corner |
 | spike_generator | pfet_01v8_lvt and nfet_01v8_lvt | see below | 9 devices | starved first inverter at 5 nA, gated feedback, two buffers |
@@ -317,17 +317,18 @@ The 30 samples of the row now cost 75 s of one core, where the spike count's cos
 
 ## `domlet size`
 
-`domlet size neuron --use sensor-hub` reads the use profile `designs/lif_neuron/uses/sensor-hub.toml` (supply, corners, input range, rate at 1 nA, the budgets of the plan and a few choices such as the starving current and the leak's reference), the characterisation summaries and tables under `data/char/`, and works through five steps. Each prints the budget it sizes for, what it reads and what it chooses. Where the tables lack a figure, it runs a short ngspice deck at each corner of the profile, one thread a run, in `build/size/<profile>/`.
+`domlet size neuron --use sensor-hub` reads the use profile `designs/lif_neuron/uses/sensor-hub.toml` (supply, corners, input range, rate at 1 nA, the budgets of the plan and a few choices such as the starving current and the leak's reference), the characterisation summaries and tables under `data/char/`, and works through six steps. Each prints the budget it sizes for, what it reads and what it chooses. Where the tables lack a figure, it runs a short ngspice deck at each corner of the profile, one thread a run, in `build/size/<profile>/`.
 
 | step | reads | rule | sensor-hub gives |
 |---|---|---|---|
-| mirror | A_VT of the summary's match section (8.39 mV um), n at tt, gm/gds at gm/ID 25 | L where the longest table's gm/gds, scaled with L, reaches 200, to the nearest 0.5 um; W L for 90% of the 6% share at the coldest corner; at most the mirror's 150 um^2 as drawn | 2 units of 4.3 x 4 um a side (the share asks for 4.85 um, the allotment stops it at 4.3), 5.72% at tt_cold |
+| mirror | A_VT of the summary's match section, n at tt, gm/gds at gm/ID 25, of nfet_01v8_lvt and then nfet_01v8 | L where the longest table's gm/gds, scaled with L, reaches 200, to the nearest 0.5 um, then the table's longer lengths at the same W L; W L for 90% of the 6% share at the coldest corner; at most the mirror's 150 um^2 as drawn | 2 units of nfet_01v8 0.8 x 8 um a side (A_VT 5.58 mV um), 5.39% at tt_cold |
+| off-current into `vmem` | off-current tables at VGS 0 and VDS 1.2 V of the mirror's output (2 units) and the feedback nfet (0.42 um wide), straight in W between the widths 0.42, 1 and 5 um | the first mirror above, lvt before standard and shorter before longer, with the feedback nfet from 1 um up, whose sum stays within 10 pA at every corner and at ff and 85 C; the gating nfet under the feedback nfet is shortened by as much as that is lengthened, so the two keep 2 um in series | 12 pairs tried; nfet_01v8 0.8 x 8 um with a feedback nfet of 1.5 um and a gating nfet of 0.5 um, 9.02 pA at ff and 85 C |
 | spike generator | DC sweep of the first inverter at its 5 nA starving current, every corner | input pair at the minimum width and the shortest pfet length allowed held off across the supply | 0.42 x 1 um, switching point 286 mV to 406 mV |
 | membrane | mirror's output at 1 nA with `vmem` at mid-swing (a run a corner); the C(V) table of nfet_01v8_lvt at L 2 um | units of 5 x 4.6 um for the rate at 1 nA, in whole rows of four | 8 units |
 | leak | the stack's own off-current at the fast and hot crossing, then the stack's current at every corner and that crossing (runs) | from the shortest stack of 0.42 x 8 um whose off-current is at most half the reference, the first held to the 30 pA to 60 pA window | 6 units, 47.8 pA to 58.6 pA at 48 pA |
 | reset and refractory | off-current table of pfet_01v8_lvt at W 0.42 um, then a run of each candidate at every corner and at ff and 85 C | the first lvt length, else the standard reset, under 20 pA everywhere | pfet_01v8 0.42 x 1.2 um with a 2 x 2 um pfet capacitor |
 
-The logic devices (buffer, driver, feedback and gating devices, the refractory set device and capacitor, the current sources) keep the structure of the sections above. The hand sizes differ from the command's in one place: the mirror's units are 4.3 um, where the notes took 4.2 um. The cells are built from the generated file, and the fault patches of the mirror follow it.
+The logic devices (buffer, driver, the refractory set device and capacitor, the current sources) keep the structure of the sections above. The command's sizes differ from the hand sizes in the mirror, first at 4.3 um where the notes took 4.2 um and now on nfet_01v8 at 0.8 x 8 um, and in the feedback and gating nfets (1.5 um and 0.5 um long), for the reasons in section Rest at the fast and hot crossing. The cells are built from the generated file, and the fault patches of the mirror follow it.
 
 The command also writes `designs/lif_neuron/sizing.json`, with the predicted switching point, charge per spike, mirror gain, rate at each transfer level, span, rate mismatch, energy per spike and quiescent current at every corner, and the area. The rates take the dead time as its 10 us budget, the mismatch is the mirror's alone, and the energy is Q VDD plus the starving current over the time the ramp spends between the input pfet's threshold and the switching point. Against the schematic runs at commit 774b9ef at tt (`signoff sim signoff/lif_neuron.toml BENCH --schematic`), and the membrane's charge from the sign-off run at the same commit:
 
