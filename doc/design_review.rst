@@ -356,8 +356,8 @@ The units are widened to 4.2 x 4 um, which reads 5.43% over 300 samples at
 tt_cold (the sign-off run at commit 0017b10) and keeps the mirror inside its 150 um^2 allotment. A second row,
 ``mirror_ratio_mismatch_cold``, runs the 300 samples at tt_cold in every
 sign-off, and a fault that narrows the units must fail it. Since the mirror
-moved to nfet_01v8 (two 1.6 x 4 um units a side), that fault is
-``mirror_narrow_width``, which narrows them to 1 um. The calculation and the sizes tried are in "First-cut sizing
+moved to nfet_01v8 (two 0.8 x 8 um units a side), that fault is
+``mirror_narrow_width``, which narrows them to 0.5 um. The calculation and the sizes tried are in "First-cut sizing
 of the neuron's core cells", section Input mirror.
 
 Second round
@@ -562,11 +562,14 @@ output.
        mismatch samples drove current down and fired with no input. The
        lvt mirror's output (two 4.3 x 4 um units) leaked about 49 pA there
        and the feedback nfet 10 pA, against a leak of 58 pA.
-     - ``domlet size neuron`` takes the mirror on nfet_01v8 (two 1.6 x 4 um
-       units a side, the same matching share), since the off-current tables
-       put the lvt mirror's off-current into ``vmem`` over its 10 pA budget
-       at tt_hot. The budget line still misses at ff and 85 C because of
-       the feedback nfet, which is listed with the attempts.
+     - ``domlet size neuron`` holds the off-current into ``vmem`` (the
+       mirror's output and the feedback nfet, from the off-current tables)
+       to its 10 pA budget at every corner and at ff and 85 C. It takes the
+       mirror on nfet_01v8 at 0.8 x 8 um (two units a side, the same
+       matching share) and lengthens the feedback nfet to 1.5 um, with the
+       gating nfet under it shortened to 0.5 um so that the spike width
+       stays where it was: 9.02 pA there by the tables. The top cell's
+       generator now places a mirror wider than the membrane.
      - The rows ``quiescent_net_current_fast_hot`` (at least 20 pA) and
        ``quiescent_net_current_mc_fast_hot`` (30 samples, at least 5 pA) on
        the extracted cell, the ``mirror_low_threshold`` fault, which puts the
