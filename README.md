@@ -77,7 +77,7 @@ klayout.db stands in where laygo2 0.6.9 can't serve:
 
 Vias are drawn as our own templates too, because laygo2 exports a plain instance as a reference to a cell that is not in the file. Magic writes the LEF views (`layout/lef.tcl`).
 
-The top cell (`layout/lif_neuron.py`) takes each part from its generator's `draw()` and places the part's shapes as one instance of a template built from them (`sky130.part_template`), so every part is drawn in it exactly as in its own GDS. The membrane is at the bottom with the leak beside it, the mirror spans both, and the spike generator and the reset stand on top with their vdd rails in line. One met2 vertical carries vmem from the membrane's strap through the mirror's strap up to the spike generator's own vmem vertical, and the leak and the reset join the membrane's and the mirror's straps. The top cell labels the inner nets that the benches probe: vmem, rn and the spike generator's starved node, which the extracted netlist calls xspike_a.
+The top cell (`layout/lif_neuron.py`) takes each part from its generator's `draw()` and places the part's shapes as one instance of a template built from them (`sky130.part_template`), so every part is drawn in it exactly as in its own GDS. The membrane is at the bottom with the leak beside it, the mirror spans both (its row of 51 um is the cell's width), and the spike generator and the reset stand on top with their vdd rails in line. One met2 vertical carries vmem from the membrane's strap through the mirror's strap up to the spike generator's own vmem vertical, and the leak and the reset join the membrane's and the mirror's straps. The top cell labels the inner nets that the benches probe: vmem, rn and the spike generator's starved node, which the extracted netlist calls xspike_a.
 
 ## Files
 

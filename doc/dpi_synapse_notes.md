@@ -23,7 +23,7 @@ The sizes are those of `designs/dpi_synapse/sizes.toml`, which `domlet size syna
 | MDEC | nfet_01v8_lvt | 10 x 10 | gate capacitor from `vthr` to `vss` |
 | MOUT | pfet_01v8 | 62 x 0.5, two fingers | output device |
 
-The benches make the bias pins from diode copies of the devices they bias, written by `python3 benches/synapse_bias.py --write benches/syn_*.sp` from the same sizes file: `vw` from 80 uA into a copy of MW, `vthr` from 72 pA out of ten copies of MOUT (7.2 pA each), and `vtau` from 40 pA out of ten copies of MTAU (4 pA in MTAU). A copy carries its device's finger count, because the kit bins its cards by the width of one finger. The output drives two diode-connected nfet_01v8_lvt of 4.3 x 4 um, the neuron's input diode.
+The benches make the bias pins from diode copies of the devices they bias, written by `python3 benches/synapse_bias.py --write benches/syn_*.sp` from the same sizes file: `vw` from 80 uA into a copy of MW, `vthr` from 72 pA out of ten copies of MOUT (7.2 pA each), and `vtau` from 40 pA out of ten copies of MTAU (4 pA in MTAU). A copy carries its device's finger count, because the kit bins its cards by the width of one finger. The output drives two diode-connected nfet_01v8_lvt of 4.3 x 4 um, the neuron's first input diode (see Crossings below for the present one).
 
 Several parts of the circuit are there for reasons that are easy to miss:
 
@@ -91,6 +91,10 @@ The synapse has no supply range to cross, since the specification holds `vdd` at
 | `vsyn` under `vdd` at rest | at most 10 mV | | 1.56 mV |
 
 The margins at the crossings are small: 10% on the slow and cold mean, 3% on its linearity and 7% on the fast and hot quiescent current.
+
+`make crossings` ran the quiescent, decay and both response benches again at both crossings at COMMIT, on the final sizes, with `signoff sim signoff/dpi_synapse.toml BENCH --samples 0 --corner ss --at temp=-40` and the same at ff and `temp=85`, and read every figure of the table above to its last printed digit. At ss and -40 C `vsyn` sits 6.6 uV under `vdd` at rest.
+
+The benches still load the output with the neuron's first input diode. The neuron's mirror has since moved to nfet_01v8, two 0.8 x 8 um units a side ("First-cut sizing of the neuron", section Rest at the fast and hot crossing), whose diode sits at 383 mV at 1 nA and tt where the first one sat at 211 mV. With the benches' load changed to it on a copy of the working tree at 81015c7, `domlet size synapse --use sensor-hub` predicts a linearity of 10.92% at ss and -40 C with 137 ns pulses and refuses the sizes. That miss is listed in `signoff/pending` under the row linearity_slow_cold, and the synapse is resized for the new diode with its layout.
 
 ## Checks by hand
 

@@ -28,6 +28,8 @@ We take two units of 4.2 x 4 um a side, so W L = 33.6 um^2, and the estimate is 
 
 The first cut was two units of 3 x 4 um a side (24 um^2, estimates 4.7% at 27 C and 6.0% at -40 C). Its 30 fixed-seed samples read 5.5% at tt_cold and met the row, but 300 samples at tt_cold read 6.24% and missed it (`signoff sim signoff/lif_neuron.toml mirror_ratio --corner tt_cold --samples 300`). A 30-sample sigma/mean has a spread of about 13% of itself, so the gate alone could not tell. Within the allotment, the drawn area goes as (W + 1.17 um)(6 L + 3.24 um) for this row of six devices (a fit that matches every size drawn here to 0.1 um^2), and at these sizes a wider unit costs a little less area than a longer one for the same W L. The four sizes tried, all clean in DRC and LVS and run with the same 300 samples at tt_cold: 4 x 4.5 um (156 um^2, 5.0%), 3.5 x 5 um (155 um^2, 5.4%), 4 x 5 um (172 um^2, 5.1%) and 5 x 4 um (168 um^2, 5.0%), all over the allotment. 4.2 x 4 um reads 5.43% at tt_cold and 4.32% at tt over 300 samples.
 
+The mirror has since moved to nfet_01v8 at 0.8 x 8 um, for its off-current at ff and 85 C (section Rest at the fast and hot crossing).
+
 The mirror's noise is mostly shot noise. Two devices at 1 nA give 4qI over 10 kHz, or 2.5 pA rms, which is 0.25% of the bias. Flicker noise adds to that, and the schematic bench reads 0.36%, far inside the 5% row.
 
 ## Membrane capacitor
@@ -117,6 +119,24 @@ Each bench was run once on the extracted cells at the two crossings that the cor
 | mirror ratio sigma/mean, 300 samples (%) | 5.43 | 3.64 |
 | membrane charge, 0.6 V to 1.2 V (pC) | 1.236 | 1.227 |
 | leak at vmem 0.9 V (pA), from the sign-off rows | 39.6 | 51.0 |
+
+### The whole neuron at the crossings
+
+`make crossings` runs the whole neuron's shortest benches on the extracted top cell at both crossings: rate, quiescent, rest_margin, leak, parts_reset and spike_width, each with `signoff sim signoff/lif_neuron.toml BENCH --samples 0 --corner ss --at temp=-40` and the same at ff and `temp=85`. The specification names one supply, 1.2 V, so there is no supply range to cross, and the neuron has no resistor or MIM capacitor, since the membrane is a MOS gate that follows the transistor corner. The figures below are from `make crossings` at COMMIT. Every row of the sign-off is met at both crossings. The rows kept at a crossing are leak_*, reset_level_*, spike_width_*, and the rest rows at ff and 85 C (section Rest at the fast and hot crossing).
+
+| figure | limit | ss, -40 C | ff, 85 C |
+|---|---|---|---|
+| rate at 1 nA (Hz) | 707 to 1414, stretch | 923.1 | 809.2 |
+| switching point of the first inverter (mV) | | 433.4 | 255.2 |
+| net current into `vmem` at rest, 100 mV above the switching point (pA) | at least 20 | 48.05 | 49.80 |
+| spikes in 50 ms at rest | none | 0 | 0 |
+| climb of `vmem` in 50 ms at rest (mV) | at least 1 | 666.6 | 837.9 |
+| supply current at rest (nA) | at most 100 | 0.00001 | 6.06 |
+| leak at `vmem` 0.9 V and at the switching point (pA) | 30 to 60 | 47.76, 48.01 | 57.89, 58.04 |
+| reset level between spikes at 1 nA (mV) | at least 1170 | 1211.7 | 1212.6 |
+| spike width at 100 pA and at 10 nA (ns) | 137 to 274 | 224, 269.3 | 148, 149.4 |
+
+The widest spike at ss and -40 C (269.3 ns) and the narrowest at ff and 85 C (148 ns) are the spike width's small margins, much as before the mend (269.0 ns and 145 ns on the extracted parts in the sign-off run at fd97d2f).
 
 ## The whole neuron on the schematic
 
@@ -302,7 +322,7 @@ The figures below come from `signoff sim signoff/lif_neuron.toml rest_margin --c
 | samples under 5 pA | 0 | 0 | 18, three of them under 0 |
 | spikes in 50 ms, over the 30 samples | no transient | 0 | no transient |
 
-Sample by sample the rest_margin bench reads -0.52% (sample 1) to +0.42% off the quiescent bench, and 0.01% off in the nominal run, a difference that comes from the lower gmin and abstol. At the fast and hot crossing 18 of the 30 samples fall under 5 pA and three net about 2 pA down. That crossing has no row yet.
+Sample by sample the rest_margin bench reads -0.52% (sample 1) to +0.42% off the quiescent bench, and 0.01% off in the nominal run, a difference that comes from the lower gmin and abstol. At the fast and hot crossing 18 of the 30 samples fell under 5 pA and three netted about 2 pA down. The next section mends that crossing, which now has rows of its own.
 
 Each run's time is taken from its deck to the last line of its log, with two runs at a time on two cores (`taskset -c 3,4`) and other work on the machine's other cores:
 
@@ -314,6 +334,63 @@ Each run's time is taken from its deck to the last line of its log, with two run
 | quiescent, nominal and 30 samples at tt | 31 | 21.8 (16.0 to 40.5) | 347.6 |
 
 The 30 samples of the row now cost 75 s of one core, where the spike count's cost 661 s.
+
+## Rest at the fast and hot crossing
+
+At ff and 85 C the leak gives 58 pA, close to its 60 pA ceiling, and the devices held off on `vmem` took nearly all of it in the first extracted neuron. Its two lvt output units of 4.3 x 4 um leak 49 pA there at VGS 0 and VDS 1.2 V by the off-current tables, and the feedback nfet of 0.42 x 1 um another 10.4 pA. Held 100 mV above its switching point, the cell drove only 7.0 pA up into `vmem`, and two mismatch samples fired with no input.
+
+### gmin
+
+ngspice's default gmin of 1 pS sits across every junction, which is as much current as the margins at stake. Both sign-off configurations now set `gmin=1e-15` in their `[spice]` options. The rest_margin bench had set it (with abstol) in its own deck already, while the quiescent bench ran at the default. On the extracted cell of 5db23a9, before the mend:
+
+| place | quiescent bench, default gmin (pA) | quiescent bench, gmin 1e-15 (pA) | rest_margin (pA) |
+|---|---|---|---|
+| tt | 46.96 | 47.06 | 46.96 |
+| ss | 47.20 | 47.65 | 47.53 |
+| ff | 45.99 | 45.88 | 45.82 |
+| tt_cold | 47.63 | 48.23 | 48.10 |
+| tt_hot | 20.13 | 19.81 | 19.81 |
+| ff, 85 C | 6.99 | 6.36 | 6.36 |
+
+The columns come from `signoff sim signoff/lif_neuron.toml quiescent rest_margin --samples 0`, and the same with `--corner ff --at temp=85`, run before and after the `[spice]` line was added. With gmin set, the tt_hot figure falls under its 20 pA row, so the cell failed at tt_hot as well as at the crossing. `tests/test_neuron.py` reruns the rest-margin DC run at tt_hot and at ff and 85 C with gmin at 1e-16 and holds the figure within 1%.
+
+### The mend
+
+The mirror's job fixes its W L (the matching share) and not its threshold. nfet_01v8 leaks less than nfet_01v8_lvt at the same size and matches better, with A_VT of 5.58 mV um against 8.39 mV um on the characterisation's 2 x 2 um pairs, so it needs a third of the area for the same 5.4% at tt_cold. Its gain is lower, 1.052 at 1 nA against 1.175, and its diode sits at 383 mV at tt against 211 mV (the mirror_gain and mirror_diode rows of the two sign-off runs below). The budget line of the plan holds the off-current into `vmem` (the mirror's output and the feedback nfet) to 10 pA at ff and tt_hot. We now hold it at the fast and hot crossing too, and `domlet size` makes the choice from the off-current tables (section `domlet size` below). The standard mirror at 1.6 x 4 um and the first cut's feedback nfet still read 16.0 pA there, and the feedback nfet alone leaks 10.4 pA, so the feedback path had to change as well.
+
+The feedback nfet and the gating nfet under it carry the regenerative current during a spike, and that current sets the spike width, whose row has little room at ff and 85 C. We tried these on the schematic, each with the standard mirror of 1.6 x 4 um (`signoff sim signoff/lif_neuron.toml spike_width --schematic --samples 0`, at the five corners and at both crossings, on copies of the working tree):
+
+| feedback and gating nfets (L in um) | narrowest spike at the five corners (ns) | at ff, 85 C (ns) | at ss, -40 C (ns) | off-current of the feedback nfet at ff, 85 C |
+|---|---|---|---|---|
+| lvt 1 and lvt 1 (first cut) | 156 (ss) | 137 | 192 | 10.4 pA |
+| lvt 4 and lvt 1 | 134 (tt_hot) | not run | not run | 3.1 pA |
+| nfet_01v8 1 and nfet_01v8 1 | 90 (ff) | 93 | 120 | 3.3 pA |
+| lvt 1.5 and lvt 0.5 | 152 (ss) | 139 | 190 | 7.1 pA |
+
+A longer feedback nfet alone narrows the spike, and so does the standard device. Shortening the gating nfet by as much as the feedback nfet is lengthened keeps their summed length, their on-resistance in series, and the spike stays where it was. A third device off at rest in series with the feedback nfet cuts its leakage only to 4.5 pA to 5.6 pA, since the node between the two rises (single operating points at ff and 85 C). The feedback nfet at 1.5 um leaves 2.9 pA for the mirror, which the standard mirror meets at 0.8 x 8 um, two units a side of the same W L: 1.95 pA by the tables, 9.02 pA in all. The mirror's row is then 51 um long, wider than the membrane and the leak beside it, and the top cell's generator moves the other parts right so that the mirror's and the membrane's `vmem` straps start together. The cell grows from 698.5 um^2 to 997.3 um^2, inside the 2000 um^2 row. `domlet size` still predicts 650 um^2 as the parts' areas and the wiring, since it does not model the bounding box.
+
+### After the mend
+
+The rest rows at the fast and hot crossing are rows of the sign-off now. `quiescent_net_current_fast_hot` holds the nominal cell to at least 20 pA, and `quiescent_net_current_mc_fast_hot` every one of 30 mismatch samples to at least 5 pA, both on the rest_margin bench, DC only. The fault `mirror_low_threshold` puts the lvt mirror back and must fail the first. The 50 ms count at rest over the same 30 samples ran once outside CI (`signoff sim signoff/lif_neuron.toml quiescent --corner ff --at temp=85 --samples 30`, on the cell of the first mend with the standard mirror at 1.6 x 4 um and the first cut's feedback path): no sample fired, and `vmem` climbed 816 mV to 846 mV in each. With the final sizes the rest_margin bench reads 49.80 pA nominal and 40.76 pA to 54.60 pA over the 30 samples there, in the sign-off runs at 81015c7 and d4a525e, which read the same values.
+
+Every planted fault of the mirror is caught in the sign-off run at d4a525e. The fault mirror_low_threshold leaves 9.07 pA of rest margin at ff and 85 C, and mirror_narrow_width reads 7.70% over 300 samples at tt_cold. Under the sixteenth-area mirror, 8 of the 150 rate runs find no fourth spike, so the rate mismatch row fails as a row that cannot be judged rather than on its figure, and the mirror's own row reads 16.6% to 25.4%.
+
+The binding rows on the extracted cell at the five corners, before (the sign-off run at fd97d2f) and after (the sign-off run at d4a525e, which `domlet build neuron` made for the committed views):
+
+| row | before | after | limit |
+|---|---|---|---|
+| rate span (rate at 10 nA over rate at 100 pA) | 119.4 to 144.3 | 149.8 to 162.7 | at least 100 |
+| energy per spike (pJ) | 3.99 to 7.66 | 3.91 to 7.60 | at most 20 |
+| rate mismatch, 30 samples (%) | 4.10 to 6.49 | 4.90 to 7.18 | at most 15 |
+| mirror ratio mismatch, 30 samples (%) | 3.14 to 4.71 | 3.75 to 5.56 | at most 6 |
+| mirror ratio mismatch, 300 samples at tt_cold (%) | 5.38 | 5.47 | at most 6 |
+| net current into `vmem` at rest (pA) | 20.13 to 47.63 | 44.69 to 48.24 | at least 20 |
+| narrowest and widest spike (ns) | 178 to 249 | 175 to 243 | 137 to 274 |
+| supply current at rest (nA) | 0.008 to 1.07 | 0.00005 to 0.87 | at most 100 |
+| rate at 1 nA (Hz) | 918 to 1025 | 837 to 921 | 707 to 1414, stretch |
+| cell area (um^2) | 698.5 | 997.3 | at most 2000 |
+
+The span rises because the lower gain costs more of the net current over the leak at 100 pA (52.2 Hz against 63.5 Hz at tt) than at 10 nA (8234 Hz against 8859 Hz). The rate at 1 nA falls by the mirror's lower gain, since the membrane keeps its eight units, and stays inside the stretch window. The mirror's mismatch rises by the estimate's margin and stays under its 6% share.
 
 ## `domlet size`
 
