@@ -92,7 +92,7 @@ The synapse has no supply range to cross, since the specification holds `vdd` at
 
 The margins at the crossings are small: 10% on the slow and cold mean, 3% on its linearity and 7% on the fast and hot quiescent current.
 
-`make crossings` ran the quiescent, decay and both response benches again at both crossings at COMMIT, on the final sizes, with `signoff sim signoff/dpi_synapse.toml BENCH --samples 0 --corner ss --at temp=-40` and the same at ff and `temp=85`, and read every figure of the table above to its last printed digit. At ss and -40 C `vsyn` sits 6.6 uV under `vdd` at rest.
+`make crossings` ran the quiescent, decay and both response benches again at both crossings at 7c0da07, on the final sizes, with `signoff sim signoff/dpi_synapse.toml BENCH --samples 0 --corner ss --at temp=-40` and the same at ff and `temp=85`, and read every figure of the table above to its last printed digit. At ss and -40 C `vsyn` sits 6.6 uV under `vdd` at rest.
 
 The benches still load the output with the neuron's first input diode. The neuron's mirror has since moved to nfet_01v8, two 0.8 x 8 um units a side ("First-cut sizing of the neuron", section Rest at the fast and hot crossing), whose diode sits at 383 mV at 1 nA and tt where the first one sat at 211 mV. With the benches' load changed to it on a copy of the working tree at 81015c7, `domlet size synapse --use sensor-hub` predicts a linearity of 10.92% at ss and -40 C with 137 ns pulses and refuses the sizes. That miss is listed in `signoff/pending` under the row linearity_slow_cold, and the synapse is resized for the new diode with its layout.
 

@@ -122,7 +122,7 @@ Each bench was run once on the extracted cells at the two crossings that the cor
 
 ### The whole neuron at the crossings
 
-`make crossings` runs the whole neuron's shortest benches on the extracted top cell at both crossings: rate, quiescent, rest_margin, leak, parts_reset and spike_width, each with `signoff sim signoff/lif_neuron.toml BENCH --samples 0 --corner ss --at temp=-40` and the same at ff and `temp=85`. The specification names one supply, 1.2 V, so there is no supply range to cross, and the neuron has no resistor or MIM capacitor, since the membrane is a MOS gate that follows the transistor corner. The figures below are from `make crossings` at COMMIT. Every row of the sign-off is met at both crossings. The rows kept at a crossing are leak_*, reset_level_*, spike_width_*, and the rest rows at ff and 85 C (section Rest at the fast and hot crossing).
+`make crossings` runs the whole neuron's shortest benches on the extracted top cell at both crossings: rate, quiescent, rest_margin, leak, parts_reset and spike_width, each with `signoff sim signoff/lif_neuron.toml BENCH --samples 0 --corner ss --at temp=-40` and the same at ff and `temp=85`. The specification names one supply, 1.2 V, so there is no supply range to cross, and the neuron has no resistor or MIM capacitor, since the membrane is a MOS gate that follows the transistor corner. The figures below are from `make crossings` at 7c0da07. Every row of the sign-off is met at both crossings. The rows kept at a crossing are leak_*, reset_level_*, spike_width_*, and the rest rows at ff and 85 C (section Rest at the fast and hot crossing).
 
 | figure | limit | ss, -40 C | ff, 85 C |
 |---|---|---|---|
