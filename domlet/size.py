@@ -37,6 +37,9 @@ SET, CAP = (0.42, 0.5), (1.0, 1.0)
 RESET_STANDARD = {"device": "pfet_01v8", "w": 0.42, "l": 1.05}
 CAP_STANDARD = {"device": "pfet_01v8", "w": 2.0, "l": 2.0}
 MAX_STACK = 10
+# The leak and off-current runs read picoamperes, against which ngspice's default gmin of 1 pS
+# across each junction would be as large as the figure.
+GMIN = 1e-15
 # The feedback and gating nfets stand in series, and their summed length, their on-resistance
 # together, sets the spike width, so a longer feedback nfet takes a gating nfet as much shorter.
 FEEDBACK_PATH_L = 2.0
@@ -228,7 +231,7 @@ def stack_lines(prefix, top, bottom, gate, units, entry, supply_node):
 def leak_deck(runner, corner, temp, units, reference_pa, supply, vmem):
     entry = {"device": PFET, "w": LEAK_UNIT[0], "l": LEAK_UNIT[1]}
     lines = [f"* size: leak stack of {units} at {corner} {temp:g} C", runner.header(corner), f".temp {temp:g}",
-             f"Vdd vdd 0 {supply:g}", f"Vmem vmem 0 {vmem:g}", f"Iref vlk 0 {reference_pa}p", "Voff off 0 0"]
+             f".option gmin={GMIN:g}", f"Vdd vdd 0 {supply:g}", f"Vmem vmem 0 {vmem:g}", f"Iref vlk 0 {reference_pa}p", "Voff off 0 0"]
     lines += stack_lines("k", "vdd", "vmem", "vlk", units, entry, "vdd")
     lines += stack_lines("b", "vdd", "vlk", "vlk", units, entry, "vdd")
     lines += stack_lines("o", "vdd", "off", "vdd", units, entry, "vdd")
@@ -486,7 +489,7 @@ def step_leak(profile, sizes, runner, points, say):
 
 def off_deck(runner, corner, temp, entry, supply):
     lines = [f"* size: off-current of a {entry['device']} of {entry['w']:g} x {entry['l']:g} um at {corner} {temp:g} C",
-             runner.header(corner), f".temp {temp:g}", f"Vdd vdd 0 {supply:g}", "Vout out 0 0",
+             runner.header(corner), f".temp {temp:g}", f".option gmin={GMIN:g}", f"Vdd vdd 0 {supply:g}", "Vout out 0 0",
              mos("reset", "out", "vdd", "vdd", "vdd", entry)]
     return "\n".join(lines + [".control", "set num_threads=1", "op", "let ioff = 1e12 * i(vout)", "print ioff",
                               ".endc", ".end", ""])

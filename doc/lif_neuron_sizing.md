@@ -394,7 +394,7 @@ The span rises because the lower gain costs more of the net current over the lea
 
 ## `domlet size`
 
-`domlet size neuron --use sensor-hub` reads the use profile `designs/lif_neuron/uses/sensor-hub.toml` (supply, corners, input range, rate at 1 nA, the budgets of the plan and a few choices such as the starving current and the leak's reference), the characterisation summaries and tables under `data/char/`, and works through six steps. Each prints the budget it sizes for, what it reads and what it chooses. Where the tables lack a figure, it runs a short ngspice deck at each corner of the profile, one thread a run, in `build/size/<profile>/`.
+`domlet size neuron --use sensor-hub` reads the use profile `designs/lif_neuron/uses/sensor-hub.toml` (supply, corners, input range, rate at 1 nA, the budgets of the plan and a few choices such as the starving current and the leak's reference), the characterisation summaries and tables under `data/char/`, and works through six steps. Each prints the budget it sizes for, what it reads and what it chooses. Where the tables lack a figure, it runs a short ngspice deck at each corner of the profile, one thread a run, in `build/size/<profile>/`. The leak and off-current decks set gmin to 1e-15, since they read picoamperes. Before they did, the standard reset read 1.22 pA at ff and 85 C, nearly all of it the default gmin's current, and reads 0.0196 pA now.
 
 | step | reads | rule | sensor-hub gives |
 |---|---|---|---|
@@ -402,7 +402,7 @@ The span rises because the lower gain costs more of the net current over the lea
 | off-current into `vmem` | off-current tables at VGS 0 and VDS 1.2 V of the mirror's output (2 units) and the feedback nfet (0.42 um wide), straight in W between the widths 0.42, 1 and 5 um | the first mirror above, lvt before standard and shorter before longer, with the feedback nfet from 1 um up, whose sum stays within 10 pA at every corner and at ff and 85 C; the gating nfet under the feedback nfet is shortened by as much as that is lengthened, so the two keep 2 um in series | 12 pairs tried; nfet_01v8 0.8 x 8 um with a feedback nfet of 1.5 um and a gating nfet of 0.5 um, 9.02 pA at ff and 85 C |
 | spike generator | DC sweep of the first inverter at its 5 nA starving current, every corner | input pair at the minimum width and the shortest pfet length allowed held off across the supply | 0.42 x 1 um, switching point 286 mV to 406 mV |
 | membrane | mirror's output at 1 nA with `vmem` at mid-swing (a run a corner); the C(V) table of nfet_01v8_lvt at L 2 um | units of 5 x 4.6 um for the rate at 1 nA, in whole rows of four | 8 units |
-| leak | the stack's own off-current at the fast and hot crossing, then the stack's current at every corner and that crossing (runs) | from the shortest stack of 0.42 x 8 um whose off-current is at most half the reference, the first held to the 30 pA to 60 pA window | 6 units, 47.8 pA to 58.6 pA at 48 pA |
+| leak | the stack's own off-current at the fast and hot crossing, then the stack's current at every corner and that crossing (runs) | from the shortest stack of 0.42 x 8 um whose off-current is at most half the reference, the first held to the 30 pA to 60 pA window | 6 units, 47.9 pA to 57.9 pA at 48 pA |
 | reset and refractory | off-current table of pfet_01v8_lvt at W 0.42 um, then a run of each candidate at every corner and at ff and 85 C | the first lvt length, else the standard reset, under 20 pA everywhere | pfet_01v8 0.42 x 1.2 um with a 2 x 2 um pfet capacitor |
 
 The logic devices (buffer, driver, the refractory set device and capacitor, the current sources) keep the structure of the sections above. The command's sizes differ from the hand sizes in the mirror, first at 4.3 um where the notes took 4.2 um and now on nfet_01v8 at 0.8 x 8 um, and in the feedback and gating nfets (1.5 um and 0.5 um long), for the reasons in section Rest at the fast and hot crossing. The cells are built from the generated file, and the fault patches of the mirror follow it.
