@@ -231,7 +231,8 @@ def stack_lines(prefix, top, bottom, gate, units, entry, supply_node):
 def leak_deck(runner, corner, temp, units, reference_pa, supply, vmem):
     entry = {"device": PFET, "w": LEAK_UNIT[0], "l": LEAK_UNIT[1]}
     lines = [f"* size: leak stack of {units} at {corner} {temp:g} C", runner.header(corner), f".temp {temp:g}",
-             f".option gmin={GMIN:g}", f"Vdd vdd 0 {supply:g}", f"Vmem vmem 0 {vmem:g}", f"Iref vlk 0 {reference_pa}p", "Voff off 0 0"]
+             f".option gmin={GMIN:g}", f"Vdd vdd 0 {supply:g}", f"Vmem vmem 0 {vmem:g}", f"Iref vlk 0 {reference_pa}p",
+             "Voff off 0 0"]
     lines += stack_lines("k", "vdd", "vmem", "vlk", units, entry, "vdd")
     lines += stack_lines("b", "vdd", "vlk", "vlk", units, entry, "vdd")
     lines += stack_lines("o", "vdd", "off", "vdd", units, entry, "vdd")
@@ -336,8 +337,11 @@ def mirror_size(profile, device, length):
     width = round_up(needed / (MIRROR_UNITS * length))
     if mirror_area(width, length) > budgets["mirror_area_um2"]:
         width = round_down(budgets["mirror_area_um2"] / (6 * length + 3.24) - 1.17)
-    estimate = avt / (math.sqrt(MIRROR_UNITS * max(width, MIN_W) * length) * n * thermal_voltage(cold) * 1e3)
-    if width < MIN_W or estimate > budgets["mirror_mismatch"]:
+    if width < MIN_W:
+        raise SizeError(f"budget mirror_mismatch: the mirror's {budgets['mirror_area_um2']:g} um^2 leave its units "
+                        f"under {MIN_W:g} um wide at L {length:g} um")
+    estimate = avt / (math.sqrt(MIRROR_UNITS * width * length) * n * thermal_voltage(cold) * 1e3)
+    if estimate > budgets["mirror_mismatch"]:
         raise SizeError(f"budget mirror_mismatch: {100 * estimate:.2f}% at {cold} within the mirror's "
                         f"{budgets['mirror_area_um2']:g} um^2, over {100 * budgets['mirror_mismatch']:g}%")
     entry = {"device": device, "w": width, "l": length, "units": MIRROR_UNITS, "dummies": MIRROR_DUMMIES}
@@ -489,7 +493,8 @@ def step_leak(profile, sizes, runner, points, say):
 
 def off_deck(runner, corner, temp, entry, supply):
     lines = [f"* size: off-current of a {entry['device']} of {entry['w']:g} x {entry['l']:g} um at {corner} {temp:g} C",
-             runner.header(corner), f".temp {temp:g}", f".option gmin={GMIN:g}", f"Vdd vdd 0 {supply:g}", "Vout out 0 0",
+             runner.header(corner), f".temp {temp:g}", f".option gmin={GMIN:g}", f"Vdd vdd 0 {supply:g}",
+             "Vout out 0 0",
              mos("reset", "out", "vdd", "vdd", "vdd", entry)]
     return "\n".join(lines + [".control", "set num_threads=1", "op", "let ioff = 1e12 * i(vout)", "print ioff",
                               ".endc", ".end", ""])
