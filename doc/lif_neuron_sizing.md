@@ -371,7 +371,7 @@ A longer feedback nfet alone narrows the spike, and so does the standard device.
 
 ### After the mend
 
-The rest rows at the fast and hot crossing are rows of the sign-off now. `quiescent_net_current_fast_hot` holds the nominal cell to at least 20 pA, and `quiescent_net_current_mc_fast_hot` every one of 30 mismatch samples to at least 5 pA, both on the rest_margin bench, DC only. The fault `mirror_low_threshold` puts the lvt mirror back and must fail the first. The 50 ms count at rest over the same 30 samples ran once outside CI (`signoff sim signoff/lif_neuron.toml quiescent --corner ff --at temp=85 --samples 30`, on the cell of the first mend with the standard mirror at 1.6 x 4 um and the first cut's feedback path): no sample fired, and `vmem` climbed 816 mV to 846 mV in each. With the final sizes the rest_margin bench reads 49.80 pA nominal and 40.76 pA to 54.60 pA over the 30 samples there, in the sign-off runs at 81015c7 and d4a525e, which read the same values.
+The rest rows at the fast and hot crossing are rows of the sign-off now. `quiescent_net_current_fast_hot` holds the nominal cell to at least 20 pA, and `quiescent_net_current_mc_fast_hot` every one of 30 mismatch samples to at least 5 pA, both on the rest_margin bench, DC only. The fault `mirror_low_threshold` puts the lvt mirror back and must fail the first. The 50 ms count at rest over the same 30 samples ran once outside CI, with `signoff sim signoff/lif_neuron.toml quiescent --corner ff --at temp=85 --samples 30` at 844506c: no sample fired, and `vmem` climbed 821 mV to 868 mV in each. The same run on the first mend (the standard mirror at 1.6 x 4 um with the first cut's feedback path) had read no spike and 816 mV to 846 mV. With the final sizes the rest_margin bench reads 49.80 pA nominal and 40.76 pA to 54.60 pA over the 30 samples there, in the sign-off runs at 81015c7 and d4a525e, which read the same values.
 
 Every planted fault of the mirror is caught in the sign-off run at d4a525e. The fault mirror_low_threshold leaves 9.07 pA of rest margin at ff and 85 C, and mirror_narrow_width reads 7.70% over 300 samples at tt_cold. Under the sixteenth-area mirror, 8 of the 150 rate runs find no fourth spike, so the rate mismatch row fails as a row that cannot be judged rather than on its figure, and the mirror's own row reads 16.6% to 25.4%.
 
