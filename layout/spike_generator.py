@@ -190,7 +190,7 @@ def draw(sizes_path):
     # one in its middle, and the met1 reaches out past the bar to meet the area rule.
     def bar_ends(pin):
         (x0, _), (x1, _) = pin.xy.astype(int)
-        if x1 - x0 >= 2 * sky130.MET1_WIRE_END + sky130.MCON_SPACE:
+        if x1 - x0 >= 2 * sky130.MET1_WIRE_END + sky130.MCON + sky130.MCON_SPACE:
             return [x0 + sky130.MET1_WIRE_END, x1 - sky130.MET1_WIRE_END], None
         middle = sky130.snap((x0 + x1) / 2)
         return [middle - sky130.MET1_STUB // 2, middle + sky130.MET1_STUB // 2], middle
@@ -200,7 +200,7 @@ def draw(sizes_path):
     # grids
     points = [point for _, terminals in verticals for point in terminals]
     xs = [x for x, _, _ in points] + [sky130.center_x(pin) for pin in vss_columns + vdd_columns]
-    xs += [x for _, ends, middle in bars.values() for x in ends + ([middle] if middle else [])] + rail_ends
+    xs += [x for _, ends, middle in bars.values() for x in ends + ([] if middle is None else [middle])] + rail_ends
     xs += [sky130.center_x(mf_drain)]
     ys = [y for _, y, _ in points] + [sky130.center_y(pin) for pin in vss_columns + vdd_columns]
     ys += [sky130.center_y(gate(name)) for name, _, _ in bars.values()]
