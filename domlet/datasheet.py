@@ -6,7 +6,7 @@ import math
 import os
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import matplotlib
@@ -414,9 +414,29 @@ def crossing(place):
     return f"{place.corner} at {', '.join(settings)}"
 
 
+def sampled(spec, values):
+    """One figure for a row's samples at one place, the worst against its bound or else their range,
+    and the note that says so."""
+    measured = [value for value in values if value is not None]
+    if not measured:
+        figure = "not measured"
+    elif spec.high is not None:
+        figure = significant(max(measured))
+    elif spec.low is not None:
+        figure = significant(min(measured))
+    else:
+        figure = f"{significant(min(measured))} to {significant(max(measured))}"
+    note = f"{'worst' if spec.low is not None or spec.high is not None else 'range'} of {len(values)} samples"
+    if len(measured) < len(values):
+        note += f", {len(values) - len(measured)} not measured"
+    return figure, note
+
+
 def spec_cells(spec, found):
     corners = {corner: [] for corner in CORNERS}
     samples = {corner: [] for corner in CORNERS}
+    # samples at a crossing, by the crossing in words
+    crossed = {}
     notes = []
     for where, value in found.items():
         place = signed.place(where)
@@ -427,24 +447,18 @@ def spec_cells(spec, found):
             corners[place.corner].append(significant(value))
             if place.statistic and place.statistic not in notes:
                 notes.append(place.statistic)
+        elif place.corner in CORNERS and place.sample is not None and not place.statistic:
+            crossed.setdefault(crossing(replace(place, sample=None)), []).append(value)
         else:
             notes.append(f"{significant(value)} ({crossing(place)})")
     for corner, values in samples.items():
-        if not values:
-            continue
-        measured = [value for value in values if value is not None]
-        if not measured:
-            corners[corner].append("not measured")
-        elif spec.high is not None:
-            corners[corner].append(significant(max(measured)))
-        elif spec.low is not None:
-            corners[corner].append(significant(min(measured)))
-        else:
-            corners[corner].append(f"{significant(min(measured))} to {significant(max(measured))}")
-        note = f"{'worst' if spec.low is not None or spec.high is not None else 'range'} of {len(values)} samples"
-        if len(measured) < len(values):
-            note += f", {len(values) - len(measured)} not measured"
-        notes.append(note)
+        if values:
+            figure, note = sampled(spec, values)
+            corners[corner].append(figure)
+            notes.append(note)
+    for label, values in crossed.items():
+        figure, note = sampled(spec, values)
+        notes.append(f"{figure} ({label}, {note})")
     if all(value is None for value in found.values()):
         return ["" for _ in CORNERS], "not measured"
     return [", ".join(corners[corner]) for corner in CORNERS], ", ".join(notes)

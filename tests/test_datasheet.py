@@ -144,3 +144,25 @@ def test_bad_input_is_refused(tmp_path, spoil, message):
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.write(stage, root)
     assert not (stage / "doc" / "lif_neuron.md").exists()
+
+
+# samples at a crossing
+
+def crossing_samples(order):
+    values = {f"ff temp=85 sample {index}": value for index, value in enumerate(order, start=1)}
+    return {"tt": 47.0, **values}
+
+
+@pytest.mark.parametrize("order", [(43.9, 40.76, 52.3), (52.3, 43.9, 40.76)])
+def test_samples_at_a_crossing_give_their_worst_once(order):
+    spec = datasheet.Spec("rest", "", 5.0, None, "pA", Path("spec.toml"))
+    cells, note = datasheet.spec_cells(spec, crossing_samples(order))
+    assert cells[CORNERS.index("tt")] == "47"
+    assert note == "40.76 (ff at 85 C, worst of 3 samples)"
+
+
+def test_samples_at_a_crossing_under_a_ceiling_give_their_greatest():
+    spec = datasheet.Spec("width", "", None, 274.0, "ns", Path("spec.toml"))
+    _, note = datasheet.spec_cells(spec, {"ss temp=-40 sample 1": 260.0, "ss temp=-40 sample 2": 269.3,
+                                          "ss temp=-40 sample 3": None})
+    assert note == "269.3 (ss at -40 C, worst of 3 samples, 1 not measured)"
