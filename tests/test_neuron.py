@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from domlet import char, kit, schematic, size, spice
+from domlet import kit, schematic, size, spice
 
 ROOT = kit.ROOT
 BENCHES = ROOT / "benches"
