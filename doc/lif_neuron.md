@@ -18,7 +18,7 @@ lif_neuron is a current-mode leaky integrate-and-fire neuron. The input current 
 
 ## The run
 
-The figures on this sheet were made by `domlet build neuron` at commit d4a525e37f12, from `designs/lif_neuron/sizes.toml` with sha256 38430b244b389f9594d4fca0cbcf3712682bcc403bc718c88eb505d6833fd2c4. The sign-off command is `signoff run signoff/lif_neuron.toml -D views=build/stage/lif_neuron`, and its verdict was:
+The figures on this sheet were made by `domlet build neuron` at commit 3f528ca5b84c, from `designs/lif_neuron/sizes.toml` with sha256 38430b244b389f9594d4fca0cbcf3712682bcc403bc718c88eb505d6833fd2c4. The sign-off command is `signoff run signoff/lif_neuron.toml -D views=build/stage/lif_neuron`, and its verdict was:
 
     SIGNOFF OPEN lif_neuron (not signed off): 7 passed; open: faults; not applicable: goals
 
@@ -68,7 +68,7 @@ Each row gives its figure on the extracted cell at the five corners. Monte Carlo
 | `leak_fast_hot` | leak current with vmem at 0.9 V at the fast and hot crossing | 30 to 60 | pA |  |  |  |  |  | 57.89 (ff at 85 C) | met |
 | `leak_slow_cold` | leak current with vmem at 0.9 V at the slow and cold crossing | 30 to 60 | pA |  |  |  |  |  | 47.76 (ss at -40 C) | met |
 | `quiescent_net_current_fast_hot` | net current that the cell drives up into vmem held 100 mV above the switching point at the fast and hot crossing | at least 20 | pA |  |  |  |  |  | 49.80 (ff at 85 C) | met |
-| `quiescent_net_current_mc_fast_hot` | net current that the cell drives up into vmem held 100 mV above the switching point, in every one of 30 mismatch samples at the fast and hot crossing | at least 5 | pA |  |  |  |  |  | 43.91 (ff temp=85 sample 1), 45.37 (ff temp=85 sample 2), 45.56 (ff temp=85 sample 3), 40.76 (ff temp=85 sample 4), 48.64 (ff temp=85 sample 5), 52.32 (ff temp=85 sample 6), 49.72 (ff temp=85 sample 7), 50.55 (ff temp=85 sample 8), 46.77 (ff temp=85 sample 9), 49.05 (ff temp=85 sample 10), 43.29 (ff temp=85 sample 11), 48.03 (ff temp=85 sample 12), 50.90 (ff temp=85 sample 13), 49.29 (ff temp=85 sample 14), 52.69 (ff temp=85 sample 15), 46.18 (ff temp=85 sample 16), 50.05 (ff temp=85 sample 17), 46.86 (ff temp=85 sample 18), 53.71 (ff temp=85 sample 19), 46.83 (ff temp=85 sample 20), 45.46 (ff temp=85 sample 21), 54.60 (ff temp=85 sample 22), 47.77 (ff temp=85 sample 23), 47.59 (ff temp=85 sample 24), 46.26 (ff temp=85 sample 25), 47.33 (ff temp=85 sample 26), 49.99 (ff temp=85 sample 27), 44.48 (ff temp=85 sample 28), 50.52 (ff temp=85 sample 29), 49.52 (ff temp=85 sample 30) | met |
+| `quiescent_net_current_mc_fast_hot` | net current that the cell drives up into vmem held 100 mV above the switching point, in every one of 30 mismatch samples at the fast and hot crossing | at least 5 | pA |  |  |  |  |  | 40.76 (ff at 85 C, worst of 30 samples) | met |
 | `transfer_rate_100p` | firing rate at 100 pA of input | none | Hz | 52.24 | 53.91 | 50.77 | 54.97 | 51.47 |  | measured (stretch) |
 | `transfer_rate_200p` | firing rate at 200 pA of input | none | Hz | 145.5 | 150.3 | 141.2 | 152.1 | 140.6 |  | measured (stretch) |
 | `transfer_rate_500p` | firing rate at 500 pA of input | none | Hz | 421.6 | 435.1 | 409.1 | 442.6 | 404.4 |  | measured (stretch) |
@@ -105,7 +105,7 @@ These items were open in `signoff/pending` when the datasheet was built.
 | `dpi_synapse:spec:vsyn_rest_fast_hot` | no layout yet; met on the schematic, 1.56 mV at ff 85 C, against at most 10 mV (same run) |
 | `dpi_synapse:spec:decay_time_slow_cold` | no layout yet; met on the schematic, 5.91 ms at ss -40 C, against 5 ms to 20 ms (same run) |
 | `dpi_synapse:spec:mean_output_slow_cold` | no layout yet; met on the schematic, 0.552 nA at ss -40 C, against 0.5 nA to 2 nA (same run) |
-| `dpi_synapse:spec:linearity_slow_cold` | no layout yet; met on the schematic, 9.68 % at ss -40 C, against at most 10 % (same run, and make crossings in issue 21 reads the same), with the output into the neuron's first input diode (nfet_01v8_lvt, two 4.3 x 4 um units), which the benches still load it with. Into the neuron's present input diode (nfet_01v8, two 0.8 x 8 um units) domlet size synapse predicts 10.92 % there with 137 ns pulses and refuses the sizes (run on a copy of the working tree at 81015c7 with the benches' load changed to that diode); the synapse is resized for that diode with its layout |
+| `dpi_synapse:spec:linearity_slow_cold` | no layout yet; met on the schematic, 9.68 % at ss -40 C, against at most 10 % (same run, and make crossings at 7c0da07 reads the same), with the output into the neuron's first input diode (nfet_01v8_lvt, two 4.3 x 4 um units), which the benches still load it with. Into the neuron's present input diode (nfet_01v8, two 0.8 x 8 um units) domlet size synapse predicts 10.92 % there with 137 ns pulses and refuses the sizes (run on a copy of the working tree at 81015c7 with the benches' load changed to that diode); the synapse is resized for that diode with its layout |
 | `dpi_synapse:spec:mean_output_wide_slow_cold` | no layout yet; met on the schematic, 1.21 nA at ss -40 C, against 0.5 nA to 2 nA (same run) |
 | `dpi_synapse:spec:linearity_wide_slow_cold` | no layout yet; met on the schematic, 4.22 % at ss -40 C, against at most 10 % (same run) |
 | `dpi_synapse:spec:quiescent_current_slow_cold` | no layout yet; met on the schematic, 3.26 nA at ss -40 C, against at most 5 nA (same run) |
@@ -132,7 +132,7 @@ These items were open in `signoff/pending` when the datasheet was built.
 
 ## Sizing against the extraction
 
-`domlet size neuron --use sensor-hub` at commit e040ec73b4ce-dirty predicted these figures from the characterisation data. Each entry gives the prediction, the figure on the extracted cell and their ratio (predicted over extracted).
+`domlet size neuron --use sensor-hub` at commit 632aa158ce4d-dirty predicted these figures from the characterisation data. Each entry gives the prediction, the figure on the extracted cell and their ratio (predicted over extracted).
 
 | Figure | Unit | tt | ss | ff | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|
@@ -168,16 +168,16 @@ The sizing predicted 650.4 um2 of cell area, and the drawn cell's bounding box i
 
 ![Firing rate against input current](lif_neuron/transfer.png)
 
-Firing rate against input current, on the schematic at tt, on the extracted cell at the five corners and in the Verilog-A model (dashed), from `domlet build neuron` at commit d4a525e37f12.
+Firing rate against input current, on the schematic at tt, on the extracted cell at the five corners and in the Verilog-A model (dashed), from `domlet build neuron` at commit 3f528ca5b84c.
 
 ![Rate of the Monte Carlo samples at 1 nA](lif_neuron/rate_samples.png)
 
-Rate at 1 nA of each of the 30 Monte Carlo samples at each corner, against the 707 Hz to 1414 Hz window of the stretch rows, from `domlet build neuron` at commit d4a525e37f12.
+Rate at 1 nA of each of the 30 Monte Carlo samples at each corner, against the 707 Hz to 1414 Hz window of the stretch rows, from `domlet build neuron` at commit 3f528ca5b84c.
 
 ![Energy per spike and quiescent current](lif_neuron/energy_quiescent.png)
 
-Energy per spike and quiescent current of the extracted cell at each corner, with the sizing's predictions and the limits of 20 pJ and 100 nA, from `domlet build neuron` at commit d4a525e37f12.
+Energy per spike and quiescent current of the extracted cell at each corner, with the sizing's predictions and the limits of 20 pJ and 100 nA, from `domlet build neuron` at commit 3f528ca5b84c.
 
 ![Layout of lif_neuron](lif_neuron/layout.png)
 
-The layout of lif_neuron, 51.22 um wide and 19.47 um high, from `domlet build neuron` at commit d4a525e37f12.
+The layout of lif_neuron, 51.22 um wide and 19.47 um high, from `domlet build neuron` at commit 3f528ca5b84c.

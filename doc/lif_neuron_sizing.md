@@ -375,7 +375,7 @@ The rest rows at the fast and hot crossing are rows of the sign-off now. `quiesc
 
 Every planted fault of the mirror is caught in the sign-off run at d4a525e. The fault mirror_low_threshold leaves 9.07 pA of rest margin at ff and 85 C, and mirror_narrow_width reads 7.70% over 300 samples at tt_cold. Under the sixteenth-area mirror, 8 of the 150 rate runs find no fourth spike, so the rate mismatch row fails as a row that cannot be judged rather than on its figure, and the mirror's own row reads 16.6% to 25.4%.
 
-The binding rows on the extracted cell at the five corners, before (the sign-off run at fd97d2f) and after (the sign-off run at d4a525e, which `domlet build neuron` made for the committed views):
+The binding rows on the extracted cell at the five corners, before (the sign-off run at fd97d2f) and after (the sign-off run at d4a525e; `domlet build neuron` ran it again at 3f528ca for the committed views and wrote the same values.csv):
 
 | row | before | after | limit |
 |---|---|---|---|
