@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells schematics venv test check-signed check-guard check-va signoff crossings lock clean char bench-char noise match size bench-size
+.PHONY: all cells schematics venv test check-signed check-guard check-va signoff crossings lock clean char bench-char noise match size bench-size sources
 .DELETE_ON_ERROR:
 
 all: cells
@@ -107,6 +107,10 @@ noise:
 	            --out data/noise || exit 1; \
 	    done; \
 	done
+
+# Regenerates the jitter bench's noise sources from the neuron's table of noisy devices
+sources:
+	$(PY) -m domlet.cli noise --sources designs/lif_neuron/noise_sources.toml --out benches/jitter_sources.lib
 
 # Regenerates the committed matching reports under data/match
 MATCH_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt pfet_01v8 pfet_01v8_hvt nfet_01v8

@@ -6,7 +6,7 @@ import sys
 
 from pathlib import Path
 
-from domlet import build, char, kit, match, noise, schematic, size, size_synapse, spice, verilog_a, views
+from domlet import build, char, kit, match, noise, schematic, size, size_synapse, sources, spice, verilog_a, views
 
 
 def run_schematic(arguments):
@@ -48,7 +48,22 @@ def run_char(arguments):
 
 def run_noise(arguments):
     command = "domlet " + " ".join(shlex.quote(word) for word in arguments.words)
+    if arguments.sources:
+        out = arguments.out or str(sources.LIBRARY)
+        spectra = sources.library_command(arguments.sources, out, arguments.build, arguments.generator, command)
+        print(sources.format_spectra(spectra))
+        print(f"\nwrote {out}")
+        return 0
+    missing = [f"--{name}" for name in ("device", "w", "l", "id") if getattr(arguments, name) is None]
+    if missing:
+        raise noise.NoiseError(f"{', '.join(missing)} must be given, or --sources TABLE")
     current = noise.parse_amount(arguments.id, "A")
+    if arguments.source:
+        spectrum, text = sources.source_command(arguments.device, arguments.w, arguments.l, current,
+                                                arguments.corner, arguments.build, arguments.out,
+                                                arguments.generator, command)
+        print(text, end="")
+        return 0
     band = noise.parse_amount(arguments.band, "Hz")
     if arguments.sweep:
         result, target = noise.sweep_command(arguments.sweep, arguments.device, arguments.w, arguments.l,
@@ -136,15 +151,23 @@ def main(argv=None):
     measured.set_defaults(handler=run_char)
 
     bench = commands.add_parser("noise", help="common-source noise bench of one device, and its report")
-    bench.add_argument("--device", required=True, help=f"one of {', '.join(kit.DEVICES)}")
-    bench.add_argument("--w", type=float, required=True, help="width in um")
-    bench.add_argument("--l", type=float, required=True, help="length in um")
-    bench.add_argument("--id", required=True, help="drain current, such as 1n")
+    bench.add_argument("--device", help=f"one of {', '.join(kit.DEVICES)}")
+    bench.add_argument("--w", type=float, help="width in um")
+    bench.add_argument("--l", type=float, help="length in um")
+    bench.add_argument("--id", help="drain current, such as 1n")
     bench.add_argument("--band", default="10k", help="upper edge of the integrated band, such as 10k (Hz)")
     bench.add_argument("--corner", default="tt", help="corner (default tt)")
     bench.add_argument("--sweep", choices=["bias", "size"], help="repeat over ID/10 to 10 ID, or over W and L")
     bench.add_argument("--build", default=str(noise.BUILD), help="folder of the run folders")
-    bench.add_argument("--out", help="folder of the report (default: noise/ under the build folder)")
+    bench.add_argument("--out", help="folder of the report (default: noise/ under the build folder); "
+                                     "with --source, the file of the source; with --sources, the library "
+                                     "(default benches/jitter_sources.lib)")
+    bench.add_argument("--source", action="store_true",
+                       help="write the device's noise current source for a transient run instead of the report")
+    bench.add_argument("--sources", metavar="TABLE",
+                       help="write the sources of every part of a table, one .lib section a corner")
+    bench.add_argument("--generator", default="trrandom", choices=sources.GENERATORS,
+                       help="random source of the held samples (default trrandom, which repeats under a seed)")
     bench.set_defaults(handler=run_noise)
 
     pairs = commands.add_parser("match", help="pair Monte Carlo over areas, and the Pelgrom fit")

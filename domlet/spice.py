@@ -2,9 +2,12 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 
 class SpiceError(Exception):
@@ -97,3 +100,39 @@ def read_prints(output, names):
         more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
         raise SpiceError(f"ngspice printed no value for {', '.join(missing[:3])}{more}")
     return found
+
+
+def read_raw(path, names):
+    """Reads real vectors of an ngspice binary raw file (set filetype=binary, then write).
+
+    Returns a dict from each name to a numpy array; the file must hold every point it announces.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    if not re.search(r"(?m)^Flags: real", header):
+        raise SpiceError(f"{path} does not hold real data")
+    try:
+        variables = int(re.search(r"(?m)^No\. Variables: (\d+)", header)[1])
+        points = int(re.search(r"(?m)^No\. Points: (\d+)", header)[1])
+        listed = re.search(r"(?ms)^Variables:\n(.*)", header)[1].splitlines()
+    except TypeError:
+        raise SpiceError(f"{path}: the header does not give the variables and points") from None
+    order = [line.split()[1] for line in listed[:variables] if len(line.split()) >= 3]
+    if len(order) != variables:
+        raise SpiceError(f"{path}: the header lists {len(order)} of its {variables} variables")
+    values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
+    if values.size != variables * points:
+        raise SpiceError(f"{path}: {values.size} numbers where {variables} x {points} were announced (truncated)")
+    table = values.reshape(points, variables)
+    missing = [name for name in names if name not in order]
+    if missing:
+        raise SpiceError(f"{path} holds no {', '.join(missing)}; it holds {', '.join(order)}")
+    if not np.all(np.isfinite(table)):
+        raise SpiceError(f"{path} holds a value that is not a finite number")
+    return {name: table[:, order.index(name)] for name in names}
