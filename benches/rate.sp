@@ -28,8 +28,10 @@ Ilk vlk 0 dc 48p
 * solve an operating point from it (no uic), because under wire resistance .ic reaches the
 * other pieces of vmem only that way.
 .ic v(xdut.vmem)={vdd} v(xdut.rn)={vdd}
-* gear integration keeps the fast spike edges on a slow ramp from ringing
-.option method=gear
+* gear integration keeps the fast spike edges on a slow ramp from ringing. With ngspice's
+* default trtol of 7 the intervals at tt_cold on the extracted neuron read 1084 us to 1105 us,
+* 0.8% long, against 1077.5 us with trtol=1 and 1076.0 us at a 0.5 us step.
+.option method=gear trtol=1
 
 .control
 set num_threads=1

@@ -148,13 +148,16 @@ def run_deck(header, netlist, corner, library=sources.LIBRARY, flicker=True, dec
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".lib {library} {corner}", body, ""])
 
 
+def check_samples(taken):
+    if not taken >= SAMPLES_TAKEN:
+        raise JitterError(f"the noise sources took {100 * taken:.1f}% of their samples, under "
+                          f"{100 * SAMPLES_TAKEN:g}%, so their noise is not the library's")
+
+
 def measure(folder, deck_text):
     spice.run(deck_text, folder, "jitter")
     time, spike, sample = read_waveforms(Path(folder) / "jitter.txt")
-    taken = samples_taken(time, sample)
-    if taken < SAMPLES_TAKEN:
-        raise JitterError(f"the noise sources took {100 * taken:.1f}% of their samples, so their noise is "
-                          "not the library's")
+    check_samples(samples_taken(time, sample))
     return intervals(rising_times(time, spike, VDD / 2))
 
 

@@ -68,6 +68,14 @@ def test_samples_taken_counts_the_held_values():
     assert jitter.samples_taken(time, np.zeros_like(time)) == 0
 
 
+def test_samples_just_under_the_share_stop():
+    jitter.check_samples(0.99)
+    with pytest.raises(jitter.JitterError, match="98.9% of their samples"):
+        jitter.check_samples(0.989)
+    with pytest.raises(jitter.JitterError):
+        jitter.check_samples(float("nan"))
+
+
 # the hand figure
 
 def test_hand_figure_of_the_plan():

@@ -2,6 +2,7 @@ import csv
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -262,10 +263,66 @@ def test_welch_density_of_held_white_samples():
     values = np.random.default_rng(7).standard_normal(200_000)
     frequency, density = sources.welch_density(values, 20e-6, segment=0.2)
     assert sources.band_mean(frequency, density, 10, 1000) == pytest.approx(4e-5, rel=0.05)
+
+
+def test_welch_and_band_just_short_of_their_inputs():
+    values = np.random.default_rng(7).standard_normal(20_000)
+    sources.welch_density(values, 20e-6, segment=0.2)
     with pytest.raises(sources.SourceError, match="fewer than two segments"):
-        sources.welch_density(values[:10], 20e-6)
+        sources.welch_density(values[:-1], 20e-6, segment=0.2)
+    frequency = np.array([10.0, 15.0, 20.0])
+    assert sources.band_mean(frequency, [1.0, 3.0, 5.0], 10, 15) == 2.0
     with pytest.raises(sources.SourceError, match="fewer than two points"):
-        sources.band_mean(frequency, density, 3000, 3001)
+        sources.band_mean(frequency, [1.0, 3.0, 5.0], 10, 14)
+
+
+def synthetic_run(white, flicker):
+    """A noise run whose drain-current density is white + flicker, with gm 1 and the flicker
+    generator's share of the output as given."""
+    frequency = np.logspace(0, 4, 81)
+    total = white + flicker
+    bench = SimpleNamespace(device=SimpleNamespace(name="nfet_01v8"), current=1e-9, corner=SimpleNamespace(name="tt"))
+    return SimpleNamespace(frequency=frequency, input=total, output=total, gm=1.0,
+                           generators={"1overf": flicker}, bench=bench)
+
+
+def test_spectrum_of_a_synthetic_run():
+    frequency = np.logspace(0, 4, 81)
+    found = sources.device_spectrum(synthetic_run(np.full(81, 2e-28), 3e-26 * frequency ** -0.9))
+    assert (found.white, found.flicker, found.exponent) == pytest.approx((2e-28, 3e-26, 0.9))
+
+
+def test_white_just_past_flat_stops():
+    frequency = np.logspace(0, 4, 81)
+    flicker = 3e-26 * frequency ** -0.9
+    for spread, flat in ((0.049, True), (0.051, False)):
+        white = 2e-28 * np.where(frequency == frequency[40], 1 + spread, 1.0)
+        if flat:
+            sources.device_spectrum(synthetic_run(white, flicker))
+        else:
+            with pytest.raises(sources.SourceError, match="not flat"):
+                sources.device_spectrum(synthetic_run(white, flicker))
+
+
+def test_flicker_just_past_a_power_law_stops():
+    frequency = np.logspace(0, 4, 81)
+    white = np.full(81, 2e-28)
+    for bump, law in ((1.045, True), (1.06, False)):
+        flicker = 3e-26 * frequency ** -0.9 * np.where(frequency == frequency[20], bump, 1.0)
+        if law:
+            sources.device_spectrum(synthetic_run(white, flicker))
+        else:
+            with pytest.raises(sources.SourceError, match="power law"):
+                sources.device_spectrum(synthetic_run(white, flicker))
+    with pytest.raises(sources.SourceError, match="not positive"):
+        sources.device_spectrum(synthetic_run(white, -3e-26 * frequency ** -0.9))
+
+
+def test_section_of_the_library():
+    text = sources.LIBRARY.read_text()
+    assert ".subckt noise_leak" in sources.section(text, "tt_hot")
+    with pytest.raises(sources.SourceError, match="no section ss_cold"):
+        sources.section(text, "ss_cold")
 
 
 # ngspice's random sources
