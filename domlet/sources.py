@@ -199,7 +199,10 @@ def read_table(path=TABLE):
     unknown = set(table) - {"sizes", "part"}
     if unknown:
         raise SourceError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
-    sizes_path = kit.ROOT / table.get("sizes", "designs/lif_neuron/sizes.toml")
+    sizes_name = table.get("sizes", "designs/lif_neuron/sizes.toml")
+    if not isinstance(sizes_name, str):
+        raise SourceError(f"{path}: sizes must name the design's sizes file, got {sizes_name!r}")
+    sizes_path = kit.ROOT / sizes_name
     try:
         sizes = schematic.load_sizes(sizes_path)
     except schematic.SchematicError as error:

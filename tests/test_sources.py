@@ -105,6 +105,8 @@ current = { tt = 1e-9, ss = 1e-9 }
 
 @pytest.mark.parametrize("text, message", [
     ("sizes = [", "not valid TOML"),
+    ("sizes = 3\n", "must name"),
+    ('sizes = "designs/lif_neuron/absent.toml"\n', "not found"),
     ('sizes = "designs/lif_neuron/sizes.toml"\n', "names no"),
     (GOOD + "colour = 1\n", "unknown keys colour"),
     (GOOD.replace("current = { tt = 1e-9, ss = 1e-9 }", ""), "missing current"),
