@@ -168,6 +168,23 @@ def header_text(corner, seed=1):
                       f".option seed={seed} gmin=1e-15", f".temp {entry.temp:g}", f".param vdd={VDD:g}", ""])
 
 
+def plot(runs, target):
+    """Plots the intervals of every corner folder under runs, as signoff leaves them."""
+    from domlet import plots
+    series = {}
+    for corner in kit.CORNERS:
+        path = Path(runs) / corner / "jitter.txt"
+        if path.is_file():
+            time, spike, _ = read_waveforms(path)
+            spans = np.diff(rising_times(time, spike, VDD / 2))[SETTLE:]
+            series[corner] = spans
+    if not series:
+        raise JitterError(f"no corner folder under {runs} holds a jitter.txt")
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    plots.plot_intervals(series, target)
+    return series
+
+
 def main(words=None):
     parser = argparse.ArgumentParser(prog="python -m domlet.jitter", description=(
         "Runs the jitter bench. With no options it is signoff's command bench, and reads $SIGNOFF_*."))
@@ -176,9 +193,16 @@ def main(words=None):
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--library", default=str(sources.LIBRARY), help="the noise sources")
     parser.add_argument("--white-only", action="store_true", help="flicker sections off")
+    parser.add_argument("--plot", metavar="RUNS", help="plot the intervals of the corner folders under RUNS "
+                                                      "(such as build/signoff/lif_neuron/spec/jitter) into --out")
+    parser.add_argument("--out", default="doc/lif_neuron_jitter.png", help="the plot's file")
     arguments = parser.parse_args(words)
     environment = os.environ
     try:
+        if arguments.plot:
+            plot(arguments.plot, arguments.out)
+            print(f"wrote {arguments.out}")
+            return 0
         if arguments.netlist:
             corner = arguments.corner or "tt"
             folder = Path(arguments.folder or sources.BUILD / "jitter" / corner)

@@ -120,3 +120,21 @@ def plot_match(result, target):
     axis.legend()
     figure.savefig(target, dpi=80)
     pyplot.close(figure)
+
+
+def plot_intervals(series, target):
+    """Each interval's distance from its corner's mean, in percent, against its number."""
+    figure, axis = pyplot.subplots(figsize=(7, 4.2))
+    figure.subplots_adjust(left=0.11, right=0.97, bottom=0.12, top=0.9)
+    for corner, spans in series.items():
+        spans = np.asarray(spans, dtype=float)
+        deviation = 100 * (spans / spans.mean() - 1)
+        axis.plot(np.arange(1, spans.size + 1), deviation, marker=".", linewidth=0.8,
+                  label=f"{corner}: sigma/mean {100 * spans.std(ddof=1) / spans.mean():.3f}%")
+    axis.set_xlabel("interval after the first two")
+    axis.set_ylabel("interval less its corner's mean (%)")
+    axis.set_title("Interspike intervals at 1 nA with device noise, extracted neuron")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.savefig(target, dpi=80)
+    pyplot.close(figure)

@@ -150,3 +150,18 @@ def test_white_only_bench_against_hand_figure(tmp_path, capsys):
 
     # one shot-noise source of 2q x 1 nA, as the first hand figure had it, misses
     assert abs(jitter.hand_cv_pct(2 * Q * 1e-9, rate, net) / bench - 1) > 0.3
+
+
+def test_plot_of_the_corner_folders(tmp_path):
+    folder = tmp_path / "runs" / "tt"
+    folder.mkdir(parents=True)
+    times = spikes(100, 1e-6)
+    rows = ["time v(spike) v(sample)"]
+    for time in times:
+        rows += [f"{time - 1e-8:.9e} 0 0", f"{time + 1e-8:.9e} 1.2 0"]
+    (folder / "jitter.txt").write_text("\n".join(rows) + "\n")
+    series = jitter.plot(tmp_path / "runs", tmp_path / "jitter.png")
+    assert list(series) == ["tt"] and len(series["tt"]) == 100
+    assert (tmp_path / "jitter.png").stat().st_size > 0
+    with pytest.raises(jitter.JitterError, match="no corner folder"):
+        jitter.plot(tmp_path / "absent", tmp_path / "other.png")
