@@ -42,5 +42,11 @@ meas tran t1 when v(spike)=v(half) rise=1
 meas tran t4 when v(spike)=v(half) rise=4
 let rate_hz = 3 / (t4 - t1)
 print rate_hz
+* the reset level, which the mismatch samples carry
+meas tran t2 when v(spike)=v(half) rise=2
+meas tran t3 when v(spike)=v(half) rise=3
+meas tran top max v(xdut.vmem) from=t2 to=t3
+let reset_level_mv = 1000 * top
+print reset_level_mv
 .endc
 .end

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The table follows the fifteen findings of "Design review of the plan" on the
-domlet architecture, numbered as in that document. For each we give its
+The first table follows the fifteen findings of the first round of "Design review
+of the plan" on the domlet architecture, numbered as in that document, and the later
+rounds follow under their own headings. For each we give its
 severity, the case in which the plan fails, the fix now in the plan (or why
 there is none), and what in this project covers it. Work that waits for a later
 part is named by its row in the pending list.
@@ -502,9 +503,10 @@ Fourth round
 ------------
 
 The findings of the fourth round of "Design review of the plan" that the synapse's
-schematic and the neuron's crossings answer, numbered as there, the neuron's case at
-rest at the fast and hot crossing, and the slow and cold case of the synapse's mean
-output.
+schematic, the neuron's crossings and its jitter bench answer, numbered as there, the
+neuron's case at rest at the fast and hot crossing, and the slow and cold case of the
+synapse's mean output. Finding 27, on the matching of SG13G2, waits for that kit's
+characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -555,6 +557,20 @@ output.
        ``mean_50hz_wide``), printed at every corner.
      - The rows in ``values.csv`` of every sign-off run. The synapse has no
        Verilog-A model yet, so no ``make check-va`` reads them.
+   * - 29
+     - minor
+     - The jitter bench's hand figure counted one shot-noise source of
+       2q x 1 nA (0.04% at 1 kHz), while the bench carries both mirror
+       devices, the input one through the mirror's gain, so a correct bench
+       read twice the figure.
+     - The hand figure sums the white sources of the generated library that
+       drive ``vmem``: the mirror's output and the leak, and the mirror's
+       input times the gain squared. At tt that is 3.43 times 2q x 1 nA,
+       0.0698% at 893 Hz with 1.004 nA of net current.
+     - ``tests/test_jitter.py``, which runs the bench with flicker off on the
+       schematic at tt (0.0785%) and holds it within 30% of that figure,
+       and asserts that the single source misses by more than 30%. The
+       figures are in "Interspike-interval jitter".
    * - fast and hot at rest
      - serious
      - At ff and 85 C the extracted neuron at bc71042 drove only 7.0 pA up

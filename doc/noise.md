@@ -110,3 +110,11 @@ The pfet's K_vg barely moves with bias, while the nfet's grows tenfold from weak
 | stored gamma, K_vg and e | a plateau and the flicker share of a report at the same bias, and the kit's ef | 10%, 2% and 0.01 |
 
 The reports, JSON and PNG files under `data/noise/` were made by `make noise` at commit 5614387, which runs the two nominal commands above and both sweeps of each.
+
+## Sources for transient runs
+
+`.noise` gives spectra only, so a transient run that must carry device noise needs sources. With `--source`, `domlet noise` runs the same bench at the given device, size and current, and writes a two-terminal subcircuit (`d s`) that drives the device's drain-current noise between its terminals. The drain-current density is the input-referred density times gm squared, which stays right above the output's capacitive roll-off. The white level is the median of that density less the flicker generator's share over 10 Hz to 1 kHz, and the 1/f amplitude at 1 Hz and the exponent come from a straight-line fit of the flicker generator's share over 1 Hz to 1 kHz. A white level that is not flat within 5%, or flicker that is not a power law within 5%, stops the command.
+
+The subcircuit holds a current source of held Gaussian samples for the white level (`trrandom`, a new sample every 20 us, so the one-sided density is 2 sigma^2 t_s) and five first-order sections for the flicker noise, with corners at 1 Hz, 10 Hz, 100 Hz, 1 kHz and 10 kHz. Each section is a held source driving 1 MOhm in parallel with a capacitor, and a transconductance puts its node voltage back between `d` and `s`. Section k carries w A f_k^-e, where w makes a ladder of such sections give A f^-e on average over a decade for the device's own exponent (1.467 at e = 1). The ripple is -6% to +5% from 10 Hz to 1 kHz. Parameters `white` and `flicker` (both 1) switch the two parts.
+
+`--sources TABLE` does the same for every part of a table such as `designs/lif_neuron/noise_sources.toml`, one `.lib` section a corner. A part names its block in the design's sizes, the arrangement of its units and its current at each corner. Parallel units each run at the part's current over the number of units and their densities add. Series units run at the whole current and act as one device that many times as long, with the same white level and the flicker divided by their number. A garbled or missing table, an unknown device or corner, and a current that the gate sweep cannot reach stop the command with a one-line message. `make sources` writes `benches/jitter_sources.lib` this way; its use is in "Interspike-interval jitter".
