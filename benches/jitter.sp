@@ -5,6 +5,7 @@
 Xdut vdd 0 iin spike vlk vrf vsp lif_neuron
 Cload spike 0 50f
 Iin 0 iin dc 1n
+Ehalf half 0 vdd 0 0.5
 
 Vdd vdd 0 dc {vdd}
 
@@ -42,5 +43,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata jitter.txt v(spike) v(sample)
+* the runner finds every spike in jitter.txt, and must find this last one where ngspice does
+meas tran last when v(spike)=v(half) rise=last
+let last_spike = last
+print last_spike
 .endc
 .end

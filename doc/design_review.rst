@@ -361,6 +361,26 @@ moved to nfet_01v8 (two 0.8 x 8 um units a side), that fault is
 ``mirror_narrow_width``, which narrows them to 0.5 um. The calculation and the sizes tried are in "First-cut sizing
 of the neuron's core cells", section Input mirror.
 
+Reset level over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The jitter bench's mean rate at tt_cold came out 0.8% above the rate and
+transfer benches'. Those two ran with ngspice's default trtol, under which the
+intervals at tt_cold scattered from 1084 us to 1105 us; they now set
+trtol=1, as the jitter and spike-width benches do. Rerun that way, one of the
+rate bench's 30 mismatch samples at tt_cold moved from 1040 Hz to 1155 Hz,
+and its intervals still changed by 2% with the step. In that sample the reset
+stops with ``vmem`` at 1.08 V: the reset pfet_01v8 is drawn with a high
+threshold and turns off before ``vmem`` is back at ``vdd``, which finding 21
+describes at the nominal corner. The ``reset_level`` row is checked at the
+corners and crossings only, where it reads 1210 mV to 1217 mV.
+
+The rate bench now prints the reset level too, and the row
+``reset_level_mc`` holds it to 1170 mV in each of the 30 samples at every
+corner, from the same runs. Three samples at tt_cold miss it (1079.9 mV,
+1088.0 mV and 1158.8 mV); every sample at the other corners reaches 1201 mV.
+The row is listed in the pending list until the reset is resized.
+
 Second round
 ------------
 

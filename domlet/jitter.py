@@ -23,6 +23,9 @@ LEAST = 100
 VDD = 1.2
 # every held sample must have been taken, less a few at the run's ends
 SAMPLES_TAKEN = 0.99
+# two measures of one edge from the same points; ngspice keeps a measure to seven digits,
+# 50 ns at 130 ms, far under the 1 us that the noise moves an edge
+SAME_TIME = 1e-7
 ELEMENTARY_CHARGE = 1.602176634e-19
 
 
@@ -154,11 +157,21 @@ def check_samples(taken):
                           f"{100 * SAMPLES_TAKEN:g}%, so their noise is not the library's")
 
 
+def check_last(times, last):
+    """The last rising edge found in the waveform against ngspice's own measure of it."""
+    if len(times) == 0 or not abs(times[-1] - last) <= SAME_TIME:
+        found = f"{times[-1]:.9g} s" if len(times) else "none"
+        raise JitterError(f"the last spike in the waveform ({found}) is not ngspice's, {last:.9g} s")
+
+
 def measure(folder, deck_text):
-    spice.run(deck_text, folder, "jitter")
+    output = spice.run(deck_text, folder, "jitter")
+    last = spice.read_prints(output, ["last_spike"])["last_spike"]
     time, spike, sample = read_waveforms(Path(folder) / "jitter.txt")
     check_samples(samples_taken(time, sample))
-    return intervals(rising_times(time, spike, VDD / 2))
+    times = rising_times(time, spike, VDD / 2)
+    check_last(times, last)
+    return intervals(times)
 
 
 def header_text(corner, seed=1):

@@ -68,6 +68,16 @@ def test_samples_taken_counts_the_held_values():
     assert jitter.samples_taken(time, np.zeros_like(time)) == 0
 
 
+def test_last_spike_must_be_ngspices():
+    jitter.check_last(np.array([1e-3, 2e-3]), 2e-3 + 1e-7)
+    with pytest.raises(jitter.JitterError, match="not ngspice's"):
+        jitter.check_last(np.array([1e-3, 2e-3]), 2e-3 + 1.1e-7)
+    with pytest.raises(jitter.JitterError, match="not ngspice's"):
+        jitter.check_last(np.array([1e-3, 2e-3]), 1e-3)
+    with pytest.raises(jitter.JitterError, match="none"):
+        jitter.check_last(np.array([]), 1e-3)
+
+
 def test_samples_just_under_the_share_stop():
     jitter.check_samples(0.99)
     with pytest.raises(jitter.JitterError, match="98.9% of their samples"):

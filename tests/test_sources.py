@@ -353,3 +353,41 @@ def test_a_voltage_trrandom_stalls_a_current_one(tmp_path):
     found = spice.read_prints(output, ["current_changes", "voltage_changes"])
     assert found["voltage_changes"] > 400
     assert found["current_changes"] < 10
+
+
+# ngspice's binary raw files
+
+def raw_file(path, names, rows, points=None, flags="real"):
+    header = ["Title: * case", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tcurrent" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes())
+    return path
+
+
+def test_raw_file_reads_back(tmp_path):
+    path = raw_file(tmp_path / "a.raw", ["time", "i(va)"], [[0.0, 1.0], [1e-5, -2.0]])
+    found = spice.read_raw(path, ["i(va)", "time"])
+    assert list(found["i(va)"]) == [1.0, -2.0] and list(found["time"]) == [0.0, 1e-5]
+
+
+@pytest.mark.parametrize("points, flags, names, message", [
+    (3, "real", ["time"], "truncated"),
+    (None, "complex", ["time"], "real data"),
+    (None, "real", ["i(vb)"], "holds no i\\(vb\\)"),
+])
+def test_bad_raw_files_stop(tmp_path, points, flags, names, message):
+    path = raw_file(tmp_path / "a.raw", ["time", "i(va)"], [[0.0, 1.0], [1e-5, -2.0]], points, flags)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_raw(path, names)
+
+
+def test_missing_or_text_raw_files_stop(tmp_path):
+    with pytest.raises(spice.SpiceError, match="wrote no"):
+        spice.read_raw(tmp_path / "absent.raw", ["time"])
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(spice.SpiceError, match="not a binary raw file"):
+        spice.read_raw(tmp_path / "text.raw", ["time"])
+    path = raw_file(tmp_path / "nan.raw", ["time", "i(va)"], [[0.0, np.nan], [1e-5, -2.0]])
+    with pytest.raises(spice.SpiceError, match="finite"):
+        spice.read_raw(path, ["time"])
