@@ -60,7 +60,11 @@ def dc_neuron(tmp, vsw, folder):
                                   f"alter Vhold dc = {middle:.4f}\nop\n"),
                ("meas tran t1 when v(spike)=v(half) rise=1\n", ""),
                ("meas tran t4 when v(spike)=v(half) rise=4\n", ""),
-               ("let rate_hz = 3 / (t4 - t1)\nprint rate_hz", "let down_pa = -1e12 * i(vhold)\nprint down_pa")]
+               ("let rate_hz = 3 / (t4 - t1)\nprint rate_hz", "let down_pa = -1e12 * i(vhold)\nprint down_pa"),
+               ("meas tran t2 when v(spike)=v(half) rise=2\n", ""),
+               ("meas tran t3 when v(spike)=v(half) rise=3\n", ""),
+               ("meas tran top max v(xdut.vmem) from=t2 to=t3\n", ""),
+               ("let reset_level_mv = 1000 * top\nprint reset_level_mv\n", "")]
     values = run("rate.sp", tmp, ["down_pa"], changes, folder)
     rows = np.loadtxt(Path(tmp) / folder / "supply.txt", skiprows=1)
     return values["down_pa"] * 1e-12, rows[:, 0], -rows[:, 1]
