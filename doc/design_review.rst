@@ -376,10 +376,12 @@ describes at the nominal corner. The ``reset_level`` row is checked at the
 corners and crossings only, where it reads 1210 mV to 1217 mV.
 
 The rate bench now prints the reset level too, and the row
-``reset_level_mc`` holds it to 1170 mV in each of the 30 samples at every
-corner, from the same runs. Three samples at tt_cold miss it (1079.9 mV,
-1088.0 mV and 1158.8 mV); every sample at the other corners reaches 1201 mV.
-The row is listed in the pending list until the reset is resized.
+``reset_level_mc`` sets 1170 mV for each of the 30 samples at every corner,
+from the same runs. Three samples at tt_cold miss it (1079.9 mV, 1088.0 mV
+and 1158.8 mV); every sample at the other corners reaches 1201 mV. The
+locked list of open items takes no new row of the neuron's specification,
+so the row is printed as a stretch row, and its miss stands in the pending
+list as ``domlet:miss:reset_level_mc_cold`` until the reset is resized.
 
 Second round
 ------------

@@ -455,7 +455,8 @@ def spec_cells(spec, found):
         if values:
             figure, note = sampled(spec, values)
             corners[corner].append(figure)
-            notes.append(note)
+            if note not in notes:
+                notes.append(note)
     for label, values in crossed.items():
         figure, note = sampled(spec, values)
         notes.append(f"{figure} ({label}, {note})")

@@ -146,6 +146,19 @@ def test_bad_input_is_refused(tmp_path, spoil, message):
     assert not (stage / "doc" / "lif_neuron.md").exists()
 
 
+# samples at the corners
+
+def test_samples_at_every_corner_say_so_once():
+    spec = datasheet.Spec("reset", "", 1170.0, None, "mV", Path("spec.toml"))
+    found = {f"{corner} sample {index}": 1200.0 - index for corner in CORNERS for index in (1, 2)}
+    cells, note = datasheet.spec_cells(spec, found)
+    assert cells == ["1198"] * len(CORNERS)
+    assert note == "worst of 2 samples"
+    found["tt_cold sample 3"] = None
+    _, note = datasheet.spec_cells(spec, found)
+    assert note == "worst of 2 samples, worst of 3 samples, 1 not measured"
+
+
 # samples at a crossing
 
 def crossing_samples(order):
