@@ -18,7 +18,7 @@ lif_neuron is a current-mode leaky integrate-and-fire neuron. The input current 
 
 ## The run
 
-The figures on this sheet were made by `domlet build neuron` at commit 3f528ca5b84c, from `designs/lif_neuron/sizes.toml` with sha256 38430b244b389f9594d4fca0cbcf3712682bcc403bc718c88eb505d6833fd2c4. The sign-off command is `signoff run signoff/lif_neuron.toml -D views=build/stage/lif_neuron`, and its verdict was:
+The figures on this sheet were made by `domlet build neuron` at commit 092df868a414, from `designs/lif_neuron/sizes.toml` with sha256 38430b244b389f9594d4fca0cbcf3712682bcc403bc718c88eb505d6833fd2c4. The sign-off command is `signoff run signoff/lif_neuron.toml -D views=build/stage/lif_neuron`, and its verdict was:
 
     SIGNOFF OPEN lif_neuron (not signed off): 7 passed; open: faults; not applicable: goals
 
@@ -32,14 +32,14 @@ Each row gives its figure on the extracted cell at the five corners. Monte Carlo
 |---|---|---|---|---|---|---|---|---|---|---|
 | `quiescent_current` | supply current drawn from vdd with no input | at most 100 | nA | 0.02589 | 0.001877 | 0.3597 | 0.00005238 | 0.8740 |  | met |
 | `energy_per_spike` | whole energy drawn from vdd per spike while firing at 1 kHz | at most 20 | pJ | 5.515 | 4.223 | 7.104 | 3.913 | 7.598 |  | met |
-| `rate_span` | rate at 10 nA input over rate at 100 pA input | at least 100 |  | 157.6 | 157.8 | 156.8 | 162.7 | 149.8 |  | met |
+| `rate_span` | rate at 10 nA input over rate at 100 pA input | at least 100 |  | 157.6 | 158.2 | 156.8 | 162.1 | 149.8 |  | met |
 | `rate_monotonic` | 1 where the rate rises at every step from 100 pA to 10 nA | at least 1 |  | 1 | 1 | 1 | 1 | 1 |  | met |
-| `rate_mismatch` | sigma/mean of the firing rate at 1 nA input over Monte Carlo, at each of the five corners | at most 0.15 |  | 0.05758 | 0.05779 | 0.05719 | 0.07178 | 0.04899 | sigma/mean of 30 samples | met |
+| `rate_mismatch` | sigma/mean of the firing rate at 1 nA input over Monte Carlo, at each of the five corners | at most 0.15 |  | 0.05737 | 0.05762 | 0.05713 | 0.08303 | 0.04898 | sigma/mean of 30 samples | met |
 | `mirror_noise` | input-referred integrated noise of the input mirror, 1 Hz to 10 kHz at 1 nA, as rms share of the bias | at most 5 | % | 0.3278 | 0.3287 | 0.3269 | 0.3223 | 0.3291 |  | met |
 | `cell_area` |  | at most 2000 | um2 |  |  |  |  |  | 997.3 (the bounding box of lif_neuron) | met |
-| `rate_corner_low` | rate at 1 nA, lower edge of a factor-of-2 window centred on 1 kHz | at least 707 | Hz | 875.0 | 902.9 | 848.8 | 918.2 | 836.7 |  | met (stretch) |
-| `rate_corner_high` | rate at 1 nA, upper edge of a factor-of-2 window centred on 1 kHz | at most 1414 | Hz | 875.0 | 902.9 | 848.8 | 918.2 | 836.7 |  | met (stretch) |
-| `isi_jitter` | interspike-interval sigma/mean at 1 nA with noise sources sized by domlet noise | at most 1 | % |  |  |  |  |  | not measured | not measured (stretch) |
+| `rate_corner_low` | rate at 1 nA, lower edge of a factor-of-2 window centred on 1 kHz | at least 707 | Hz | 874.8 | 902.2 | 848.7 | 928.1 | 836.5 |  | met (stretch) |
+| `rate_corner_high` | rate at 1 nA, upper edge of a factor-of-2 window centred on 1 kHz | at most 1414 | Hz | 874.8 | 902.2 | 848.7 | 928.1 | 836.5 |  | met (stretch) |
+| `isi_jitter` | interspike-interval sigma/mean at 1 nA with noise sources sized by domlet noise | at most 1 | % | 0.08854 | 0.09169 | 0.08468 | 0.1087 | 0.08616 |  | met (stretch) |
 
 ### Rows of our own
 
@@ -57,6 +57,7 @@ Each row gives its figure on the extracted cell at the five corners. Monte Carlo
 | `spike_width_min` | narrower of the spike widths at half supply into 50 fF at 100 pA and 10 nA | at least 137 | ns | 182 | 176 | 202 | 215 | 175 |  | met |
 | `spike_width_max` | wider of the spike widths at half supply into 50 fF at 100 pA and 10 nA, twice the minimum | at most 274 | ns | 194.4 | 193.1 | 206.7 | 243.4 | 180.1 |  | met |
 | `reset_level` | highest point of vmem between the second and third spikes at 1 nA | at least 1170 | mV | 1211 | 1211 | 1211 | 1217 | 1210 |  | met |
+| `reset_level_mc` | highest point of vmem between the second and third spikes at 1 nA, in each of 30 mismatch samples at every corner | at least 1170 | mV | 1201 | 1201 | 1201 | 1080 | 1201 | worst of 30 samples | missed (stretch) |
 | `reset_level_slow_cold` | highest point of vmem between the second and third spikes at 1 nA at the slow and cold crossing | at least 1170 | mV |  |  |  |  |  | 1212 (ss at -40 C) | met |
 | `reset_level_fast_hot` | highest point of vmem between the second and third spikes at 1 nA at the fast and hot crossing | at least 1170 | mV |  |  |  |  |  | 1213 (ff at 85 C) | met |
 | `spike_width_parts_min` | narrower of the spike widths at 100 pA and 10 nA on the five parts wired as the top cell | at least 137 | ns | 179 | 175 | 199 | 213 | 174 |  | met |
@@ -69,13 +70,14 @@ Each row gives its figure on the extracted cell at the five corners. Monte Carlo
 | `leak_slow_cold` | leak current with vmem at 0.9 V at the slow and cold crossing | 30 to 60 | pA |  |  |  |  |  | 47.76 (ss at -40 C) | met |
 | `quiescent_net_current_fast_hot` | net current that the cell drives up into vmem held 100 mV above the switching point at the fast and hot crossing | at least 20 | pA |  |  |  |  |  | 49.80 (ff at 85 C) | met |
 | `quiescent_net_current_mc_fast_hot` | net current that the cell drives up into vmem held 100 mV above the switching point, in every one of 30 mismatch samples at the fast and hot crossing | at least 5 | pA |  |  |  |  |  | 40.76 (ff at 85 C, worst of 30 samples) | met |
-| `transfer_rate_100p` | firing rate at 100 pA of input | none | Hz | 52.24 | 53.91 | 50.77 | 54.97 | 51.47 |  | measured (stretch) |
-| `transfer_rate_200p` | firing rate at 200 pA of input | none | Hz | 145.5 | 150.3 | 141.2 | 152.1 | 140.6 |  | measured (stretch) |
-| `transfer_rate_500p` | firing rate at 500 pA of input | none | Hz | 421.6 | 435.1 | 409.1 | 442.6 | 404.4 |  | measured (stretch) |
-| `transfer_rate_1n` | firing rate at 1 nA of input | none | Hz | 875.1 | 902.5 | 848.9 | 920.9 | 836.8 |  | measured (stretch) |
-| `transfer_rate_2n` | firing rate at 2 nA of input | none | Hz | 1763 | 1818 | 1710 | 1877 | 1681 |  | measured (stretch) |
-| `transfer_rate_5n` | firing rate at 5 nA of input | none | Hz | 4306 | 4446 | 4172 | 4628 | 4075 |  | measured (stretch) |
-| `transfer_rate_10n` | firing rate at 10 nA of input | none | Hz | 8234 | 8504 | 7960 | 8943 | 7711 |  | measured (stretch) |
+| `transfer_rate_100p` | firing rate at 100 pA of input | none | Hz | 52.22 | 53.77 | 50.77 | 55.27 | 51.49 |  | measured (stretch) |
+| `transfer_rate_200p` | firing rate at 200 pA of input | none | Hz | 145.4 | 149.9 | 141.2 | 154.0 | 140.7 |  | measured (stretch) |
+| `transfer_rate_500p` | firing rate at 500 pA of input | none | Hz | 421.5 | 434.6 | 409.1 | 446.6 | 404.4 |  | measured (stretch) |
+| `transfer_rate_1n` | firing rate at 1 nA of input | none | Hz | 875.0 | 902.3 | 848.9 | 928.2 | 836.8 |  | measured (stretch) |
+| `transfer_rate_2n` | firing rate at 2 nA of input | none | Hz | 1763 | 1819 | 1710 | 1877 | 1681 |  | measured (stretch) |
+| `transfer_rate_5n` | firing rate at 5 nA of input | none | Hz | 4308 | 4448 | 4173 | 4631 | 4077 |  | measured (stretch) |
+| `transfer_rate_10n` | firing rate at 10 nA of input | none | Hz | 8229 | 8508 | 7959 | 8959 | 7710 |  | measured (stretch) |
+| `jitter_rate` | mean rate over the jitter bench's intervals at 1 nA, with the device noise sources | none | Hz | 874.7 | 902.0 | 848.6 | 928.1 | 836.4 |  | measured (stretch) |
 | `mirror_gain` | output over input current of the input mirror at 1 nA, with its output at 0.9 V | none |  | 1.052 | 1.047 | 1.057 | 1.055 | 1.050 |  | measured (stretch) |
 | `mirror_diode` | voltage of the input mirror's diode at 1 nA | none | mV | 382.6 | 403.7 | 361.5 | 461.1 | 314.7 |  | measured (stretch) |
 
@@ -85,8 +87,8 @@ These items were open in `signoff/pending` when the datasheet was built.
 
 | Item | Reason |
 |---|---|
-| `domlet:stretch:isi_jitter` | stretch row of the specification, not measured: there is no jitter bench yet, and domlet noise has not sized its trnoise sources |
 | `lif_neuron:faults:leak_l_halved` | the specification's entry is a listed miss, as the plan's arithmetic expects: with no input vmem rests at vdd, so the leak carries only the picoamps that the off devices on vmem draw. With the leak's L halved in its layout the extracted neuron reads 0.008 nA to 0.98 nA of quiescent current (0.008 nA to 1.07 nA as drawn), its rest margin rises to 60.6 pA to 97.0 pA and the leak bench reads 70 pA to 98 pA at vmem 0.9 V, over the 60 pA of the leak rows (signoff sim on a patched copy of 2884f42); the entry leak_l_halved_lvs catches the patch |
+| `domlet:miss:reset_level_mc_cold` | the stretch row reset_level_mc: three of the 30 mismatch samples at tt_cold reset vmem to only 1079.9 mV, 1088.0 mV and 1158.8 mV, under 1170 mV (the rate bench's samples 16, 17 and 20; every sample at the other four corners reaches 1201 mV): a reset pfet_01v8 drawn with a high threshold turns off before vmem is back at vdd, the case of finding 21 under mismatch. Those samples fire 4% to 24% fast and lift the rate mismatch at tt_cold from 7.0% to 8.3%. Their intervals also hang on the reset's last microseconds, so they change with the solver's tolerance. The reset is to be resized (signoff sim signoff/lif_neuron.toml rate --samples 30 --corner tt_cold on the working tree of 5080641, and the sign-off run of 363213f) |
 | `domlet:miss:char_id_w_near_threshold` | listed test miss: ID/W of an nfet_01v8_lvt of W 6 um reads 1.02% under W 5 um at VGS 0.5 V, L 1 um, tt, against the 1% of the cross-check; the kit's width terms of the W 5 um to 7 um bin move VT there (the same check at VGS 0.8 V is met, 0.4%) |
 | `domlet:miss:char_hot_nfet_off_above_1pa` | listed test miss: a case expected an nfet_01v8_lvt of W 0.42 um, L 8 um to leak more than 1 pA at tt_hot; the kit gives 0.84 pA (make char at 0edd202), so the expectation was wrong |
 | `domlet:miss:neuron_energy_static` | listed test miss: at tt the energy per spike (5.4 pJ) against Q VDD plus the rest current over one period (1.4 pJ) misses the 30% of the cross-check, because the first inverter's current along the ramp is most of the energy; the same check with that current summed over the ramp is met (tests/test_neuron.py) |
@@ -139,15 +141,15 @@ These items were open in `signoff/pending` when the datasheet was built.
 | charge per spike | pC | 1.056 / 1.111 (0.9509) | 1.022 / 1.099 (0.9295) | 1.092 / 1.122 (0.9732) | 1.000 / 1.109 (0.9019) | 1.097 / 1.110 (0.9880) |
 | energy per spike | pJ | 4.056 / 5.515 (0.7356) | 3.823 / 4.223 (0.9053) | 4.294 / 7.104 (0.6044) | 3.640 / 3.913 (0.9303) | 4.353 / 7.598 (0.5729) |
 | quiescent current | nA | 0.02595 / 0.02589 (1.003) | 0.001912 / 0.001877 (1.019) | 0.3805 / 0.3597 (1.058) | 0.0001224 / 0.00005238 (2.337) | 0.8675 / 0.8740 (0.9926) |
-| rate at 1 nA | Hz | 930.0 / 875.1 (1.063) | 958.5 / 902.5 (1.062) | 902.6 / 848.9 (1.063) | 985.4 / 920.9 (1.070) | 894.7 / 836.8 (1.069) |
-| rate at 100 pA | Hz | 52.95 / 52.24 (1.014) | 54.47 / 53.91 (1.011) | 51.49 / 50.77 (1.014) | 56.30 / 54.97 (1.024) | 50.86 / 51.47 (0.9880) |
-| rate at 200 pA | Hz | 151.2 / 145.5 (1.039) | 155.7 / 150.3 (1.036) | 146.8 / 141.2 (1.039) | 160.4 / 152.1 (1.055) | 145.3 / 140.6 (1.033) |
-| rate at 500 pA | Hz | 444.7 / 421.6 (1.055) | 458.3 / 435.1 (1.053) | 431.6 / 409.1 (1.055) | 471.4 / 442.6 (1.065) | 427.6 / 404.4 (1.057) |
-| rate at 2 nA | Hz | 1887 / 1763 (1.070) | 1944 / 1818 (1.069) | 1831 / 1710 (1.071) | 1998 / 1877 (1.064) | 1816 / 1681 (1.080) |
-| rate at 5 nA | Hz | 4649 / 4306 (1.080) | 4786 / 4446 (1.077) | 4516 / 4172 (1.082) | 4914 / 4628 (1.062) | 4479 / 4075 (1.099) |
-| rate at 10 nA | Hz | 8922 / 8234 (1.084) | 9174 / 8504 (1.079) | 8679 / 7960 (1.090) | 9407 / 8943 (1.052) | 8610 / 7711 (1.117) |
-| rate span, 10 nA over 100 pA |  | 168.5 / 157.6 (1.069) | 168.4 / 157.8 (1.068) | 168.6 / 156.8 (1.075) | 167.1 / 162.7 (1.027) | 169.3 / 149.8 (1.130) |
-| rate mismatch, sigma/mean |  | 0.04184 / 0.05758 (0.7266) | 0.04184 / 0.05779 (0.7240) | 0.04184 / 0.05719 (0.7317) | 0.05387 / 0.07178 (0.7505) | 0.03507 / 0.04899 (0.7159) |
+| rate at 1 nA | Hz | 930.0 / 875.0 (1.063) | 958.5 / 902.3 (1.062) | 902.6 / 848.9 (1.063) | 985.4 / 928.2 (1.062) | 894.7 / 836.8 (1.069) |
+| rate at 100 pA | Hz | 52.95 / 52.22 (1.014) | 54.47 / 53.77 (1.013) | 51.49 / 50.77 (1.014) | 56.30 / 55.27 (1.019) | 50.86 / 51.49 (0.9877) |
+| rate at 200 pA | Hz | 151.2 / 145.4 (1.039) | 155.7 / 149.9 (1.039) | 146.8 / 141.2 (1.039) | 160.4 / 154.0 (1.042) | 145.3 / 140.7 (1.033) |
+| rate at 500 pA | Hz | 444.7 / 421.5 (1.055) | 458.3 / 434.6 (1.054) | 431.6 / 409.1 (1.055) | 471.4 / 446.6 (1.055) | 427.6 / 404.4 (1.057) |
+| rate at 2 nA | Hz | 1887 / 1763 (1.070) | 1944 / 1819 (1.069) | 1831 / 1710 (1.071) | 1998 / 1877 (1.064) | 1816 / 1681 (1.080) |
+| rate at 5 nA | Hz | 4649 / 4308 (1.079) | 4786 / 4448 (1.076) | 4516 / 4173 (1.082) | 4914 / 4631 (1.061) | 4479 / 4077 (1.098) |
+| rate at 10 nA | Hz | 8922 / 8229 (1.084) | 9174 / 8508 (1.078) | 8679 / 7959 (1.090) | 9407 / 8959 (1.050) | 8610 / 7710 (1.117) |
+| rate span, 10 nA over 100 pA |  | 168.5 / 157.6 (1.069) | 168.4 / 158.2 (1.064) | 168.6 / 156.8 (1.075) | 167.1 / 162.1 (1.031) | 169.3 / 149.8 (1.131) |
+| rate mismatch, sigma/mean |  | 0.04184 / 0.05737 (0.7294) | 0.04184 / 0.05762 (0.7262) | 0.04184 / 0.05713 (0.7324) | 0.05387 / 0.08303 (0.6488) | 0.03507 / 0.04898 (0.7160) |
 | switching point | V | 0.3408 / not in the run | 0.3695 / not in the run | 0.3112 / not in the run | 0.4062 / not in the run | 0.2860 / not in the run |
 
 The sizing predicted 650.4 um2 of cell area, and the drawn cell's bounding box is 997.3 um2, a ratio of 0.6522. The switching point of the spike generator is not a row of the sign-off, so this run has no extracted figure for it.
@@ -158,26 +160,26 @@ The sizing predicted 650.4 um2 of cell area, and the drawn cell's bounding box i
 
 | Corner | Charge (pC) | Gain | Leak (pA) | Dead time (us) | Reset (ns) | Quiescent (nA) | Worst error (%) | At |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.135 | 1.052 | 45.70 | 13.40 | 376.4 | 0.02589 | 0.9380 | 200 pA |
-| ss | 1.095 | 1.047 | 45.47 | 12.87 | 369.1 | 0.001877 | 1.070 | 200 pA |
-| ff | 1.176 | 1.057 | 45.82 | 14.24 | 408.7 | 0.3597 | 0.9130 | 100 pA |
-| tt_cold | 1.085 | 1.055 | 45.85 | 8.558 | 458.5 | 0.00005238 | 1.290 | 100 pA |
-| tt_hot | 1.184 | 1.050 | 43.84 | 16.76 | 355.1 | 0.8740 | 0.8820 | 200 pA |
+| tt | 1.135 | 1.052 | 45.74 | 13.44 | 376.4 | 0.02589 | 0.9560 | 100 pA |
+| ss | 1.096 | 1.047 | 45.60 | 12.70 | 369.1 | 0.001877 | 0.9840 | 100 pA |
+| ff | 1.175 | 1.057 | 45.83 | 14.24 | 408.7 | 0.3597 | 0.9150 | 100 pA |
+| tt_cold | 1.076 | 1.055 | 45.85 | 9.397 | 458.5 | 0.00005238 | 1.090 | 100 pA |
+| tt_hot | 1.184 | 1.050 | 43.82 | 16.76 | 355.1 | 0.8740 | 0.8840 | 200 pA |
 
 ## Plots
 
 ![Firing rate against input current](lif_neuron/transfer.png)
 
-Firing rate against input current, on the schematic at tt, on the extracted cell at the five corners and in the Verilog-A model (dashed), from `domlet build neuron` at commit 3f528ca5b84c.
+Firing rate against input current, on the schematic at tt, on the extracted cell at the five corners and in the Verilog-A model (dashed), from `domlet build neuron` at commit 092df868a414.
 
 ![Rate of the Monte Carlo samples at 1 nA](lif_neuron/rate_samples.png)
 
-Rate at 1 nA of each of the 30 Monte Carlo samples at each corner, against the 707 Hz to 1414 Hz window of the stretch rows, from `domlet build neuron` at commit 3f528ca5b84c.
+Rate at 1 nA of each of the 30 Monte Carlo samples at each corner, against the 707 Hz to 1414 Hz window of the stretch rows, from `domlet build neuron` at commit 092df868a414.
 
 ![Energy per spike and quiescent current](lif_neuron/energy_quiescent.png)
 
-Energy per spike and quiescent current of the extracted cell at each corner, with the sizing's predictions and the limits of 20 pJ and 100 nA, from `domlet build neuron` at commit 3f528ca5b84c.
+Energy per spike and quiescent current of the extracted cell at each corner, with the sizing's predictions and the limits of 20 pJ and 100 nA, from `domlet build neuron` at commit 092df868a414.
 
 ![Layout of lif_neuron](lif_neuron/layout.png)
 
-The layout of lif_neuron, 51.22 um wide and 19.47 um high, from `domlet build neuron` at commit 3f528ca5b84c.
+The layout of lif_neuron, 51.22 um wide and 19.47 um high, from `domlet build neuron` at commit 092df868a414.

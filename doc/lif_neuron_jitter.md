@@ -4,13 +4,17 @@ At 1 nA the neuron fires at about 875 Hz, and the noise of its devices moves eac
 
 | corner | isi_cv_pct (%) | mean rate (Hz) | intervals |
 |---|---|---|---|
-| tt | 0.0874 | 874.7 | 110 |
-| ss | 0.0902 | 902.0 | 114 |
-| ff | 0.0869 | 848.6 | 107 |
-| tt_cold | 0.1059 | 928.0 | 117 |
-| tt_hot | 0.0841 | 836.4 | 105 |
+| tt | 0.0885 | 874.7 | 110 |
+| ss | 0.0917 | 902.0 | 114 |
+| ff | 0.0847 | 848.6 | 107 |
+| tt_cold | 0.1087 | 928.1 | 117 |
+| tt_hot | 0.0862 | 836.4 | 105 |
 
-These are from `signoff sim signoff/lif_neuron.toml jitter` at 974d18e, run twice, with the same waveforms to the last digit both times.
+These are from the sign-off runs of `domlet build neuron` at c5adade and 092df86, which gave the same figures, and the datasheet carries them.
+
+![Intervals of the five corners](lif_neuron_jitter.png)
+
+Each interval less its corner's mean, from the sign-off run of 092df86 (`python -m domlet.jitter --plot build/signoff/lif_neuron/spec/jitter`). signoff runs every corner with seed 1, so the five corners draw the same samples at their own levels and their traces move together.
 
 ## The bench
 
@@ -31,7 +35,7 @@ The noise levels differ by corner, and signoff's decks take no `.lib` section of
 
 ## Why trrandom
 
-ngspice's `trnoise` does not repeat here under a fixed seed. The deck `tests/cases/jitter/trnoise_repeat.sp` (white noise into 1 kOhm, `.options seed=7`) printed 8.57e-7 V rms and then 8.72e-7 V, and `set rndseed` does not change that. Its twin with `trrandom` (`trrandom_repeat.sp`) prints 1.029066e-6 V every time, and `tests/test_sources.py` runs both twice. The bench's sources are therefore held `trrandom` samples. The figure in the table above repeats bit for bit, and a change in it is a change in the circuit.
+ngspice's `trnoise` does not repeat here under a fixed seed. The deck `tests/cases/jitter/trnoise_repeat.sp` (white noise into 1 kOhm, `.options seed=7`) printed 8.57e-7 V rms and then 8.72e-7 V, and `set rndseed` does not change that. Its twin with `trrandom` (`trrandom_repeat.sp`) prints 1.029066e-6 V every time, and `tests/test_sources.py` runs both twice. The bench's sources are therefore held `trrandom` samples. A figure repeats bit for bit for a given deck and netlist. `signoff sim signoff/lif_neuron.toml jitter` at 974d18e, run twice, wrote the same waveforms to the last digit, and read 0.0874%, 0.0902%, 0.0869%, 0.1059% and 0.0841% at the five corners. The deck then gained the half-supply source of the runner's last-spike check, which moves the time steps but not the draws: the intervals at tt of the two decks correlate at 0.985 and differ by 0.015% rms, so each run's intervals carry about 0.011% of numerical scatter, and the figures moved by -2.6% to +2.7%.
 
 ngspice draws a new `trrandom` sample only on a time point that falls on the sample time, and a voltage `trrandom` source beside a current one of the same sample time stops the current one after its first sample (`trrandom_mixed.sp`: 2 changes of the current source in 5 ms against 501 of the voltage source). Every held source in the library is therefore a current source. The library also holds `noise_sample_check`, a lone held source that the bench writes out, and the runner fails the run unless at least 99% of its samples changed.
 
@@ -56,7 +60,7 @@ Flicker noise lifts the figure from 0.078% to 0.095% at tt with the same draws (
 
 ## Accuracy of the run
 
-Without sources the intervals still spread a little, because the time steps fall differently in each interval. At tt on the extracted cell the spread read 0.024% with ngspice's default trtol of 7 and 0.005% with trtol=1, which the bench sets. The time was the same, and the mean interval moved by 0.02%. Halving the step to 1 us gave 0.014% at 1.6 times the time, and reltol=1e-4 gave 0.013%.
+Without sources the intervals still spread a little, because the time steps fall differently in each interval. At tt on the extracted cell the spread read 0.024% with ngspice's default trtol of 7 and 0.005% with trtol=1, which the bench sets. The time was the same, and the mean interval moved by 0.02%. Halving the step to 1 us gave 0.014% at 1.6 times the time, and reltol=1e-4 gave 0.013%. With the sources in, each held sample's breakpoint restarts the integration, and the intervals carry about 0.011% (section Why trrandom), which adds under 1% to a figure of 0.09% in quadrature.
 
 The same error reached the rate and transfer benches, which had the default trtol. At tt_cold their intervals read 1084 us to 1105 us where trtol=1 gives 1077.5 us and a 0.5 us step 1076.0 us, so the rate at 1 nA read 918.2 Hz (rate bench) and 920.9 Hz (transfer bench) in the sign-off run at d4a525e, against 928.0 Hz from the jitter bench. Both benches now set trtol=1 as well, and `signoff sim signoff/lif_neuron.toml rate transfer --samples 0` reads 928.1 Hz and 928.2 Hz there. The transfer levels at tt_cold moved by 0.2% to 1.3%, and every other figure of the two benches by 0.3% or less. A check after the sign-off (`tests/after_signoff/test_jitter_values.py`) holds the jitter bench's mean rate within 0.5% of the transfer bench's at 1 nA at every corner, which the old benches missed at tt_cold.
 
