@@ -1,8 +1,5 @@
-"""The jitter bench: interspike intervals of the neuron at 1 nA with the device noise sources.
-
-signoff runs it once a corner as a command bench, since the noise levels differ by corner and a
-deck of its own cannot pick a .lib section.
-"""
+"""The jitter bench's runner, which signoff runs once a corner: the noise levels differ by corner,
+and a deck of signoff's cannot pick a .lib section."""
 
 import argparse
 import math
@@ -26,7 +23,6 @@ SAMPLES_TAKEN = 0.99
 # two measures of one edge from the same points; ngspice keeps a measure to seven digits,
 # 50 ns at 130 ms, far under the 1 us that the noise moves an edge
 SAME_TIME = 1e-7
-ELEMENTARY_CHARGE = 1.602176634e-19
 
 
 class JitterError(Exception):

@@ -1,13 +1,12 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from domlet import jitter, kit, sources
+from domlet import jitter, kit, physics, sources
 
 NETLIST = kit.ROOT / "build" / "netlist" / "lif_neuron.spice"
-Q = 1.602176634e-19
+Q = physics.ELEMENTARY_CHARGE
 
 
 # spike times and intervals

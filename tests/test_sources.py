@@ -1,5 +1,4 @@
 import csv
-import math
 import re
 from pathlib import Path
 from types import SimpleNamespace
@@ -7,12 +6,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from domlet import cli, kit, noise, sources, spice
+from domlet import cli, kit, noise, physics, sources, spice
 from helpers import one_line_error
 
 CASES = Path(__file__).parent / "cases" / "jitter"
 LAST_RUN = Path(__file__).parent / "cases" / "last_run" / "values.csv"
-Q = 1.602176634e-19
+Q = physics.ELEMENTARY_CHARGE
 
 
 # shaping
