@@ -62,7 +62,7 @@ Flicker noise lifts the figure from 0.078% to 0.095% at tt with the same draws (
 
 Without sources the intervals still spread a little, because the time steps fall differently in each interval. At tt on the extracted cell the spread read 0.024% with ngspice's default trtol of 7 and 0.005% with trtol=1, which the bench sets. The time was the same, and the mean interval moved by 0.02%. Halving the step to 1 us gave 0.014% at 1.6 times the time, and reltol=1e-4 gave 0.013%. With the sources in, each held sample's breakpoint restarts the integration, and the intervals carry about 0.011% (section Why trrandom), which adds under 1% to a figure of 0.09% in quadrature.
 
-The same error reached the rate and transfer benches, which had the default trtol. At tt_cold their intervals read 1084 us to 1105 us where trtol=1 gives 1077.5 us and a 0.5 us step 1076.0 us, so the rate at 1 nA read 918.2 Hz (rate bench) and 920.9 Hz (transfer bench) in the sign-off run at d4a525e, against 928.0 Hz from the jitter bench. Both benches now set trtol=1 as well, and `signoff sim signoff/lif_neuron.toml rate transfer --samples 0` reads 928.1 Hz and 928.2 Hz there. The transfer levels at tt_cold moved by 0.2% to 1.3%, and every other figure of the two benches by 0.3% or less. A check after the sign-off (`tests/after_signoff/test_jitter_values.py`) holds the jitter bench's mean rate within 0.5% of the transfer bench's at 1 nA at every corner, which the old benches missed at tt_cold.
+The same error reached the rate and transfer benches, which had the default trtol. At tt_cold their intervals read 1084 us to 1105 us where trtol=1 gives 1077.5 us and a 0.5 us step 1076.0 us, so the rate at 1 nA read 918.2 Hz (rate bench) and 920.9 Hz (transfer bench) in the sign-off run at d4a525e, against 928.0 Hz from the jitter bench. Both benches now set trtol=1 as well, and `signoff sim signoff/lif_neuron.toml rate transfer --samples 0` reads 928.1 Hz and 928.2 Hz there. The transfer levels at tt_cold moved by 0.2% to 1.3%, and every other figure of the two benches by 0.3% or less. At the slow and cold crossing the error was larger: `make crossings` read the rate at ss and -40 C as 923.1 Hz at 7c0da07 and 957.1 Hz at 8a7d42c. A check after the sign-off (`tests/after_signoff/test_jitter_values.py`) holds the jitter bench's mean rate within 0.5% of the transfer bench's at 1 nA at every corner, which the old benches missed at tt_cold.
 
 A run takes about 110 s a corner on the extracted cell and 30 s on the schematic, single-threaded, against 76 s for the same 130 ms without sources. The held samples put a breakpoint every 20 us.
 

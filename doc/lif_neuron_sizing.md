@@ -122,11 +122,11 @@ Each bench was run once on the extracted cells at the two crossings that the cor
 
 ### The whole neuron at the crossings
 
-`make crossings` runs the whole neuron's shortest benches on the extracted top cell at both crossings: rate, quiescent, rest_margin, leak, parts_reset and spike_width, each with `signoff sim signoff/lif_neuron.toml BENCH --samples 0 --corner ss --at temp=-40` and the same at ff and `temp=85`. The specification names one supply, 1.2 V, so there is no supply range to cross, and the neuron has no resistor or MIM capacitor, since the membrane is a MOS gate that follows the transistor corner. The figures below are from `make crossings` at 7c0da07. Every row of the sign-off is met at both crossings. The rows kept at a crossing are leak_*, reset_level_*, spike_width_*, and the rest rows at ff and 85 C (section Rest at the fast and hot crossing).
+`make crossings` runs the whole neuron's shortest benches on the extracted top cell at both crossings: rate, quiescent, rest_margin, leak, parts_reset and spike_width, each with `signoff sim signoff/lif_neuron.toml BENCH --samples 0 --corner ss --at temp=-40` and the same at ff and `temp=85`. The specification names one supply, 1.2 V, so there is no supply range to cross, and the neuron has no resistor or MIM capacitor, since the membrane is a MOS gate that follows the transistor corner. The figures below are from `make crossings` at 7c0da07, and the rate from its rerun at 8a7d42c, after the rate bench took trtol=1. With ngspice's default trtol it had read 923.1 Hz at ss and -40 C, 3.6% slow ("Interspike-interval jitter", section Accuracy of the run); the rerun gave every other figure of the table again. Every row of the sign-off is met at both crossings. The rows kept at a crossing are leak_*, reset_level_*, spike_width_*, and the rest rows at ff and 85 C (section Rest at the fast and hot crossing).
 
 | figure | limit | ss, -40 C | ff, 85 C |
 |---|---|---|---|
-| rate at 1 nA (Hz) | 707 to 1414, stretch | 923.1 | 809.2 |
+| rate at 1 nA (Hz) | 707 to 1414, stretch | 957.1 | 808.9 |
 | switching point of the first inverter (mV) | | 433.4 | 255.2 |
 | net current into `vmem` at rest, 100 mV above the switching point (pA) | at least 20 | 48.05 | 49.80 |
 | spikes in 50 ms at rest | none | 0 | 0 |
@@ -134,6 +134,7 @@ Each bench was run once on the extracted cells at the two crossings that the cor
 | supply current at rest (nA) | at most 100 | 0.00001 | 6.06 |
 | leak at `vmem` 0.9 V and at the switching point (pA) | 30 to 60 | 47.76, 48.01 | 57.89, 58.04 |
 | reset level between spikes at 1 nA (mV) | at least 1170 | 1211.7 | 1212.6 |
+| the same on the top cell, from the rate bench (mV) | | 1198.4 | 1202.0 |
 | spike width at 100 pA and at 10 nA (ns) | 137 to 274 | 224, 269.3 | 148, 149.4 |
 
 The widest spike at ss and -40 C (269.3 ns) and the narrowest at ff and 85 C (148 ns) are the spike width's small margins, much as before the mend (269.0 ns and 145 ns on the extracted parts in the sign-off run at fd97d2f).
