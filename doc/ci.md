@@ -1,13 +1,15 @@
 # CI time
 
-CI runs `.ci/run` on a clean clone: it installs the venv, builds every schematic netlist (the synapse's too), the layouts and LEF of the five parts and the top cell, and the neuron's symbol from source (`make cells`), checks the spike generator's guard rings (`make check-guard`), runs the tests (`make test`), signs the neuron off with `signoff run signoff/lif_neuron.toml` and the synapse, on its schematic, with `signoff run signoff/dpi_synapse.toml`, runs `make check-signed`, and runs the committed Verilog-A view against the rates that the neuron's sign-off has just extracted (`make check-va`). The figures below were measured at commit 632aa15, with two runs started together on one 8-core machine, each in a clean clone with an empty HOME and a copy of the shared folder beside it, one under `taskset -c 0,1` and one under `taskset -c 2-7`.
+CI runs `.ci/run` on a clean clone: it installs the venv, builds every schematic netlist (the synapse's too), the layouts and LEF of the five parts and the top cell, and the neuron's symbol from source (`make cells`), checks the spike generator's guard rings (`make check-guard`), runs the tests (`make test`), signs the neuron off with `signoff run signoff/lif_neuron.toml` and the synapse, on its schematic, with `signoff run signoff/dpi_synapse.toml`, runs `make check-signed`, and runs the committed Verilog-A view against the rates that the neuron's sign-off has just extracted (`make check-va`). The figures below were measured at commit e1e38c0, with two runs started together on one 8-core machine, each in a clean clone with an empty HOME and a copy of the shared folder beside it, one under `taskset -c 0,1` and one under `taskset -c 2-7`.
 
 | what | command | wall time |
 |---|---|---|
-| one whole CI run on two cores | `git clone . ../ci/main && cd ../ci/main && taskset -c 0,1 bash -c 'HOME=$(mktemp -d) bash .ci/run'` | 2490 s, of which 2442 s after the venv install (tests 253 s, neuron spec 795 s, neuron faults 815 s, synapse spec 545 s) |
-| the same CI run on six cores | as above, under `taskset -c 2-7` | 1565 s, of which 1515 s after the venv install (tests 199 s, neuron spec 278 s, neuron faults 809 s, synapse spec 203 s) |
+| one whole CI run on two cores | `git clone . ../ci/main && cd ../ci/main && taskset -c 0,1 bash -c 'HOME=$(mktemp -d) bash .ci/run'` | 2640 s, of which 2610 s after the venv install (tests 264 s, neuron spec 945 s, neuron faults 800 s, synapse spec 567 s) |
+| the same CI run on six cores | as above, under `taskset -c 2-7` | 1526 s, of which 1495 s after the venv install (tests 214 s, neuron spec 315 s, neuron faults 721 s, synapse spec 222 s) |
 
-No 8-core run was timed at 632aa15. The six-core run's longest part, the neuron's fault check, runs its samples one after another and took the same time on two cores as on six.
+Against 632aa15 (2490 s on two cores, below) the jitter bench is what was added. Its five runs on the extracted neuron took 98 s to 105 s each in the two-core run and 93 s to 102 s in the six-core run, and the neuron's spec check grew from 795 s to 945 s on two cores. The tests grew from 253 s to 264 s with the sources' and the jitter runner's tests (the 13 s transient of the four sources, the white-only bench on the schematic at tt and the regeneration of the source library). The rate and transfer benches took trtol=1 in the same change, whose cost was not traced apart from the jitter bench's, and the reset level over mismatch is read from the rate bench's existing samples.
+
+At 632aa15 the same two runs took 2490 s on two cores, of which 2442 s after the venv install (tests 253 s, neuron spec 795 s, neuron faults 815 s, synapse spec 545 s), and 1565 s on six (tests 199 s, neuron spec 278 s, neuron faults 809 s, synapse spec 203 s). No 8-core run was timed at either commit. The six-core run's longest part, the neuron's fault check, runs its samples one after another and takes nearly the same time on two cores as on six.
 
 At 12a46a6 the same two runs took 2061 s on two cores (tests 179 s, neuron spec 621 s, neuron faults 687 s, synapse spec 505 s) and 1256 s on six. Since then the neuron's sign-off gained the rest rows at ff and 85 C (31 DC runs of the rest_margin bench on the extracted cell) and the fault mirror_low_threshold (one rebuild, one extraction and one DC run), both configurations set gmin to 1e-15 for every run, and the top cell grew with its mirror. On two cores that took the neuron's spec check from 621 s to 795 s and its fault check from 687 s to 815 s. How the 174 s of the spec check split between the new runs, the gmin and the larger extracted netlist was not traced.
 
@@ -29,6 +31,7 @@ The neuron's sign-off made 1,298 ngspice runs at 632aa15, counted as the `run.sp
 | spike_energy | 5 | one a corner, each with four search runs and the energy run |
 | spike_width | 5 | one a corner |
 | transfer | 5 | one a corner, each with seven levels of up to 80 ms |
+| jitter | 5 | one a corner, 130 ms with the device noise sources, added at e1e38c0 and not in the count above |
 | parts_reset | 7 | one a corner and the two crossings, on the extracted parts |
 | parts_spike_width | 7 | one a corner and the two crossings, on the extracted parts |
 
