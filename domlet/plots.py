@@ -1,4 +1,4 @@
-"""Plots of the characterisation tables."""
+"""Plots of the characterisation, noise, matching and jitter figures."""
 
 import matplotlib
 
