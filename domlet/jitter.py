@@ -11,13 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
-from domlet import kit, sources, spice
+from domlet import kit, noise, sources, spice
 
 DECK = kit.ROOT / "benches" / "jitter.sp"
 # the first intervals start from rest and the flicker sections from zero
 SETTLE = 2
 LEAST = 100
-VDD = 1.2
+VDD = noise.VDD
 # every held sample must have been taken, less a few at the run's ends
 SAMPLES_TAKEN = 0.99
 # two measures of one edge from the same points; ngspice keeps a measure to seven digits,
@@ -174,7 +174,7 @@ def header_text(corner, seed=1):
     """Models, temperature and options as signoff's header gives them, for runs outside it."""
     entry = kit.corner(corner)
     return "\n".join([f"* {corner}", f".include {kit.write_header(entry.section, sources.BUILD / 'models')}",
-                      f".option seed={seed} gmin=1e-15", f".temp {entry.temp:g}", f".param vdd={VDD:g}", ""])
+                      f".option seed={seed} gmin={noise.GMIN:g}", f".temp {entry.temp:g}", f".param vdd={VDD:g}", ""])
 
 
 def plot(runs, target):

@@ -27,7 +27,7 @@ ARRANGEMENTS = ("parallel", "series")
 GENERATORS = ("trrandom", "trnoise")
 TABLE = kit.ROOT / "designs" / "lif_neuron" / "noise_sources.toml"
 LIBRARY = kit.ROOT / "benches" / "jitter_sources.lib"
-BUILD = kit.ROOT / "build"
+BUILD = noise.BUILD
 # the subcircuit whose lone held source shows that every held source took its new samples
 SAMPLE_CHECK = "noise_sample_check"
 
