@@ -52,15 +52,15 @@ Each shaped source alone. `tests/test_sources.py` runs the four sources of the t
 | leak | 1.100 | 1.006 |
 | inverter | 1.011 | 1.007 |
 
-The figure by hand, with flicker off. An ideal integrator with net current I, firing at f, with white current noise S_I into its node, has sigma_T/T = sqrt(S_I f / 2) / I. S_I sums the white sources that drive `vmem`: the mirror's output and the leak directly, and the mirror's input through the mirror's gain squared. At tt that is 5.31e-28 + 1.052^2 x 5.06e-28 + 0.09e-28 = 1.10e-27 A^2/Hz, 3.43 times 2q x 1 nA. The present nfet_01v8 mirror has a gain of 1.05 and a white level of 1.58 times 2qI a device, where the plan's 5 times was worked out for the first lvt mirror (a gain of 1.2 and 1.9 times 2qI). With 1.004 nA of net current the hand figure is 0.0698% at 893 Hz. The bench with `flicker=0` reads 0.0785% on the schematic at tt (`tests/test_jitter.py`, within 30%) and 0.0783% on the extracted cell at 875 Hz, against 0.0691% by hand there. One shot-noise source of 2q x 1 nA, as the plan first had it, gives 0.038% and misses by a factor of 2 (finding 29).
+The figure by hand, with flicker off. An ideal integrator with net current I, firing at f, with white current noise S_I into its node, has sigma_T/T = sqrt(S_I f / 2) / I. S_I sums the white sources that drive `vmem`: the mirror's output and the leak directly, and the mirror's input through the mirror's gain squared. At tt that is 5.31e-28 + 1.052^2 x 5.06e-28 + 0.09e-28 = 1.10e-27 A^2/Hz, 3.43 times 2q x 1 nA. The present nfet_01v8 mirror has a gain of 1.05 and a white level of 1.58 times 2qI a device, where the plan's 5 times was worked out for the first lvt mirror (a gain of 1.2 and 1.9 times 2qI). With 1.004 nA of net current the hand figure is 0.0698% at 893 Hz. The bench with `flicker=0` read 0.0785% on the schematic at tt (`tests/test_jitter.py`, within 30%) and 0.0783% on the extracted cell at 875 Hz, against 0.0691% by hand there (`python -m domlet.jitter --white-only` with the sources of 99b4509, on the schematic and on the extracted cell of a1d9fc2). One shot-noise source of 2q x 1 nA, as the plan first had it, gives 0.038% and misses by a factor of 2 (finding 29).
 
 The inverter's source sits on the starved node `a`, not on `vmem`, and the hand figure leaves it out. In a first version of the bench, with sources held every 10 us, the white-only run read 0.0723% with it and 0.0722% without it.
 
-Flicker noise lifts the figure from 0.078% to 0.095% at tt with the same draws (the runner's own header, extracted cell).
+Flicker noise lifts the figure from 0.078% to 0.095% at tt with the same draws (the same two runs on the extracted cell, with and without `--white-only`).
 
 ## Accuracy of the run
 
-Without sources the intervals still spread a little, because the time steps fall differently in each interval. At tt on the extracted cell the spread read 0.024% with ngspice's default trtol of 7 and 0.005% with trtol=1, which the bench sets. The time was the same, and the mean interval moved by 0.02%. Halving the step to 1 us gave 0.014% at 1.6 times the time, and reltol=1e-4 gave 0.013%. With the sources in, each held sample's breakpoint restarts the integration, and the intervals carry about 0.011% (section Why trrandom), which adds under 1% to a figure of 0.09% in quadrature.
+Without sources the intervals still spread a little, because the time steps fall differently in each interval. At tt on the extracted cell of a1d9fc2 (the rate bench's deck run for 130 ms) the spread read 0.024% with ngspice's default trtol of 7 and 0.005% with trtol=1, which the bench sets. The time was the same, and the mean interval moved by 0.02%. Halving the step to 1 us gave 0.014% at 1.6 times the time, and reltol=1e-4 gave 0.013%. With the sources in, each held sample's breakpoint restarts the integration, and the intervals carry about 0.011% (section Why trrandom), which adds under 1% to a figure of 0.09% in quadrature.
 
 The same error reached the rate and transfer benches, which had the default trtol. At tt_cold their intervals read 1084 us to 1105 us where trtol=1 gives 1077.5 us and a 0.5 us step 1076.0 us, so the rate at 1 nA read 918.2 Hz (rate bench) and 920.9 Hz (transfer bench) in the sign-off run at d4a525e, against 928.0 Hz from the jitter bench. Both benches now set trtol=1 as well, and `signoff sim signoff/lif_neuron.toml rate transfer --samples 0` reads 928.1 Hz and 928.2 Hz there. The transfer levels at tt_cold moved by 0.2% to 1.3%, and every other figure of the two benches by 0.3% or less. At the slow and cold crossing the error was larger: `make crossings` read the rate at ss and -40 C as 923.1 Hz at 7c0da07 and 957.1 Hz at 8a7d42c. A check after the sign-off (`tests/after_signoff/test_jitter_values.py`) holds the jitter bench's mean rate within 0.5% of the transfer bench's at 1 nA at every corner, which the old benches missed at tt_cold.
 
