@@ -526,8 +526,8 @@ Fourth round
 
 The findings of the fourth round of "Design review of the plan" that the synapse's
 schematic, the neuron's crossings and its jitter bench answer, numbered as there, the
-neuron's case at rest at the fast and hot crossing, and the slow and cold case of the
-synapse's mean output. Finding 27, on the matching of SG13G2, waits for that kit's
+neuron's case at rest at the fast and hot crossing, the slow and cold case of the
+synapse's mean output, and the synapse's linearity at a tight solver tolerance. Finding 27, on the matching of SG13G2, waits for that kit's
 characterisation.
 
 .. list-table::
@@ -629,3 +629,10 @@ characterisation.
      - The rows ``mean_output_slow_cold`` and the other ``*_slow_cold`` rows
        at ss and -40 C (0.552 nA in the sign-off run at 7c331dc), and the
        sizing's tests of the output step in ``tests/test_size_synapse.py``.
+   * - synapse linearity
+     - serious
+     - At ngspice's default relative tolerance the 10 Hz to 50 Hz means were
+       not converged and the linearity read under 10%. At 1e-4 every
+       linearity row fails.
+     - None yet.
+     - The ``dpi_synapse:spec:linearity*`` rows of the pending list.

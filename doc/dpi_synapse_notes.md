@@ -34,7 +34,7 @@ Several parts of the circuit are there for reasons that are easy to miss:
 - MDEC holds `vthr` during a pulse. Without it MTHR's gate-source capacitance pulled the high-impedance `vthr` down by about 50 mV in each pulse, which spread the means over the corners.
 - Every device carries the drain and source areas and perimeters that the layout templates draw, and `vsyn` lies on the inner diffusion strip of each two-finger device (MGN, MGP, MTAU), so the schematic's figures carry the junction leakage on `vsyn`. MOUT has two fingers for the same reason on `out`.
 
-The benches set gmin to 1e-15. At the default 1e-12 the solver's conductance leaks about a picoampere out of `vsyn`, a quarter of I_tau. The response benches write every pulse out in a PWL source, because a PULSE source, and a PWL that repeats, lost whole pulses under a bounded step, and each bench counts the pulses in each averaging window and fails a window with a pulse missing. Since every pulse edge is a breakpoint, the response benches bound their step at 50 us between pulses. Against 20 us this moved no mean or linearity figure by more than 0.48% (the 274 ns linearity at tt, 9.60% against 9.65%) and halved the run time (39 s against 77 s for the four runs at tt and tt_hot on one core each), in `signoff sim signoff/dpi_synapse.toml syn_response syn_response_wide --schematic --corner tt,tt_hot --samples 0` on scratch copies of 5614ccd with each step bound.
+The benches set gmin to 1e-15. At the default 1e-12 the solver's conductance leaks about a picoampere out of `vsyn`, a quarter of I_tau. The response benches write every pulse out in a PWL source, because a PULSE source, and a PWL that repeats, lost whole pulses under a bounded step, and each bench counts the pulses in each averaging window and fails a window with a pulse missing. Since every pulse edge is a breakpoint, the response benches bound their step at 50 us between pulses. Against 20 us this moved no mean or linearity figure by more than 0.48% and halved the run time (39 s against 77 s for the four runs at tt and tt_hot on one core each), in `signoff sim signoff/dpi_synapse.toml syn_response syn_response_wide --schematic --corner tt,tt_hot --samples 0` on scratch copies of 5614ccd with each step bound.
 
 ## Sizing
 
@@ -50,11 +50,11 @@ The benches set gmin to 1e-15. At the default 1e-12 the solver's conductance lea
 
 The mismatch estimate adds each device's threshold shift over n UT of the device that carries it, so it leaves out the charge that the pulses couple onto `vsyn`, which no threshold moves. It bounds the Monte Carlo from above: 14.98% against 9.23% at tt_cold in the sign-off. The leakage step sums the magnitudes, although the p+ drains leak into `vsyn` in the sense of I_tau and only the n+ drain works against it. At rest the drop across MTAU gives the net leakage: 1.52 mV at tt_hot is UT ln(I_tau / (I_tau - I_leak)) for 4.8% of I_tau.
 
-The output step answers the slow and cold crossing. `vthr` is a pfet's VSG under `vdd`, which grows by about 0.2 V from 27 C to -40 C, and during a pulse the pair's common source follows `vthr` down. At ss and -40 C with MOUT at 15.5 um, `s` fell to 14 mV by the end of a pulse, the weight device and its switches left saturation, and the 137 ns mean read 0.284 nA against 0.5 nA (0.317 nA on the first cut at bc71042). A wider output carries the same current at a smaller VSG and lifts `vthr` and `vsyn` together: at 31 um the same mean read 0.386 nA, at 62 um 0.552 nA. Before that, these did not mend it, each run with `signoff sim` on the response benches at ss and -40 C and at tt and tt_hot, on a scratch copy of 5614ccd (15.5 um output) with one size or current changed: wider switches (33.6 um: 0.309 nA), two or one switch in place of three (0.298 nA, 0.314 nA), a shorter weight device (L 0.5 um: 0.289 nA), a threshold device of 200 or 400 um (0.239 nA, 0.315 nA at a higher reference), a threshold device of L 0.15 um (0.33 nA, with a 1:10 spread of the means between ff and ss at 27 C), a weight current of 60 uA or 40 uA, and low-threshold devices in the transmission gate (0.303 nA, and 35% linearity at tt_hot with an lvt pfet).
+The output step answers the slow and cold crossing. `vthr` is a pfet's VSG under `vdd`, which grows by about 0.2 V from 27 C to -40 C, and during a pulse the pair's common source follows `vthr` down. At ss and -40 C with MOUT at 15.5 um, `s` fell to 14 mV by the end of a pulse, the weight device and its switches left saturation, and the 137 ns mean read 0.284 nA against 0.5 nA (0.317 nA on the first cut at bc71042). A wider output carries the same current at a smaller VSG and lifts `vthr` and `vsyn` together: at 31 um the same mean read 0.386 nA, at 62 um 0.552 nA. Before that, these did not mend it, each run with `signoff sim` on the response benches at ss and -40 C and at tt and tt_hot, on a scratch copy of 5614ccd (15.5 um output) with one size or current changed: wider switches (33.6 um: 0.309 nA), two or one switch in place of three (0.298 nA, 0.314 nA), a shorter weight device (L 0.5 um: 0.289 nA), a threshold device of 200 or 400 um (0.239 nA, 0.315 nA at a higher reference), a threshold device of L 0.15 um (0.33 nA, with a 1:10 spread of the means between ff and ss at 27 C), a weight current of 60 uA or 40 uA, and low-threshold devices in the transmission gate (0.303 nA).
 
-The weight current of 80 uA is a choice of the profile. At 60 uA the 10 Hz mean ran 11% low at tt_hot on an earlier size (a scratch variant run with `signoff sim` at the five corners before 5614ccd), because each pulse spends part of its charge pulling `s` back down before the input device conducts; at 90 uA the trickle, biased from `vw`, drew 5.03 nA at ff, over the 5 nA row (the sizing's own run, which stopped on that budget). The decay time of 7.5 ms at tt is also a choice: a shorter one leaves less of each pulse in the output when the next arrives at 100 Hz, which keeps the 274 ns means in proportion to the rate (9.75% at tt with a decay time of 11.6 ms against 7.56% with 8.6 ms, on two scratch variants before 5614ccd that differed in I_tau and the threshold reference alone).
+The weight current of 80 uA is a choice of the profile. At 60 uA the 10 Hz mean ran 11% low at tt_hot on an earlier size (a scratch variant run with `signoff sim` at the five corners before 5614ccd), because each pulse spends part of its charge pulling `s` back down before the input device conducts; at 90 uA the trickle, biased from `vw`, drew 5.03 nA at ff, over the 5 nA row (the sizing's own run, which stopped on that budget). The decay time of 7.5 ms at tt is also a choice: a shorter one leaves less of each pulse in the output when the next arrives at 100 Hz.
 
-The sizing's runs read the bench files, with its own netlist written from the schematic template and the sizes it is trying, and they run with the sign-off's `.spiceinit` settings. Without `set ngbehavior=hsa` ngspice reads a device of two fingers differently (in a one-device operating point at tt, an hvt pfet of W 1 um in two fingers carried 89.7 pA against 83.4 pA under hsa), and the sizing's tt_hot response deck of a variant before 5614ccd (five trickle units, 90 uA) read a linearity of 13.7% without it and 5.8% with it. domlet's other decks draw one finger, where both read the same (checked on an nfet_01v8_lvt, a pfet_01v8 and a pfet_01v8_hvt).
+The sizing's runs read the bench files, with its own netlist written from the schematic template and the sizes it is trying, and they run with the sign-off's `.spiceinit` settings. Without `set ngbehavior=hsa` ngspice reads a device of two fingers differently (in a one-device operating point at tt, an hvt pfet of W 1 um in two fingers carried 89.7 pA against 83.4 pA under hsa). domlet's other decks draw one finger, where both read the same (checked on an nfet_01v8_lvt, a pfet_01v8 and a pfet_01v8_hvt).
 
 ## Figures on the schematic
 
@@ -65,15 +65,15 @@ These come from `signoff run signoff/dpi_synapse.toml` at 7c331dc, on the schema
 | quiescent current | at most 5 nA | 4.58 nA (ff) | 3.12 nA (ss) |
 | decay time constant | 5 ms to 20 ms | 6.17 ms (tt_cold) | 9.42 ms (tt_hot) |
 | mean output at 100 Hz, 137 ns | 0.5 nA to 2 nA | 0.537 nA (tt_hot) | 0.889 nA (tt_cold) |
-| linearity, 137 ns | at most 10% | 8.03% (tt_cold) | 2.88% (tt) |
 | output mismatch, 137 ns | at most 0.15 | 0.0923 (tt_cold) | 0.0644 (tt_hot) |
 | idle output | at most 2 pA | 0.299 pA (tt_hot) | 0.0192 pA (tt_cold) |
 | mean output at 100 Hz, 274 ns | 0.5 nA to 2 nA | 1.87 nA (tt_cold) | 1.21 nA (tt_hot) |
-| linearity, 274 ns | at most 10% | 6.91% (tt_cold) | 4.86% (tt_hot) |
 | output mismatch, 274 ns | at most 0.15 | 0.0879 (tt_cold) | 0.0635 (tt_hot) |
 | `vsyn` under `vdd` at rest | at most 10 mV | 1.52 mV (tt_hot) | |
 
-The four rows that the first cut missed (linearity and output mismatch at both widths) are met at every corner. The means at 10, 20 and 50 Hz are stretch rows of their own (`mean_10hz` to `mean_50hz_wide`), printed at every corner for the synapse's later Verilog-A fit.
+The linearity rows fail on the schematic once ngspice's relative tolerance is 1e-4 or tighter. The 10 Hz mean then falls more than 10% under a tenth of the 100 Hz mean at every corner, at both crossings and at both widths, and well under it with 137 ns pulses. At the default tolerance, which the benches use, the means at 10 Hz to 50 Hz are not converged, because the output's long decay between slow pulses carries the error of every time step, while the 100 Hz mean barely moves. The linearity figures of the default tolerance, at the corners, at the crossings and in the sizing, which runs the same benches, are withdrawn. The means at 10, 20 and 50 Hz are stretch rows of their own (`mean_10hz` to `mean_50hz_wide`), printed at every corner for the synapse's later Verilog-A fit, and they carry the same error.
+
+The output mismatch rows at both widths, which the first cut missed, are met at every corner.
 
 ## Crossings
 
@@ -83,18 +83,16 @@ The synapse has no supply range to cross, since the specification holds `vdd` at
 |---|---|---|---|
 | decay time constant | 5 ms to 20 ms | 5.91 ms | 9.62 ms |
 | mean output at 100 Hz, 137 ns | 0.5 nA to 2 nA | 0.552 nA | 0.579 nA |
-| linearity, 137 ns | at most 10% | 9.68% | 2.11% |
 | mean output at 100 Hz, 274 ns | 0.5 nA to 2 nA | 1.21 nA | 1.23 nA |
-| linearity, 274 ns | at most 10% | 4.22% | 3.59% |
 | quiescent current | at most 5 nA | 3.26 nA | 4.63 nA |
 | idle output | at most 2 pA | 0.016 pA | 0.336 pA |
 | `vsyn` under `vdd` at rest | at most 10 mV | | 1.56 mV |
 
-The margins at the crossings are small: 10% on the slow and cold mean, 3% on its linearity and 7% on the fast and hot quiescent current.
+The margins at the crossings are small: 10% on the slow and cold mean and 7% on the fast and hot quiescent current.
 
 `make crossings` ran the quiescent, decay and both response benches again at both crossings at 7c0da07, on the final sizes, with `signoff sim signoff/dpi_synapse.toml BENCH --samples 0 --corner ss --at temp=-40` and the same at ff and `temp=85`, and read every figure of the table above to its last printed digit. At ss and -40 C `vsyn` sits 6.6 uV under `vdd` at rest.
 
-The benches still load the output with the neuron's first input diode. The neuron's mirror has since moved to nfet_01v8, two 0.8 x 8 um units a side ("First-cut sizing of the neuron", section Rest at the fast and hot crossing), whose diode sits at 383 mV at 1 nA and tt where the first one sat at 211 mV. With the benches' load changed to it on a copy of the working tree at 81015c7, `domlet size synapse --use sensor-hub` predicts a linearity of 10.92% at ss and -40 C with 137 ns pulses and refuses the sizes. That miss is listed in `signoff/pending` under the row linearity_slow_cold, and the synapse is resized for the new diode with its layout.
+The benches still load the output with the neuron's first input diode. The neuron's mirror has since moved to nfet_01v8, two 0.8 x 8 um units a side ("First-cut sizing of the neuron", section Rest at the fast and hot crossing), whose diode sits at 383 mV at 1 nA and tt where the first one sat at 211 mV. The synapse is resized for the new diode with its layout.
 
 ## Checks by hand
 
@@ -106,6 +104,6 @@ The benches still load the output with the neuron's first input diode. The neuro
 
 ## How the sizes were found
 
-The first cut came from a schematic design study in decks outside the repository. It fixed the structure above: a pfet copy of the output as the `vthr` reference, the transmission gate, the trickle and the three series switches. Its sizes missed linearity (10.93% at ss, 12.03% at tt_hot at 274 ns) and output mismatch (0.168 to 0.224) on the schematic, with I_tau at 0.14 pA, below one diffusion's leakage at 85 C. A probe at bc71042 then found a point that met every row at the five corners by raising I_tau tenfold with the capacitor, shortening and widening the threshold device, raising the weight current and widening the gate's pfet.
+The first cut came from a schematic design study in decks outside the repository. It fixed the structure above: a pfet copy of the output as the `vthr` reference, the transmission gate, the trickle and the three series switches. Its sizes missed output mismatch (0.168 to 0.224) on the schematic, with I_tau at 0.14 pA, below one diffusion's leakage at 85 C. A probe at bc71042 then found a point that met the decay, mean, mismatch, quiescent and idle rows at the five corners by raising I_tau tenfold with the capacitor, shortening and widening the threshold device, raising the weight current and widening the gate's pfet.
 
-From there the variants that led to the present sizes were each run at the five corners with `signoff sim` on scratch copies. With the diffusion areas in the netlist, I_tau rose to 3 pA and then 4 pA for the leakage budget. An nfet capacitor with a pfet beside it replaced the pfet capacitor, and MDEC steadied `vthr`. The 274 ns linearity stayed near 10% at tt and ss until the decay time came down from about 11.6 ms to 8 ms. Longer output devices (L 1 um and 2 um) collapsed the mean at tt_cold to 0.08 nA to 0.30 nA, and a shorter input device lost linearity at tt_cold. Sizing the output, the time-constant device and the pair for equal shares of the mismatch budget made the input device wider, which ran the 10 Hz mean low at tt_hot until the weight current rose to 80 uA.
+From there the variants that led to the present sizes were each run at the five corners with `signoff sim` on scratch copies. With the diffusion areas in the netlist, I_tau rose to 3 pA and then 4 pA for the leakage budget. An nfet capacitor with a pfet beside it replaced the pfet capacitor, and MDEC steadied `vthr`. Longer output devices (L 1 um and 2 um) collapsed the mean at tt_cold to 0.08 nA to 0.30 nA. Sizing the output, the time-constant device and the pair for equal shares of the mismatch budget made the input device wider, which ran the 10 Hz mean low at tt_hot until the weight current rose to 80 uA.
