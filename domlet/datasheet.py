@@ -702,7 +702,10 @@ def compose(inputs, layout_size):
               f"`views/{CELL}.va` is a behavioural view of the neuron for system simulation, written in "
               "continuous form. Its `corner` parameter picks the fitted corner ("
               + ", ".join(f"{index} {corner}" for index, corner in enumerate(CORNERS))
-              + "). It is never used inside a signed bench. Each corner's parameters were fitted to the "
+              + "). It is never used inside a signed bench. Its supply current carries the rest current "
+              "and the membrane's charge only, not the spike generator's current along the ramp, so it draws "
+              "well under the cell's energy per spike, and its spike is wider than the cell's. Take power and "
+              "spike width from the specification rows. Each corner's parameters were fitted to the "
               "extracted transfer rates, and the last two columns give the worst relative error against "
               "the extracted rate over the seven levels and the level where it falls.", ""]
     lines += table(["Corner", "Charge (pC)", "Gain", "Leak (pA)", "Dead time (us)", "Reset (ns)",

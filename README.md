@@ -52,7 +52,7 @@ Every view is written to `build/stage/lif_neuron/` first, a folder laid out like
 | Verilog-A | `views/lif_neuron.va` | `cells/templates/lif_neuron.va.j2`, with each corner's parameters fitted to the run's transfer rows |
 | datasheet | `doc/lif_neuron.md`, with its plots and the run's figures under `doc/lif_neuron/` | the run, `signoff/pending` and `sizing.json` (`domlet/datasheet.py`) |
 
-The Verilog-A model is a view for system simulation and never stands in inside a signed bench. It holds the membrane and the refractory state on internal nodes with `ddt`, and its threshold is a smooth comparator with hysteresis, because OpenVAF here compiles `@(cross)`, `case` and state kept across time steps without a message and then ignores them. Its parameters at each corner are the charge per spike, leak and dead time fitted to the seven `transfer_rate_*` rows, with the mirror's gain and diode voltage from the `mirror_gain` and `mirror_diode` rows. The `corner` parameter picks the corner (0 tt, 1 ss, 2 ff, 3 tt_cold, 4 tt_hot). `make check-va` compiles the committed model and runs it at the transfer levels against the last sign-off run, so a design change that the model no longer follows fails CI until the build is run again.
+The Verilog-A model is a view for system simulation and never stands in inside a signed bench. It holds the membrane and the refractory state on internal nodes with `ddt`, and its threshold is a smooth comparator with hysteresis, because OpenVAF here compiles `@(cross)`, `case` and state kept across time steps without a message and then ignores them. Its parameters at each corner are the charge per spike, leak and dead time fitted to the seven `transfer_rate_*` rows, with the mirror's gain and diode voltage from the `mirror_gain` and `mirror_diode` rows. The `corner` parameter picks the corner (0 tt, 1 ss, 2 ff, 3 tt_cold, 4 tt_hot). The view's supply current carries the rest current and the membrane's charge only, not the spike generator's current along the ramp, so it draws well under the cell's energy per spike, and its spike is wider than the cell's. Take power and spike width from the specification rows. `make check-va` compiles the committed model and runs it at the transfer levels against the last sign-off run, so a design change that the model no longer follows fails CI until the build is run again.
 
 ## Synapse
 
