@@ -1,6 +1,6 @@
 # First-cut sizing of the neuron
 
-Every device of the neuron was first sized in these notes, from the kit's constants, the characterisation tables and a few ngspice runs. `domlet size neuron --use sensor-hub` now repeats that reasoning from the characterisation data and writes `designs/lif_neuron/sizes.toml`, which the schematics and the layout generators read; the command's steps are described at the end. The sections below keep the reasoning and the runs that first set each size. The five parts (input mirror, membrane, leak, spike generator, and the reset with its refractory node) are drawn and pass DRC, LVS, extraction and LEF in the sign-off. The top cell that places them is drawn at schematic level.
+Every device of the neuron was first sized in these notes, from the kit's constants, the characterisation tables and a few ngspice runs. `domlet size neuron --use sensor-hub` now repeats that reasoning from the characterisation data and writes `designs/lif_neuron/sizes.toml`, which the schematics and the layout generators read; the command's steps are described at the end. The sections below keep the reasoning and the runs that first set each size. The five parts (input mirror, membrane, leak, spike generator, and the reset with its refractory node) are drawn and pass DRC, LVS, extraction and LEF in the sign-off. The top cell places them and passes the same checks.
 
 | cell | device | unit W x L (um) | units | why |
 |---|---|---|---|---|
