@@ -104,6 +104,6 @@ The benches still load the output with the neuron's first input diode. The neuro
 
 ## How the sizes were found
 
-The first cut came from a schematic design study in decks outside the repository. It fixed the structure above: a pfet copy of the output as the `vthr` reference, the transmission gate, the trickle and the three series switches. Its sizes missed output mismatch (0.168 to 0.224) on the schematic, with I_tau at 0.14 pA, below one diffusion's leakage at 85 C. A probe at bc71042 then found a point that met the decay, mean, mismatch, quiescent and idle rows at the five corners by raising I_tau tenfold with the capacitor, shortening and widening the threshold device, raising the weight current and widening the gate's pfet.
+The first cut came from a schematic design study in decks outside the repository. It fixed the structure above: a pfet copy of the output as the `vthr` reference, the transmission gate, the trickle and the three series switches. Its sizes missed linearity and output mismatch (0.168 to 0.224) on the schematic, with I_tau at 0.14 pA, below one diffusion's leakage at 85 C. A probe at bc71042 then found a point that met the decay, mean, mismatch, quiescent and idle rows at the five corners by raising I_tau tenfold with the capacitor, shortening and widening the threshold device, raising the weight current and widening the gate's pfet.
 
 From there the variants that led to the present sizes were each run at the five corners with `signoff sim` on scratch copies. With the diffusion areas in the netlist, I_tau rose to 3 pA and then 4 pA for the leakage budget. An nfet capacitor with a pfet beside it replaced the pfet capacitor, and MDEC steadied `vthr`. Longer output devices (L 1 um and 2 um) collapsed the mean at tt_cold to 0.08 nA to 0.30 nA. Sizing the output, the time-constant device and the pair for equal shares of the mismatch budget made the input device wider, which ran the 10 Hz mean low at tt_hot until the weight current rose to 80 uA.
