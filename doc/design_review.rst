@@ -527,8 +527,8 @@ Fourth round
 The findings of the fourth round of "Design review of the plan" that the synapse's
 schematic, the neuron's crossings and its jitter bench answer, numbered as there, the
 neuron's case at rest at the fast and hot crossing, the slow and cold case of the
-synapse's mean output, and the synapse's linearity at a tight solver tolerance. Finding 27, on the matching of SG13G2, waits for that kit's
-characterisation.
+synapse's mean output, and the synapse's linearity at a tight solver tolerance.
+Finding 27, on the matching of SG13G2, waits for that kit's characterisation.
 
 .. list-table::
    :header-rows: 1

@@ -18,9 +18,9 @@ import synapse_bias  # noqa: E402
 
 SizeError = size.SizeError
 
-# The sign-off runs ngspice with these settings in its .spiceinit, and without the first the kit's
-# model cards read a device of two fingers differently. The sizing's runs use them too, so that they
-# predict what is signed off.
+# The sign-off runs ngspice with these settings in its .spiceinit, and without the first ngspice
+# reads the kit's cards for a device of two fingers differently. The sizing's runs use them too, so
+# that they predict what is signed off.
 SIGNOFF_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
 
